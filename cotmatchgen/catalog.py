@@ -1,0 +1,27 @@
+"""The listed cells: every primitive instance that the cells use, on its own, and the cells.
+
+Each entry is built into build/gds, build/spice and build/lef by `python -m cotmatchgen build`
+and listed in signoff/cotmatch.toml.
+"""
+
+from __future__ import annotations
+
+from .primitives.base import Primitive
+from .cells.cnci import Cnci
+from .primitives.mos import HvMos
+from .primitives.switch import MosSwitch
+
+
+def listed() -> list[Primitive]:
+    return [
+        HvMos("n", 1.0, 0.6, ring=True),
+        HvMos("p", 2.0, 0.5, ring=True),
+        HvMos("n", 2.0, 0.6, fingers=2, ring=True),
+        HvMos("p", 3.0, 0.5, fingers=3, ring=True),
+        MosSwitch("n", 0.5, 0.6, ring=True),
+        MosSwitch("n", 1.0, 0.6, dummy=True, ring=True),
+        MosSwitch("p", 1.0, 0.5, dummy=True, ring=True),
+        MosSwitch("tg", 1.0, 0.6, dummy=True),
+        Cnci(),
+
+    ]

@@ -1,0 +1,32 @@
+# cotmatchgen flow. `make` builds every GDS, schematic netlist and LEF into build/ and renews
+# the committed views; `make test` runs pytest, then signoff on what was just built, then
+# prints the open items.
+PYTHON ?= python3
+CONFIG := signoff/cotmatch.toml
+
+.PHONY: all build views test pytest signoff pending clean
+
+all: views
+
+build:
+	$(PYTHON) -m cotmatchgen build build
+
+views: build
+	rm -f views/spice/*.spice views/lef/*.lef
+	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== open items (signoff/pending) =="
+	@grep -v '^#' signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

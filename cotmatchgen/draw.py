@@ -72,8 +72,8 @@ def via1(cell: kdb.Cell, x: int, y: int) -> kdb.Box:
 def pin(cell: kdb.Cell, metal: str, net: str, bx: kdb.Box) -> None:
     """A port: the pin-purpose shape over `bx` and a text label at its centre."""
     add(cell, metal + ".pin", bx)
-    c = bx.center()
-    cell.shapes(layer(cell.layout(), metal + ".text")).insert(kdb.Text(net, kdb.Trans(c.x, c.y)))
+    x, y = tech.snap((bx.left + bx.right) / 2), tech.snap((bx.bottom + bx.top) / 2)
+    cell.shapes(layer(cell.layout(), metal + ".text")).insert(kdb.Text(net, kdb.Trans(x, y)))
 
 
 @dataclass(frozen=True)

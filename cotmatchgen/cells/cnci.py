@@ -108,8 +108,8 @@ class Cnci(Primitive):
 
         # PMOS row: MPneu (NOUT | PX), MPCKb (PX | VDDI); MPneu's gate over MNneu's
         prow = ly.create_cell(f"{self.name}_prow")
-        gx_n = xs[1] + self.mnneu.gate_x()[0] + self.mnneu.l_nm // 2
-        xp0 = gx_n - (self.mpneu.gate_x()[0] + self.mpneu.l_nm // 2)
+        gx_n = xs[1] + self.mnneu.gate_mid()[0]
+        xp0 = gx_n - self.mpneu.gate_mid()[0]
         xp1 = xp0 + self.mpneu.activ().width() + DEV_GAP
         pn, pc = self._row(prow, [self.mpneu, self.mpck], [xp0, xp1])
         self._bridge(prow, pn["D"][0], pc["S"][0])       # PX

@@ -69,10 +69,11 @@ class Primitive:
     def draw(self, cell: kdb.Cell) -> list[draw.Term]:  # pragma: no cover
         raise NotImplementedError
 
-    def gds(self, layout: kdb.Layout | None = None, pins: bool = True) -> kdb.Cell:
-        """Draw this primitive as a cell named after it (reused if that layout has it).
-        With `pins`, as a top cell: every terminal gets its pin shape and text label."""
-        ly = layout if layout is not None else draw.new_layout()
+    def gds(self, layout: kdb.Layout, pins: bool = True) -> kdb.Cell:
+        """Draw this primitive as a cell named after it in `layout` (reused if that layout
+        has it; the caller keeps the layout, which owns the cell). With `pins`, as a top
+        cell: every terminal gets its pin shape and text label."""
+        ly = layout
         found = ly.cell(self.name)
         if found is not None:
             return found

@@ -90,6 +90,10 @@ class HvMos(Primitive):
     def gate_x(self) -> list[int]:
         return [tech.SD_OUTER + i * (self.l_nm + tech.SD_INNER) for i in range(self.fingers)]
 
+    def gate_mid(self) -> list[int]:
+        """x of each gate's contact column: the gate's centre, down on the grid."""
+        return [g + tech.snap(self.l_nm / 2) for g in self.gate_x()]
+
     def col_x(self) -> list[int]:
         """Centres of the S/D contact columns, left to right (even: source, odd: drain)."""
         gx = self.gate_x()
@@ -112,15 +116,14 @@ class HvMos(Primitive):
         terms: list[draw.Term] = []
         # gates, their contacts and the gate strip
         gx = self.gate_x()
-        for g in gx:
+        for g, xc in zip(gx, self.gate_mid()):
             draw.box(cell, "GatPoly", g, -tech.RULES["Gat.c"], g + l, wf + GATE_POLY_TOP)
             draw.box(cell, "HeatTrans", g, -tech.RULES["Gat.c"], g + l, wf + tech.RULES["Gat.c"])
-            xc = g + l // 2
             draw.box(cell, "Cont", xc - c2, wf + GATE_CONT_Y, xc + c2, wf + GATE_CONT_Y + 2 * c2)
         if self.fingers > 1:
             draw.box(cell, "GatPoly", gx[0], wf + GATE_POLY_TOP - 300, gx[-1] + l, wf + GATE_POLY_TOP)
-        gl = min(gx[0] + l // 2 - GATE_PAD_HALF, gx[0])
-        gr = max(gx[-1] + l // 2 + GATE_PAD_HALF, gx[-1] + l)
+        gl = min(self.gate_mid()[0] - GATE_PAD_HALF, gx[0])
+        gr = max(self.gate_mid()[-1] + GATE_PAD_HALF, gx[-1] + l)
         gate = draw.box(cell, "Metal1", gl, wf + GATE_M1[0], gr, wf + GATE_M1[1])
         terms.append(draw.Term("G", "Metal1", gate))
         # S/D columns; a short finger's columns reach below the Activ to hold M1.d

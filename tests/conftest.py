@@ -1,0 +1,26 @@
+"""Shared helpers of the tests: the repository root on sys.path, and a build that keeps its
+layout alive (a klayout.db.Cell dies with its Layout)."""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from cotmatchgen import draw  # noqa: E402
+
+
+def built(prim) -> tuple[kdb.Layout, kdb.Cell]:
+    """The primitive drawn as a top cell (pins on) in a new layout; returns both."""
+    ly = draw.new_layout()
+    return ly, prim.gds(ly)
+
+
+def region(cell: kdb.Cell, name: str) -> kdb.Region:
+    """Every shape of one layer in the cell and its children, flat."""
+    return kdb.Region(cell.begin_shapes_rec(draw.layer(cell.layout(), name)))

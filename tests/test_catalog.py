@@ -1,0 +1,51 @@
+"""The catalog against the build and against signoff/cotmatch.toml."""
+
+from __future__ import annotations
+
+import subprocess
+import sys
+import tomllib
+
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT
+from cotmatchgen.catalog import listed
+
+
+@pytest.fixture(scope="module")
+def out(tmp_path_factory):
+    d = tmp_path_factory.mktemp("build")
+    r = subprocess.run([sys.executable, "-m", "cotmatchgen", "build", str(d)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    return d
+
+
+def test_build_writes_every_view(out):
+    for p in listed():
+        for sub, ext in (("gds", "gds"), ("spice", "spice"), ("lef", "lef")):
+            assert (out / sub / f"{p.name}.{ext}").stat().st_size > 0
+
+
+def test_built_gds_top_cell_at_origin(out):
+    for p in listed():
+        ly = kdb.Layout()
+        ly.read(str(out / "gds" / f"{p.name}.gds"))
+        top = ly.top_cell()
+        assert top.name == p.name
+        assert (top.bbox().left, top.bbox().bottom) == (0, 0)
+
+
+def test_views_say_generated_and_by_what(out):
+    files = sorted((out / "spice").glob("*.spice")) + sorted((out / "lef").glob("*.lef"))
+    assert len(files) == 2 * len(listed())
+    for f in files:
+        first = f.read_text().splitlines()[0]
+        assert "generated" in first, f.name
+        assert "cotmatchgen" in first, f.name
+
+
+def test_toml_cells_equal_catalog():
+    cfg = tomllib.loads((ROOT / "signoff" / "cotmatch.toml").read_text())
+    assert cfg["library"]["cells"] == [p.name for p in listed()]

@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 
-.PHONY: all build views test pytest signoff pending clean
+.PHONY: all build views test pytest signoff pending clean pictures
 
 all: views
 
@@ -30,3 +30,10 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# Layout pictures for the design notes (generated; committed with this generator).
+PICTURES := docs/img/cnci.png
+pictures: build
+	mkdir -p docs/img
+	for p in $(PICTURES); do c=$$(basename $$p .png); \
+	  klayout -zz -rd gds=build/gds/$$c.gds -rd png=$$p -r cotmatchgen/views/picture.py || exit 1; done

@@ -48,6 +48,8 @@ Xdut VDD VSS VDDI GF NOUT SW1 CK CKB cnci
 set num_threads=1
 tran 0.1n 225n 0 0.1n
 set tran_plot = $curplot
+* meas prints its own results too: iscc_amp (A), t_settle_s (s), gf_sw1 and gf_hold (V) are
+* steps towards the figures, in SI units.
 * auto-zero: settled V(GF) = V(NOUT) and the supply current at its end
 meas tran v_inv find v(gf) at=105n
 meas tran iscc_amp find i(vddi_m) at=105n

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 from .primitives.base import Primitive
 from .cells.cnci import Cnci
+from .primitives.caparray import CapArray
 from .primitives.mos import HvMos
 from .primitives.switch import MosSwitch
 
@@ -23,5 +24,7 @@ def listed() -> list[Primitive]:
         MosSwitch("p", 1.0, 0.5, dummy=True, ring=True),
         MosSwitch("tg", 1.0, 0.6, dummy=True),
         Cnci(),
+        CapArray(tuple((f"C{i}", 1) for i in range(9)), cell_name="caparray9"),
+        CapArray((("A", 1), ("B", 1), ("C", 1), ("D", 1)), cell_name="caparray4"),
 
     ]

@@ -26,6 +26,22 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
     "Substrate": (40, 0),
@@ -62,6 +78,17 @@ RULES: dict[str, int] = {
     "M2.c1": 50,     # Metal2 end-cap enclosure of Via1 (5.17)
     "M2.d": 144000,  # Metal2 area, nm2 (5.17)
     "M2.e": 240,     # Metal2 space, wide lines (5.17)
+    "M4.a": 200,     # Metal4 width (5.17)
+    "M4.b": 210,     # Metal4 space (5.17)
+    "M4.d": 144000,  # Metal4 area, nm2 (5.17)
+    "V4.a": 190,     # Via4 width, min and max (5.20)
+    "V4.b": 220,     # Via4 space (5.20)
+    "M5.b": 210,     # Metal5 space (5.17)
+    "M5.e": 240,     # Metal5 space, lines wider than 0.39 um (5.17)
+    "MIM.a": 1140,   # MIM width (6.11)
+    "MIM.b": 600,    # MIM space (6.11)
+    "MIM.c": 600,    # Metal5 enclosure of MIM (6.11)
+    "MIM.f": 1300000,  # MIM area per device, nm2 (6.11)
     "pSD.c": 180,    # pSD enclosure of P+Activ in NWell (5.10)
     "pSD.c1": 30,    # pSD enclosure of P+Activ in PWell (5.10)
     "pSD.i1": 400,   # pSD enclosure of PFET gate inside ThickGateOx (5.10)
@@ -79,6 +106,13 @@ SD_INNER = 380        # Activ between two gates of one device
 NMOS_TGO = (270, 520)  # ThickGateOx enclosure of Activ, x and y, nmosHV
 PMOS_PSD = (180, 400)  # pSD enclosure of Activ, x and y, pmosHV
 PMOS_NWELL = 620       # NWell and ThickGateOx enclosure of Activ, pmosHV
+
+# Unit cap_cmim of the SG13_dev cmim PCell (kit notes): Vmim cuts 420 nm, TopMetal1 over them.
+VMIM = 420
+VMIM_EDGE = 765       # MIM edge to the first Vmim (as the cmim PCell draws a 3.215 um unit)
+VMIM_SPACE = 840
+CMIM_AREA_FF_UM2 = 1.5   # SG13G2 Process Specification, Section 2.12 (1.35 to 1.65)
+CMIM_PERIM_FF_UM = 0.04  # 40 aF/um of perimeter, same section
 
 # Drawing choices of this project (not kit rules), in nm.
 NWELL_TIE_ENC = RULES["NW.e1"]  # NWell enclosure of the n+ ring's Activ

@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from .. import draw
 
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 SUPPLY = {"VDD": "POWER", "VDDI": "POWER", "VSS": "GROUND"}
 
 

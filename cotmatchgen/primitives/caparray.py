@@ -74,10 +74,10 @@ class CapArray(Primitive):
 
     def __post_init__(self) -> None:
         tech.check_kit(self.kit)
-        w = check_um("w", self.w, tech.RULES["MIM.a"] / 1000, 75.0)
-        lv = check_um("l", self.l, tech.RULES["MIM.a"] / 1000, 75.0)
-        if w * lv < tech.RULES["MIM.f"]:
-            raise ValueError(f"w x l: {self.w} x {self.l} um2 is below the MIM area bound 1.3 um2")
+        # one Vmim cut with the cmim PCell's 765 nm from each MIM edge: 1.95 um (above MIM.a)
+        side_min = (2 * tech.VMIM_EDGE + tech.VMIM) / 1000
+        check_um("w", self.w, side_min, 75.0)
+        check_um("l", self.l, side_min, 75.0)
         if not self.weights:
             raise ValueError("weights: empty; at least one weight is needed")
         names = [n for n, _ in self.weights]

@@ -24,6 +24,7 @@ class GuardRing(Primitive):
     inner_w: float       # um, clear inside
     inner_h: float       # um
     net: str = ""        # default: VSS for "sub", VDD for "nwell"
+    tgo: bool = True     # ThickGateOx over the ring and its inside (3.3 V devices inside)
     kit: str = tech.KIT
     cell_name: str = ""
 
@@ -35,10 +36,10 @@ class GuardRing(Primitive):
         check_um("inner_h", self.inner_h, 1.0, 500.0)
 
     @classmethod
-    def around(cls, kind: str, bb: kdb.Box, net: str = "") -> "GuardRing":
+    def around(cls, kind: str, bb: kdb.Box, net: str = "", tgo: bool = True) -> "GuardRing":
         """The ring whose inside clears `bb` by RING_CLEAR on every side."""
         c = 2 * tech.RING_CLEAR
-        return cls(kind, (bb.width() + c) / 1000, (bb.height() + c) / 1000, net)
+        return cls(kind, (bb.width() + c) / 1000, (bb.height() + c) / 1000, net, tgo)
 
     @property
     def ring_net(self) -> str:
@@ -46,7 +47,8 @@ class GuardRing(Primitive):
 
     @property
     def name(self) -> str:  # type: ignore[override]
-        return self.cell_name or (f"ring_{self.kind}_{tech.nm(self.inner_w)}x{tech.nm(self.inner_h)}")
+        return self.cell_name or (f"ring_{self.kind}_{tech.nm(self.inner_w)}x{tech.nm(self.inner_h)}"
+                                  + ("" if self.tgo else "_thin"))
 
     @property
     def ports(self) -> list[str]:
@@ -82,6 +84,7 @@ class GuardRing(Primitive):
         else:
             e = tech.NWELL_TIE_ENC
             draw.add(cell, "NWell", ob.enlarged(e, e))
-        e = max(tech.RULES["TGO.a"], tech.NWELL_TIE_ENC if self.kind == "nwell" else 0)
-        draw.add(cell, "ThickGateOx", ob.enlarged(e, e))
+        if self.tgo:
+            e = max(tech.RULES["TGO.a"], tech.NWELL_TIE_ENC if self.kind == "nwell" else 0)
+            draw.add(cell, "ThickGateOx", ob.enlarged(e, e))
         return [draw.Term(self.ring_net, "Metal1", sides[0])]

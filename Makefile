@@ -1,10 +1,10 @@
 # cotmatchgen flow. `make` builds every GDS, schematic netlist and LEF into build/ and renews
-# the committed views; `make test` runs pytest, then signoff on what was just built, then
-# prints the open items.
+# the committed views; `make test` runs pytest, the PCell comparison and the ring check, then signoff on
+# what was just built, then prints the open items.
 PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 
-.PHONY: all build views test pytest signoff pending clean pictures
+.PHONY: all build views test pytest pcells rings signoff pending clean pictures
 
 all: views
 
@@ -19,6 +19,10 @@ views: build
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The drawn devices against the kit's SG13_dev PCells (klayout -zz -r, KLAYOUT_PATH at the kit).
+pcells:
+	$(PYTHON) -m cotmatchgen check pcells
+
 signoff: build
 	signoff run $(CONFIG)
 
@@ -26,7 +30,10 @@ pending:
 	@echo "== open items (signoff/pending) =="
 	@grep -v '^#' signoff/pending
 
-test: pytest signoff pending
+rings: build
+	$(PYTHON) -m cotmatchgen check rings
+
+test: pytest pcells rings signoff pending
 
 clean:
 	rm -rf build

@@ -1,4 +1,8 @@
-"""python -m cotmatchgen build [OUT]: every listed cell's GDS, SPICE and LEF under OUT (build/)."""
+"""python -m cotmatchgen build [OUT]: every listed cell's GDS, SPICE and LEF under OUT (build/).
+python -m cotmatchgen check pcells [--device SPEC] [--gds PATH]: the drawn devices against the
+kit's SG13_dev PCells (cotmatchgen/checks/pcell_compare.py, run in klayout -zz -r).
+python -m cotmatchgen check rings [GDS ...]: every MOS gate in a closed guard ring of its kind
+(cotmatchgen/checks/rings.py); default: the listed cells' GDS under build/gds."""
 
 from __future__ import annotations
 
@@ -28,9 +32,29 @@ def build(out: Path) -> list[str]:
     return names
 
 
+CHECKS = ("pcells", "rings")
+CHECK_USAGE = ("usage: python -m cotmatchgen check pcells [--device SPEC] [--gds PATH]\n"
+               "       python -m cotmatchgen check rings [GDS ...]")
+
+
+def check(argv: list[str]) -> int:
+    """Run one named check; its exit code, or 2 for an unknown name."""
+    if not argv or argv[0] not in CHECKS:
+        got = f"unknown check {argv[0]!r}; " if argv else ""
+        print(f"{got}{CHECK_USAGE}", file=sys.stderr)
+        return 2
+    if argv[0] == "rings":
+        from .checks import rings
+        return rings.main(argv[1:])
+    from .checks.pcell_compare import launch
+    return launch(argv[1:])
+
+
 def main(argv: list[str]) -> int:
+    if argv and argv[0] == "check":
+        return check(argv[1:])
     if not argv or argv[0] not in ("build", "cells"):
-        print("usage: python -m cotmatchgen build [OUT] | cells", file=sys.stderr)
+        print("usage: python -m cotmatchgen build [OUT] | cells | check NAME", file=sys.stderr)
         return 2
     if argv[0] == "cells":
         print(" ".join(p.name for p in listed()))

@@ -1,0 +1,607 @@
+"""pcell_compare: the project's drawn devices against the kit's SG13_dev PCells (IHP SG13G2).
+
+Run inside KLayout, with KLAYOUT_PATH at the kit's klayout folder:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
+        klayout -zz -r cotmatchgen/checks/pcell_compare.py -rd root=REPO \\
+        [-rd "device=nmosHV w=1u l=0.6u ng=2"] [-rd gds=OUT.gds]
+
+or as `python3 -m cotmatchgen check pcells [--device SPEC] [--gds OUT.gds]`, which finds the kit
+folder, runs that command (`launch()` below) and returns its exit code.
+
+Devices. Without `device`, every device that the listed cells use (cotmatchgen/catalog.py,
+`listed()`): each HvMos, the devices of each MosSwitch (`devices(k)`), the devices inside each
+Cnci (mpck, mpneu, mnneu, mnck and sw1's devices), and the unit of each CapArray (w, l).
+Equal devices are compared once. Every kit device line of every listed cell's netlist
+(`.spice()`) must be one of them: a netlist device that is not compared fails the run. With
+`device`, one device given by its PCell and parameters, e.g. "cmim w=3.215u l=3.215u".
+
+Each device is drawn twice in one layout (technology "sg13g2"), side by side: the project's
+drawing (HvMos.draw_device: the device without ring; CapArray._unit: one unit with its own
+Metal5 plate) and the SG13_dev PCell (nmosHV, pmosHV, cmim) with the same parameters as
+strings ('1u'). Both are moved so that the lower-left corner of their Activ (MOS) or MIM
+(cap) is at (0, 0). Lengths are in nm, compared exactly.
+
+Compared, MOS (nmosHV, pmosHV):
+- channel (Activ AND GatPoly): the count of boxes; W (along y), L (along x) and the
+  lower-left corner of each; equal.
+- Activ outline (merged): equal.
+- GatPoly beyond Activ on the far side (below the Activ, away from the project's gate
+  contacts): x-span and depth of each end cap; equal. The contact side is not compared: the
+  project's gate reaches its own gate contact there (460 nm past the Activ, and a poly strap
+  that joins the fingers), by design.
+- ThickGateOx enclosure of Activ: at least the PCell's on each side (the project's Activ box,
+  grown by the PCell's four enclosures, lies inside the project's ThickGateOx).
+- pmosHV: pSD and NWell enclosure of Activ, at least the PCell's, as for ThickGateOx;
+  nSD over the Activ: none in both.
+- nmosHV: pSD, nSD and NWell over the Activ: none in both.
+- contact size: the set of Cont sizes (every contact of the device); equal (160 x 160 nm).
+Compared, cap_cmim (cmim):
+- MIM: the count of boxes and the box w x l; equal.
+- Vmim cut size: the set of cut sizes; equal (420 x 420 nm).
+- Metal5 enclosure of MIM: at least the PCell's on each side.
+Not compared (each printed with the reason, and with both values where they are short):
+contact count and positions, the project's gate contacts, Metal1 and Metal2 shapes, Via1, pin
+shapes, TEXT, HeatTrans, the pmosHV Substrate patch, the gate-contact side of GatPoly; for
+cmim the Vmim count and positions and TopMetal1.
+
+Fails (exit 1): a difference; a PCell that is not found or draws nothing (KLayout prints the
+PCell's own error above it); a parameter the PCell does not declare, or does not keep; a
+project device that cannot be drawn; the kit's technology or library missing; a netlist device
+left out; a crash (KLayout also exits 1 on an uncaught exception). Exit 0 only when every
+compared feature passed and nothing else failed. The launcher returns 1 when the kit folder or
+klayout is missing or klayout runs past 300 s, and 2 on an unknown option.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb  # works inside KLayout 0.30 (its own Python) and in plain Python
+
+ROOT = Path(__file__).resolve().parents[2]
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+KIT_SUBDIR = Path("ihp-sg13g2", "libs.tech", "klayout")
+TIMEOUT_S = 300
+MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim"}
+PARAMS = {"nmosHV": ("w", "l", "ng"), "pmosHV": ("w", "l", "ng"), "cmim": ("w", "l")}
+FAR = 100000  # nm: half-size of the window that cuts the poly below the Activ
+
+
+# ---------------------------------------------------------------------------------------------
+# Launcher (plain Python): find the kit folder and klayout, run this file inside KLayout.
+
+def kit_folder(env: dict[str, str]) -> tuple[str | None, str]:
+    """The kit's klayout folder (KLAYOUT_PATH, else $PDK_ROOT/ihp-sg13g2/libs.tech/klayout),
+    or None and the reason."""
+    if env.get("KLAYOUT_PATH"):
+        for p in env["KLAYOUT_PATH"].split(os.pathsep):
+            if Path(p, "tech", f"{TECHNOLOGY}.lyt").is_file():
+                return env["KLAYOUT_PATH"], ""
+        return None, (f"KLAYOUT_PATH={env['KLAYOUT_PATH']!r} holds no tech/{TECHNOLOGY}.lyt: "
+                      f"it is not the IHP SG13G2 kit's klayout folder")
+    if not env.get("PDK_ROOT"):
+        return None, "neither KLAYOUT_PATH nor PDK_ROOT is set: the kit's klayout folder is unknown"
+    k = Path(env["PDK_ROOT"]) / KIT_SUBDIR
+    if not Path(k, "tech", f"{TECHNOLOGY}.lyt").is_file():
+        return None, f"{k} holds no tech/{TECHNOLOGY}.lyt: the IHP SG13G2 kit is not at PDK_ROOT"
+    return str(k), ""
+
+
+def launch(argv: list[str], env: dict[str, str] | None = None) -> int:
+    """`check pcells [--device SPEC] [--gds PATH]`: run the comparison in klayout -zz -r and
+    return its exit code; 1 when it cannot run, 2 on a bad option."""
+    env = dict(os.environ if env is None else env)
+    extra: list[str] = []
+    args = list(argv)
+    while args:
+        opt = args.pop(0)
+        if opt in ("--device", "--gds") and args:
+            extra += ["-rd", f"{opt[2:]}={args.pop(0)}"]
+        else:
+            print(f"pcell_compare: unknown option {opt!r}; usage: check pcells "
+                  f"[--device 'nmosHV w=1u l=0.6u ng=1'] [--gds OUT.gds]", file=sys.stderr)
+            return 2
+    kit, why = kit_folder(env)
+    if kit is None:
+        print(f"pcell_compare: FAIL: {why}", file=sys.stderr)
+        return 1
+    exe = shutil.which("klayout", path=env.get("PATH"))
+    if exe is None:
+        print("pcell_compare: FAIL: klayout is not on PATH", file=sys.stderr)
+        return 1
+    env["KLAYOUT_PATH"] = kit
+    cmd = [exe, "-zz", "-r", str(Path(__file__).resolve()), "-rd", f"root={ROOT}"] + extra
+    try:
+        return subprocess.run(cmd, env=env, timeout=TIMEOUT_S).returncode
+    except subprocess.TimeoutExpired:
+        print(f"pcell_compare: FAIL: klayout did not finish in {TIMEOUT_S} s", file=sys.stderr)
+        return 1
+
+
+# ---------------------------------------------------------------------------------------------
+# The comparison (inside KLayout).
+
+@dataclass
+class Device:
+    pcell: str                      # nmosHV, pmosHV or cmim
+    params: dict[str, str]          # PCell parameters as strings
+    own: object = None              # HvMos, or (w_um, l_um) of a cap unit; None: cannot be drawn
+    why: str = ""                   # why `own` is None
+    used_by: list[str] = field(default_factory=list)
+
+    @property
+    def label(self) -> str:
+        return self.pcell + " " + " ".join(f"{k}={v}" for k, v in self.params.items())
+
+
+@dataclass
+class Result:
+    ok: bool
+    what: str
+    own: str
+    kit: str
+
+
+class Run:
+    def __init__(self) -> None:
+        self.failures = 0
+        self.compared = 0
+
+    def fail(self, msg: str) -> None:
+        self.failures += 1
+        print(f"FAIL    {msg}", flush=True)
+
+
+def _um(v_nm: int) -> str:
+    s = f"{v_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return f"{s}u"
+
+
+def _length_nm(s: str, name: str) -> int:
+    t = s.strip()
+    scale = {"u": 1000.0, "n": 1.0}.get(t[-1:]) if t else None
+    try:
+        if scale is None:
+            raise ValueError
+        v = float(t[:-1]) * scale
+    except ValueError:
+        raise ValueError(f"{name}: {s!r} is not a length in u or n") from None
+    return round(v)
+
+
+def _spec_device(spec: str, HvMos) -> Device:
+    """One device from 'PCELL k=v ...'; the project's device from the same values."""
+    words = spec.split()
+    if not words or words[0] not in PARAMS:
+        raise ValueError(f"device {spec!r}: the PCell must be one of {', '.join(PARAMS)}")
+    params: dict[str, str] = {}
+    for w in words[1:]:
+        k, eq, v = w.partition("=")
+        if not eq or k not in PARAMS[words[0]]:
+            raise ValueError(f"device {spec!r}: {w!r} is not one of "
+                             f"{', '.join(p + '=' for p in PARAMS[words[0]])}")
+        params[k] = v
+    missing = [k for k in PARAMS[words[0]] if k not in params]
+    if missing:
+        raise ValueError(f"device {spec!r}: {', '.join(missing)} not given")
+    dev = Device(words[0], params, used_by=["--device"])
+    try:
+        w = _length_nm(params["w"], "w") / 1000
+        l = _length_nm(params["l"], "l") / 1000
+        if words[0] == "cmim":
+            dev.own = (w, l)
+        else:
+            dev.own = HvMos("n" if words[0] == "nmosHV" else "p", w, l, fingers=int(params["ng"]))
+    except ValueError as e:
+        dev.why = str(e)
+    return dev
+
+
+def _catalog_devices(run: Run) -> list[Device]:
+    from cotmatchgen.catalog import listed
+    from cotmatchgen.cells.cnci import Cnci
+    from cotmatchgen.primitives.caparray import CapArray
+    from cotmatchgen.primitives.mos import HvMos
+    from cotmatchgen.primitives.switch import MosSwitch
+
+    found: dict[tuple, Device] = {}
+
+    def add_mos(d: HvMos, cell: str) -> None:
+        key = ("nmosHV" if d.kind == "n" else "pmosHV", d.w_nm, d.l_nm, d.fingers)
+        if key not in found:
+            found[key] = Device(key[0], {"w": _um(d.w_nm), "l": _um(d.l_nm), "ng": str(d.fingers)},
+                                own=d)
+        if cell not in found[key].used_by:
+            found[key].used_by.append(cell)
+
+    def add_switch(s: MosSwitch, cell: str) -> None:
+        for k in s.kinds:
+            for d in s.devices(k):
+                if d is not None:
+                    add_mos(d, cell)
+
+    for prim in listed():
+        cell = prim.name
+        if isinstance(prim, HvMos):
+            add_mos(prim, cell)
+        elif isinstance(prim, MosSwitch):
+            add_switch(prim, cell)
+        elif isinstance(prim, Cnci):
+            for d in (prim.mpck, prim.mpneu, prim.mnneu, prim.mnck):
+                add_mos(d, cell)
+            add_switch(prim.sw1, cell)
+        elif isinstance(prim, CapArray):
+            w, l = prim.w, prim.l
+            key = ("cmim", round(w * 1000), round(l * 1000))
+            if key not in found:
+                found[key] = Device("cmim", {"w": _um(key[1]), "l": _um(key[2])}, own=(w, l))
+            found[key].used_by.append(cell)
+        else:
+            run.fail(f"listed cell {cell} ({type(prim).__name__}): this check does not know its "
+                     f"devices; none of them is compared")
+        # every kit device of the cell's netlist must be among the compared devices
+        for line in prim.spice().splitlines():
+            toks = line.split()
+            if not toks or not toks[0].upper().startswith("X") or not any("=" in t for t in toks):
+                continue
+            first = next(i for i, t in enumerate(toks) if "=" in t)
+            model = toks[first - 1]
+            kv = dict(t.split("=", 1) for t in toks[first:])
+            if model not in MODELS:
+                run.fail(f"listed cell {cell}: netlist device {toks[0]} ({model}) has no PCell "
+                         f"comparison in this check")
+                continue
+            try:
+                if model == "cap_cmim":
+                    key = ("cmim", _length_nm(kv["w"], "w"), _length_nm(kv["l"], "l"))
+                else:
+                    key = (MODELS[model], _length_nm(kv["w"], "w"), _length_nm(kv["l"], "l"),
+                           int(kv.get("ng", "1")))
+            except (KeyError, ValueError) as e:
+                run.fail(f"listed cell {cell}: netlist line {line.strip()!r} not read: {e}")
+                continue
+            if key not in found:
+                run.fail(f"listed cell {cell}: netlist device {toks[0]} {model} "
+                         f"{' '.join(toks[first:])} is not among the drawn devices compared")
+    return list(found.values())
+
+
+def _region(cell, name: str):
+    """Every shape of the named layer (all layer indexes of that GDS number and datatype) in
+    the cell and below it, flat."""
+    from cotmatchgen import tech
+    num, dt = tech.LAYERS[name]
+    ly = cell.layout()
+    r = kdb.Region()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.layer == num and info.datatype == dt:
+            r.insert(cell.begin_shapes_rec(li))
+    return r
+
+
+def _boxes(region) -> list:
+    """Merged polygons as boxes, sorted by left then bottom; a polygon that is not a box is
+    kept as its bounding box and flagged by `_all_boxes`."""
+    return sorted((p.bbox() for p in region.merged().each()), key=lambda b: (b.left, b.bottom))
+
+
+def _all_boxes(region) -> bool:
+    return all(p.is_box() for p in region.merged().each())
+
+
+def _box_str(b) -> str:
+    return f"({b.left},{b.bottom};{b.right},{b.top})"
+
+
+def _outline_str(region) -> str:
+    polys = list(region.merged().each())
+    if not polys:
+        return "none"
+    if all(p.is_box() for p in polys):
+        return "; ".join("box " + _box_str(p.bbox()) for p in polys)
+    return f"{len(polys)} polygon(s): " + "; ".join(str(p) for p in polys)
+
+
+def _sizes(region) -> str:
+    s = sorted({(b.width(), b.height()) for b in (p.bbox() for p in region.each())})
+    return ", ".join(f"{w} x {h}" for w, h in s) + f" nm ({region.count()} cuts)" if s else "none"
+
+
+def _enclosure(inner_box, outer_region) -> tuple[int, int, int, int] | None:
+    """Enclosure of a box by a region's bounding box: left, bottom, right, top, in nm; None if
+    the layer is absent."""
+    if outer_region.is_empty():
+        return None
+    o = outer_region.bbox()
+    return (inner_box.left - o.left, inner_box.bottom - o.bottom, o.right - inner_box.right,
+            o.top - inner_box.top)
+
+
+def _enc_str(e) -> str:
+    return "absent" if e is None else "left {}, bottom {}, right {}, top {} nm".format(*e)
+
+
+def _at_least(what: str, own_inner, kit_inner, own_region, kit_region) -> Result:
+    """The project's inner box grown by the PCell's four enclosures must lie inside the
+    project's layer."""
+    ek = _enclosure(kit_inner, kit_region)
+    eo = _enclosure(own_inner, own_region)
+    if ek is None or min(ek) < 0 or not (kdb.Region(kit_inner) - kit_region).is_empty():
+        return Result(False, what + " (PCell's own enclosure not readable)", _enc_str(eo), _enc_str(ek))
+    grown = kdb.Box(own_inner.left - ek[0], own_inner.bottom - ek[1],
+                    own_inner.right + ek[2], own_inner.top + ek[3])
+    ok = (kdb.Region(grown) - own_region).is_empty()
+    return Result(ok, what + " (at least the PCell's)", _enc_str(eo), _enc_str(ek))
+
+
+def _aligned(cell, names: tuple[str, ...], anchor: str) -> dict:
+    regs = {n: _region(cell, n) for n in names}
+    a = regs[anchor]
+    if a.is_empty():
+        raise ValueError(f"no {anchor} drawn")
+    ll = a.bbox().p1
+    return {n: r.moved(-ll.x, -ll.y) for n, r in regs.items()}
+
+
+MOS_LAYERS = ("Activ", "GatPoly", "Cont", "ThickGateOx", "pSD", "nSD", "NWell", "HeatTrans", "Substrate")
+CAP_LAYERS = ("MIM", "Vmim", "Metal5", "TopMetal1")
+
+
+def _wl(b) -> str:
+    return "missing" if b is None else f"W {b.height()} x L {b.width()} nm"
+
+
+def _ll(b) -> str:
+    return "missing" if b is None else f"({b.left}, {b.bottom}) nm"
+
+
+def _caps(boxes: list) -> str:
+    return "; ".join(f"x {b.left}..{b.right}, {-b.bottom} nm below" for b in boxes) or "none"
+
+
+def _over(layer, activ) -> str:
+    r = layer & activ
+    return "none" if r.is_empty() else f"{r.area()} nm2"
+
+
+def _beyond_top(poly, activ_box) -> str:
+    r = poly & kdb.Region(kdb.Box(-FAR, activ_box.top, FAR, FAR))
+    return "none" if r.is_empty() else f"{r.bbox().top - activ_box.top} nm"
+
+
+def _centres(region) -> str:
+    return " ".join(f"({b.center().x},{b.center().y})" for b in _boxes(region)) or "none"
+
+
+def _same_sizes(own: str, kit: str) -> bool:
+    return kit != "none" and own.split(" nm")[0] == kit.split(" nm")[0]
+
+
+def compare_mos(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tuple[str, str]]]:
+    o = _aligned(own_cell, MOS_LAYERS, "Activ")
+    k = _aligned(kit_cell, MOS_LAYERS, "Activ")
+    res: list[Result] = []
+    ch_o = _boxes(o["Activ"] & o["GatPoly"])
+    ch_k = _boxes(k["Activ"] & k["GatPoly"])
+    res.append(Result(len(ch_o) == len(ch_k) and _all_boxes(o["Activ"] & o["GatPoly"]),
+                      "channel (Activ AND GatPoly): box count", str(len(ch_o)), str(len(ch_k))))
+    for i in range(max(len(ch_o), len(ch_k))):
+        bo = ch_o[i] if i < len(ch_o) else None
+        bk = ch_k[i] if i < len(ch_k) else None
+        both = bo is not None and bk is not None
+        res.append(Result(both and (bo.height(), bo.width()) == (bk.height(), bk.width()),
+                          f"channel {i + 1}: W x L", _wl(bo), _wl(bk)))
+        res.append(Result(both and bo.p1 == bk.p1, f"channel {i + 1}: lower-left from Activ's",
+                          _ll(bo), _ll(bk)))
+    ao, ak = o["Activ"].merged(), k["Activ"].merged()
+    act_o, act = ao.bbox(), ak.bbox()
+    res.append(Result((ao ^ ak).is_empty(), "Activ outline (merged)", _outline_str(ao),
+                      _outline_str(ak)))
+    below = kdb.Region(kdb.Box(-FAR, -FAR, FAR, 0))
+    cap_o, cap_k = _boxes(o["GatPoly"] & below), _boxes(k["GatPoly"] & below)
+    res.append(Result([(b.left, b.right, b.bottom) for b in cap_o]
+                      == [(b.left, b.right, b.bottom) for b in cap_k],
+                      "GatPoly end cap beyond Activ, far side (below)", _caps(cap_o), _caps(cap_k)))
+    res.append(_at_least("ThickGateOx enclosure of Activ", act_o, act, o["ThickGateOx"],
+                         k["ThickGateOx"]))
+    if dev.pcell == "pmosHV":
+        res.append(_at_least("pSD enclosure of Activ", act_o, act, o["pSD"], k["pSD"]))
+        res.append(_at_least("NWell enclosure of Activ", act_o, act, o["NWell"], k["NWell"]))
+        absent = ("nSD",)
+    else:
+        absent = ("pSD", "nSD", "NWell")
+    for n in absent:
+        res.append(Result((o[n] & ao).is_empty() and (k[n] & ak).is_empty(),
+                          f"{n} over Activ (none)", _over(o[n], ao), _over(k[n], ak)))
+    so, sk = _sizes(o["Cont"]), _sizes(k["Cont"])
+    res.append(Result(_same_sizes(so, sk) and sk.startswith("160 x 160 nm"), "contact size", so, sk))
+    skipped = [
+        ("GatPoly beyond Activ on the gate-contact side (above)",
+         f"project {_beyond_top(o['GatPoly'], act_o)}, PCell {_beyond_top(k['GatPoly'], act)}: "
+         f"the project's gate reaches its own gate contact there (and a poly strap joins the "
+         f"fingers), by design"),
+        ("contact count and positions",
+         f"project {(o['Cont'] & ao).count()} on Activ, PCell {(k['Cont'] & ak).count()} on Activ: "
+         f"the project draws its own contact rows; the kit's DRC deck checks them in signoff"),
+        ("gate contacts", f"project {(o['Cont'] - ao).count()}, PCell {(k['Cont'] - ak).count()}: "
+         f"the PCell has no gate contact"),
+        ("Metal1, Metal1.pin, Metal2, Via1", "wiring: the project's columns, gate strip, source "
+         "strap and drain join are its own"),
+        ("HeatTrans (51/0)", f"project {_outline_str(o['HeatTrans'])}, PCell "
+         f"{_outline_str(k['HeatTrans'])}: a marker over each gate; it does not shape the "
+         f"channel, implants or well"),
+        ("TEXT (63/0) and GatPoly.pin", "labels and pin shapes of the PCell"),
+    ]
+    if dev.pcell == "pmosHV":
+        skipped.append(("Substrate (40/0)", f"project {_outline_str(o['Substrate'])}, PCell "
+                        f"{_outline_str(k['Substrate'])}: a marker patch of the PCell, not drawn "
+                        f"by HvMos.draw_device"))
+    return res, skipped
+
+
+def compare_cap(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tuple[str, str]]]:
+    o = _aligned(own_cell, CAP_LAYERS, "MIM")
+    k = _aligned(kit_cell, CAP_LAYERS, "MIM")
+    res: list[Result] = []
+    mo, mk = _boxes(o["MIM"]), _boxes(k["MIM"])
+    wl = ["; ".join(f"w {b.width()} x l {b.height()} nm" for b in bs) or "none" for bs in (mo, mk)]
+    res.append(Result(len(mo) == len(mk) == 1 and _all_boxes(o["MIM"])
+                      and (mo[0].width(), mo[0].height()) == (mk[0].width(), mk[0].height()),
+                      "MIM box", wl[0], wl[1]))
+    so, sk = _sizes(o["Vmim"]), _sizes(k["Vmim"])
+    res.append(Result(_same_sizes(so, sk), "Vmim cut size", so, sk))
+    res.append(_at_least("Metal5 enclosure of MIM", o["MIM"].bbox(), k["MIM"].bbox(),
+                         o["Metal5"], k["Metal5"]))
+    skipped = [
+        ("Vmim count and positions",
+         f"project {_centres(o['Vmim'])}, PCell {_centres(k['Vmim'])} (centres, nm): the "
+         f"project spreads its own cuts; the kit's DRC deck checks them in signoff"),
+        ("TopMetal1", f"project {_outline_str(o['TopMetal1'])}, PCell {_outline_str(k['TopMetal1'])}: "
+         f"the project's top plate is one TopMetal1 sheet drawn by CapArray.draw over the whole "
+         f"array, not by the unit"),
+        ("pin shapes and TEXT", "labels of the PCell"),
+    ]
+    return res, skipped
+
+
+def _own_cell(ly, dev: Device):
+    from cotmatchgen.primitives.caparray import CapArray
+    cell = ly.create_cell(f"own_{dev.pcell}_" + "_".join(v for v in dev.params.values()))
+    if dev.pcell == "cmim":
+        w, l = dev.own  # type: ignore[misc]
+        CapArray((("U", 1),), w=w, l=l, ring=False)._unit(cell, 0, 0, plate=True)
+    else:
+        dev.own.draw_device(cell)  # type: ignore[union-attr]
+    if cell.is_empty():
+        raise ValueError("the project's drawing is empty")
+    return cell
+
+
+def _kit_cell(ly, dev: Device, run: Run):
+    lib = kdb.Library.library_by_name(LIBRARY, TECHNOLOGY) or kdb.Library.library_by_name(LIBRARY)
+    decl = lib.layout().pcell_declaration(dev.pcell)
+    if decl is None:
+        run.fail(f"{dev.label}: PCell {dev.pcell} is not in {LIBRARY}")
+        return None
+    names = {p.name for p in decl.get_parameters()}
+    bad = [n for n in dev.params if n not in names]
+    if bad:
+        run.fail(f"{dev.label}: PCell {dev.pcell} has no parameter {', '.join(bad)}")
+        return None
+    cell = ly.create_cell(dev.pcell, LIBRARY, dict(dev.params))
+    if cell is None:
+        run.fail(f"{dev.label}: PCell did not load (None)")
+        return None
+    if cell.is_empty() or cell.bbox().empty():
+        run.fail(f"{dev.label}: PCell drew nothing: it refused the parameters "
+                 f"(its error, if it gave one, is printed above)")
+        return None
+    kept = cell.pcell_parameters_by_name()
+    changed = [f"{n}={kept.get(n)!r}" for n, v in dev.params.items() if str(kept.get(n)) != v]
+    if changed:
+        run.fail(f"{dev.label}: PCell did not keep the parameters: {', '.join(changed)}")
+        return None
+    return cell
+
+
+def compare(ly, top, dev: Device, x: int, run: Run) -> int:
+    """Compare one device; place both beside each other at x in `top`; returns the next x."""
+    print(f"\n== {dev.label}   (used by: {', '.join(dev.used_by)})", flush=True)
+    kit = _kit_cell(ly, dev, run)
+    own = None
+    if dev.own is None:
+        run.fail(f"{dev.label}: the project's device is not drawn: {dev.why}")
+    else:
+        try:
+            own = _own_cell(ly, dev)
+        except ValueError as e:
+            run.fail(f"{dev.label}: the project's device is not drawn: {e}")
+    if kit is None or own is None:
+        return x
+    top.insert(kdb.CellInstArray(own.cell_index(), kdb.Trans(x - own.bbox().left, 0)))
+    y = own.bbox().top - kit.bbox().bottom + 3000  # the PCell above the project's drawing
+    top.insert(kdb.CellInstArray(kit.cell_index(), kdb.Trans(x - kit.bbox().left, y)))
+    fn = compare_cap if dev.pcell == "cmim" else compare_mos
+    results, skipped = fn(dev, own, kit)
+    for r in results:
+        run.compared += 1
+        if not r.ok:
+            run.failures += 1
+        print(f"{'PASS' if r.ok else 'FAIL'}    {r.what}: project {r.own}; PCell {r.kit}", flush=True)
+    for what, why in skipped:
+        print(f"not compared  {what}: {why}", flush=True)
+    return x + max(own.bbox().width(), kit.bbox().width()) + 3000
+
+
+def main_in_klayout(g: dict) -> int:
+    run = Run()
+    root = Path(g.get("root") or ROOT).resolve()
+    import pya
+    print(f"pcell_compare: IHP SG13G2, library {LIBRARY}, technology {TECHNOLOGY}; "
+          f"{pya.Application.instance().version()}; "
+          f"KLAYOUT_PATH={os.environ.get('KLAYOUT_PATH', '(not set)')}; repository {root}", flush=True)
+    if not kdb.Technology.has_technology(TECHNOLOGY):
+        run.fail(f"technology {TECHNOLOGY!r} is not loaded: KLAYOUT_PATH does not hold the IHP "
+                 f"SG13G2 kit's klayout folder")
+    if kdb.Library.library_by_name(LIBRARY) is None:
+        run.fail(f"library {LIBRARY!r} is not loaded: KLAYOUT_PATH does not hold the IHP SG13G2 "
+                 f"kit's klayout folder (libraries: {', '.join(kdb.Library.library_names())})")
+    if run.failures:
+        print(f"pcell_compare: FAIL: the kit is missing; nothing compared", flush=True)
+        return 1
+    sys.path.insert(0, str(root))
+    import cotmatchgen
+    if Path(cotmatchgen.__file__).resolve().parent != root / "cotmatchgen":
+        run.fail(f"cotmatchgen imported from {cotmatchgen.__file__}, not from {root}")
+        return 1
+    from cotmatchgen import draw
+    from cotmatchgen.primitives.mos import HvMos
+    spec = g.get("device")
+    if spec:
+        try:
+            devices = [_spec_device(spec, HvMos)]
+        except ValueError as e:
+            run.fail(str(e))
+            return 1
+    else:
+        devices = _catalog_devices(run)
+        if not devices:
+            run.fail("no device found in the listed cells")
+    ly = draw.new_layout()
+    ly.technology_name = TECHNOLOGY
+    top = ly.create_cell("pcell_compare")
+    x = 0
+    for dev in devices:
+        try:
+            x = compare(ly, top, dev, x, run)
+        except Exception as e:  # a crash in one device fails the run, the others still run
+            run.fail(f"{dev.label}: the comparison crashed: {type(e).__name__}: {e}")
+    if g.get("gds"):
+        ly.write(str(g["gds"]))
+        print(f"\nlayout with both drawings side by side: {g['gds']}", flush=True)
+    verdict = "PASS" if run.failures == 0 else "FAIL"
+    print(f"\npcell_compare: {verdict}: {len(devices)} devices, {run.compared} features compared, "
+          f"{run.failures} failures", flush=True)
+    return 0 if run.failures == 0 else 1
+
+
+def _in_klayout() -> bool:
+    try:
+        import pya
+    except ImportError:
+        return False
+    return hasattr(pya, "Application")
+
+
+if __name__ == "__main__":
+    if _in_klayout():
+        sys.exit(main_in_klayout(globals()))
+    sys.exit(launch(sys.argv[1:]))

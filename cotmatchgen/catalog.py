@@ -9,7 +9,10 @@ from __future__ import annotations
 from .primitives.base import Primitive
 from .cells.cnci import Cnci
 from .primitives.caparray import CapArray
+from .primitives.mirror import CurrentMirror, default_rref
 from .primitives.mos import HvMos
+from .primitives.pair import MatchedPair
+from .primitives.rppd import Rppd
 from .primitives.switch import MosSwitch
 
 
@@ -26,5 +29,11 @@ def listed() -> list[Primitive]:
         Cnci(),
         CapArray(tuple((f"C{i}", 1) for i in range(9)), cell_name="caparray9"),
         CapArray((("A", 1), ("B", 1), ("C", 1), ("D", 1)), cell_name="caparray4"),
-
+        Rppd(0.5, 10.0, 0, ring=True),
+        Rppd(0.5, 20.0, 1, ring=True),
+        MatchedPair("n", 2.0, 0.6, fingers=2, pattern="ABBA", ring=True),
+        MatchedPair("p", 2.0, 0.5, fingers=2, pattern="ABBA", ring=True),
+        MatchedPair("n", 1.0, 0.6, fingers=1, pattern="ABAB", ring=True),
+        CurrentMirror(ratio=20, ring=True),
+        CurrentMirror(ratio=20, ring=True, rref=default_rref()),
     ]

@@ -32,26 +32,89 @@ def test_current_tree_passes():
     assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: PASS")
     # both kinds, one and several fingers, and the cap unit are in the list
     for head in ("== nmosHV w=1u l=0.6u ng=1", "== nmosHV w=2u l=0.6u ng=2",
-                 "== pmosHV w=2u l=0.5u ng=1", "== pmosHV w=3u l=0.5u ng=3", "== cmim w=3.215u"):
+                 "== pmosHV w=2u l=0.5u ng=1", "== pmosHV w=3u l=0.5u ng=3", "== cmim w=3.215u",
+                 "== rppd w=0.5u l=10u b=0", "== rppd w=0.5u l=20u b=1"):
         assert head in out.stdout
     assert "not compared  Metal1" in out.stdout
+    # the rppd: the bent body's two segments and both heads, and what is left out
+    assert "PASS    segment 2: w x l: project w 500 x l 20000 nm; PCell w 500 x l 20000 nm" in out.stdout
+    assert ("PASS    head 2: width x length beyond the body: project w 500 x 430 nm beyond the "
+            "body; PCell w 500 x 430 nm beyond the body") in out.stdout
+    for skipped in ("Metal1 pads", "HeatRes (52/0)", "TEXT (63/0)"):
+        assert f"not compared  {skipped}:" in out.stdout
+
+
+def apply_fault(copy: Path, name: str) -> None:
+    """Apply tests/faults/NAME.patch to the copy of the package; fail if it does not apply."""
+    run = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
 
 
 def test_gate_5nm_longer_fails(tmp_path):
-    # Deliberate test bug, applied to a copy of the package only: every drawn gate 5 nm longer
-    # than l.
+    # the deliberate test bug tests/faults/gate_5nm_longer.patch, applied to a copy only
     shutil.copytree(ROOT / "cotmatchgen", tmp_path / "cotmatchgen",
                     ignore=shutil.ignore_patterns("__pycache__"))
-    mos = tmp_path / "cotmatchgen" / "primitives" / "mos.py"
-    src = mos.read_text()
-    old = 'draw.box(cell, "GatPoly", g, -tech.RULES["Gat.c"], g + l, wf + GATE_POLY_TOP)'
-    assert src.count(old) == 1, "the planted bug no longer applies to mos.py"
-    mos.write_text(src.replace(old, old.replace("g + l,", "g + l + 5,")))
+    apply_fault(tmp_path, "gate_5nm_longer")
     out = check("pcells", cwd=tmp_path)
     assert out.returncode != 0, out.stdout
     assert f"repository {tmp_path}" in out.stdout  # the copy was checked, not the repository
     assert "FAIL    channel 1: W x L: project W 1000 x L 605 nm; PCell W 1000 x L 600 nm" in out.stdout
     assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
+
+
+def test_rppd_head_5nm_longer_fails(tmp_path):
+    # the deliberate test bug tests/faults/rppd_head_longer.patch, applied to a copy only
+    shutil.copytree(ROOT / "cotmatchgen", tmp_path / "cotmatchgen",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    apply_fault(tmp_path, "rppd_head_longer")
+    out = check("pcells", cwd=tmp_path)
+    assert out.returncode != 0, out.stdout
+    assert f"repository {tmp_path}" in out.stdout  # the copy was checked, not the repository
+    bad = ("head 1: width x length beyond the body: project w 500 x 435 nm beyond the body; "
+           "PCell w 500 x 430 nm beyond the body")
+    assert f"FAIL    {bad}" in out.stdout
+    # only the heads fail: the body, contacts and implants still match
+    assert all(ln.startswith("FAIL    head ") for ln in fails(out)), fails(out)
+    assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
+
+
+def test_rppd_by_parameters_passes():
+    out = check("pcells", "--device", "rppd w=1u l=5u b=1")
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert "PASS    PolyRes body: segment and bend count: project 2 and 1; PCell 2 and 1" in out.stdout
+
+
+@pytest.mark.parametrize("spec,says", [
+    # one bend past the project's bound: the PCell draws it, the project refuses it
+    ("rppd w=0.5u l=10u b=2", "rppd w=0.5u l=10u b=2: the project's device is not drawn: "
+                              "bends: 2 is above the bound 1"),
+    ("rppd w=0.5u l=10u b=x", "rppd w=0.5u l=10u b=x: the project's device is not drawn: "
+                              "b: 'x' is not a whole number"),
+])
+def test_rppd_refused_parameter_fails(spec, says):
+    out = check("pcells", "--device", spec)
+    assert out.returncode != 0, out.stdout
+    assert f"FAIL    {says}" in out.stdout
+    assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
+
+
+def test_rppd_held_in_a_field_is_found():
+    from dataclasses import dataclass
+
+    from cotmatchgen.checks.pcell_compare import _held
+    from cotmatchgen.primitives.base import Primitive
+    from cotmatchgen.primitives.rppd import Rppd
+
+    @dataclass(frozen=True)
+    class Holder(Primitive):
+        rref: Rppd | None = None
+        parts: tuple = ()
+
+    a, b = Rppd(0.5, 10.0, 0, ring=True), Rppd(0.5, 20.0, 1)
+    held = _held(Holder(rref=a, parts=(b, Holder())), Primitive)
+    assert [x for x in held if isinstance(x, Rppd)] == [a, b]
+    assert _held(Holder(), Primitive)[1:] == []
 
 
 def test_one_device_by_parameters_passes():

@@ -11,16 +11,27 @@ folder, runs that command (`launch()` below) and returns its exit code.
 
 Devices. Without `device`, every device that the listed cells use (cotmatchgen/catalog.py,
 `listed()`): each HvMos, the devices of each MosSwitch (`devices(k)`), the devices inside each
-Cnci (mpck, mpneu, mnneu, mnck and sw1's devices), and the unit of each CapArray (w, l).
-Equal devices are compared once. Every kit device line of every listed cell's netlist
-(`.spice()`) must be one of them: a netlist device that is not compared fails the run. With
-`device`, one device given by its PCell and parameters, e.g. "cmim w=3.215u l=3.215u".
+Cnci (mpck, mpneu, mnneu, mnck and sw1's devices), the unit of each CapArray (w, l), and each
+Rppd: a listed Rppd, and an Rppd held in a dataclass field of a listed primitive (such as a
+reference resistor `rref`), found by walking the dataclass fields, and tuples and lists in
+them, down through every dataclass met. The strip of a MatchedPair or a CurrentMirror is
+compared as the one HvMos of all its gates (dummies included) from which draw_strip takes its
+Activ, gates and S/D columns; the netlist devices of such a cell are fingers of that strip and
+count as compared when their finger width and length are the strip's. The strips' own wiring
+(which gate joins which column) is not compared here: LVS judges it in signoff. A listed
+primitive of any other type still fails as
+unknown, even when an Rppd is found in it. Equal devices are compared once. Every kit device
+line of every listed cell's netlist (`.spice()`) must be one of them: a netlist device that
+is not compared fails the run. With `device`, one device given by its PCell and parameters,
+e.g. "cmim w=3.215u l=3.215u" or "rppd w=0.5u l=10u b=0".
 
 Each device is drawn twice in one layout (technology "sg13g2"), side by side: the project's
 drawing (HvMos.draw_device: the device without ring; CapArray._unit: one unit with its own
-Metal5 plate) and the SG13_dev PCell (nmosHV, pmosHV, cmim) with the same parameters as
-strings ('1u'). Both are moved so that the lower-left corner of their Activ (MOS) or MIM
-(cap) is at (0, 0). Lengths are in nm, compared exactly.
+Metal5 plate; Rppd.draw with ring=False) and the SG13_dev PCell (nmosHV, pmosHV, cmim, rppd)
+with the same parameters as strings ('1u'; rppd: w, l and b = bends; its ps is left at the
+PCell's default, 0.18 um, the project's PS). Both are moved so that the lower-left corner of
+their Activ (MOS), MIM (cap) or PolyRes bounding box (rppd) is at (0, 0). Lengths are in nm,
+compared exactly.
 
 Compared, MOS (nmosHV, pmosHV):
 - channel (Activ AND GatPoly): the count of boxes; W (along y), L (along x) and the
@@ -40,10 +51,29 @@ Compared, cap_cmim (cmim):
 - MIM: the count of boxes and the box w x l; equal.
 - Vmim cut size: the set of cut sizes; equal (420 x 420 nm).
 - Metal5 enclosure of MIM: at least the PCell's on each side.
+Compared, rppd (rppd, bends 0 or 1):
+- PolyRes body, merged: the polygon count and area; its bounding box; equal.
+- body segments: the merged body cut into horizontal slabs (klayout.db trapezoid
+  decomposition); a slab that shares an edge with two or more others is a bend, every other
+  slab a segment. The segment count and each segment's w x l; equal. Every slab must be a box.
+- heads: the GatPoly shapes, merged, with the body cut away. The head count; each head's width
+  x length beyond the body (w x 430 nm in the PCell); its x-span, its side (below or above
+  the body) and the y of its edge nearer the body; equal.
+- contacts: the set of Cont sizes (in the PCell w - 140 nm by 160 nm: 360 x 160 nm at
+  w = 0.5 um, 860 x 160 nm at w = 1 um); equal. The Cont count in each
+  head and in all; equal.
+- SalBlock enclosure of the body: at least the PCell's on each side (bounding boxes, as for
+  ThickGateOx).
+- pSD and EXTBlock cover of body and heads: at least the PCell's. The PCell's layer, aligned
+  on the body as above, must lie inside the project's layer, shape by shape (the PCell's
+  EXTBlock is notched beside the heads, so a bounding-box enclosure would misjudge it). The
+  bounding-box enclosures of body and heads are printed to read.
+- nSD over the body: none in both.
 Not compared (each printed with the reason, and with both values where they are short):
 contact count and positions, the project's gate contacts, Metal1 and Metal2 shapes, Via1, pin
 shapes, TEXT, HeatTrans, the pmosHV Substrate patch, the gate-contact side of GatPoly; for
-cmim the Vmim count and positions and TopMetal1.
+cmim the Vmim count and positions and TopMetal1; for rppd the contact positions, the Metal1
+pads, Metal1.pin, the HeatRes marker, the PCell's TEXT label and the substrate ring.
 
 Fails (exit 1): a difference; a PCell that is not found or draws nothing (KLayout prints the
 PCell's own error above it); a parameter the PCell does not declare, or does not keep; a
@@ -59,7 +89,7 @@ import os
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields, is_dataclass, replace
 from pathlib import Path
 
 import klayout.db as kdb  # works inside KLayout 0.30 (its own Python) and in plain Python
@@ -69,8 +99,9 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 KIT_SUBDIR = Path("ihp-sg13g2", "libs.tech", "klayout")
 TIMEOUT_S = 300
-MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim"}
-PARAMS = {"nmosHV": ("w", "l", "ng"), "pmosHV": ("w", "l", "ng"), "cmim": ("w", "l")}
+MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim", "rppd": "rppd"}
+PARAMS = {"nmosHV": ("w", "l", "ng"), "pmosHV": ("w", "l", "ng"), "cmim": ("w", "l"),
+          "rppd": ("w", "l", "b")}
 FAR = 100000  # nm: half-size of the window that cuts the poly below the Activ
 
 
@@ -130,9 +161,9 @@ def launch(argv: list[str], env: dict[str, str] | None = None) -> int:
 
 @dataclass
 class Device:
-    pcell: str                      # nmosHV, pmosHV or cmim
+    pcell: str                      # nmosHV, pmosHV, cmim or rppd
     params: dict[str, str]          # PCell parameters as strings
-    own: object = None              # HvMos, or (w_um, l_um) of a cap unit; None: cannot be drawn
+    own: object = None              # HvMos, Rppd, or (w_um, l_um) of a cap unit; None: not drawn
     why: str = ""                   # why `own` is None
     used_by: list[str] = field(default_factory=list)
 
@@ -176,7 +207,7 @@ def _length_nm(s: str, name: str) -> int:
     return round(v)
 
 
-def _spec_device(spec: str, HvMos) -> Device:
+def _spec_device(spec: str, HvMos, Rppd) -> Device:
     """One device from 'PCELL k=v ...'; the project's device from the same values."""
     words = spec.split()
     if not words or words[0] not in PARAMS:
@@ -197,6 +228,10 @@ def _spec_device(spec: str, HvMos) -> Device:
         l = _length_nm(params["l"], "l") / 1000
         if words[0] == "cmim":
             dev.own = (w, l)
+        elif words[0] == "rppd":
+            if not params["b"].isdigit():
+                raise ValueError(f"b: {params['b']!r} is not a whole number")
+            dev.own = Rppd(w, l, int(params["b"]))
         else:
             dev.own = HvMos("n" if words[0] == "nmosHV" else "p", w, l, fingers=int(params["ng"]))
     except ValueError as e:
@@ -208,10 +243,25 @@ def _catalog_devices(run: Run) -> list[Device]:
     from cotmatchgen.catalog import listed
     from cotmatchgen.cells.cnci import Cnci
     from cotmatchgen.primitives.caparray import CapArray
+    from cotmatchgen.primitives.base import Primitive
+    from cotmatchgen.primitives.mirror import CurrentMirror
     from cotmatchgen.primitives.mos import HvMos
+    from cotmatchgen.primitives.pair import MatchedPair
+    from cotmatchgen.primitives.rppd import Rppd
     from cotmatchgen.primitives.switch import MosSwitch
 
     found: dict[tuple, Device] = {}
+    # netlist devices drawn as fingers of one shared strip: (cell, model key, l nm, finger w nm)
+    strip_fingers: set[tuple] = set()
+
+    def add_strip(prim, kind: str, wf_nm: int, l_nm: int, cell: str) -> None:
+        """A MatchedPair or CurrentMirror strip: its Activ, gates and S/D columns are those of
+        one HvMos of all its gates (draw_strip builds them from that template), so that device
+        is compared; the netlist's devices are fingers of it."""
+        cols = prim.col_nets() if callable(prim.col_nets) else prim.col_nets
+        n = len(cols) - 1
+        add_mos(HvMos(kind, wf_nm * n / 1000, l_nm / 1000, fingers=n), cell)
+        strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
 
     def add_mos(d: HvMos, cell: str) -> None:
         key = ("nmosHV" if d.kind == "n" else "pmosHV", d.w_nm, d.l_nm, d.fingers)
@@ -227,8 +277,19 @@ def _catalog_devices(run: Run) -> list[Device]:
                 if d is not None:
                     add_mos(d, cell)
 
+    def add_rppd(r: Rppd, cell: str) -> None:
+        key = ("rppd", _nm_of_um(r.w), _nm_of_um(r.l), r.bends)
+        if key not in found:
+            found[key] = Device("rppd", {"w": _um(key[1]), "l": _um(key[2]), "b": str(r.bends)},
+                                own=replace(r, ring=False, cell_name=""))
+        if cell not in found[key].used_by:
+            found[key].used_by.append(cell)
+
     for prim in listed():
         cell = prim.name
+        for r in _held(prim, Primitive):
+            if isinstance(r, Rppd):
+                add_rppd(r, cell)
         if isinstance(prim, HvMos):
             add_mos(prim, cell)
         elif isinstance(prim, MosSwitch):
@@ -243,9 +304,17 @@ def _catalog_devices(run: Run) -> list[Device]:
             if key not in found:
                 found[key] = Device("cmim", {"w": _um(key[1]), "l": _um(key[2])}, own=(w, l))
             found[key].used_by.append(cell)
+        elif isinstance(prim, MatchedPair):
+            d = prim.device()
+            add_strip(prim, prim.kind, d.wf, d.l_nm, cell)
+        elif isinstance(prim, CurrentMirror):
+            d = prim.ref_device()
+            add_strip(prim, "p", d.wf, d.l_nm, cell)
+        elif isinstance(prim, Rppd):
+            pass  # added above
         else:
             run.fail(f"listed cell {cell} ({type(prim).__name__}): this check does not know its "
-                     f"devices; none of them is compared")
+                     f"devices; none of them is compared, other than an Rppd held in its fields")
         # every kit device of the cell's netlist must be among the compared devices
         for line in prim.spice().splitlines():
             toks = line.split()
@@ -261,16 +330,43 @@ def _catalog_devices(run: Run) -> list[Device]:
             try:
                 if model == "cap_cmim":
                     key = ("cmim", _length_nm(kv["w"], "w"), _length_nm(kv["l"], "l"))
+                elif model == "rppd":
+                    key = ("rppd", _length_nm(kv["w"], "w"), _length_nm(kv["l"], "l"),
+                           int(kv.get("b", "0")))
                 else:
                     key = (MODELS[model], _length_nm(kv["w"], "w"), _length_nm(kv["l"], "l"),
                            int(kv.get("ng", "1")))
             except (KeyError, ValueError) as e:
                 run.fail(f"listed cell {cell}: netlist line {line.strip()!r} not read: {e}")
                 continue
+            if key[0] in ("nmosHV", "pmosHV") and \
+                    (cell, key[0], key[2], key[1] // max(key[3], 1)) in strip_fingers:
+                continue  # fingers of a compared strip
             if key not in found:
                 run.fail(f"listed cell {cell}: netlist device {toks[0]} {model} "
                          f"{' '.join(toks[first:])} is not among the drawn devices compared")
     return list(found.values())
+
+
+def _nm_of_um(v_um: float) -> int:
+    return round(v_um * 1000)
+
+
+def _held(obj, base, seen: set[int] | None = None) -> list:
+    """`obj` itself if it is a `base`, and every `base` instance in its dataclass fields, in
+    tuples and lists there, and so on down; each object once."""
+    seen = set() if seen is None else seen
+    if id(obj) in seen:
+        return []
+    seen.add(id(obj))
+    out = [obj] if isinstance(obj, base) else []
+    if is_dataclass(obj) and not isinstance(obj, type):
+        for f in fields(obj):
+            out += _held(getattr(obj, f.name), base, seen)
+    elif isinstance(obj, (tuple, list)):
+        for item in obj:
+            out += _held(item, base, seen)
+    return out
 
 
 def _region(cell, name: str):
@@ -340,6 +436,19 @@ def _at_least(what: str, own_inner, kit_inner, own_region, kit_region) -> Result
                     own_inner.right + ek[2], own_inner.top + ek[3])
     ok = (kdb.Region(grown) - own_region).is_empty()
     return Result(ok, what + " (at least the PCell's)", _enc_str(eo), _enc_str(ek))
+
+
+def _covers(what: str, own_inner, kit_inner, own_region, kit_region) -> Result:
+    """The PCell's layer, both drawings aligned on the same anchor, must lie inside the
+    project's layer (shape by shape, so a notched layer is judged by its shape, not by its
+    bounding box). The bounding-box enclosures of the inner box are printed to read."""
+    eo, ek = _enclosure(own_inner, own_region), _enclosure(kit_inner, kit_region)
+    if kit_region.is_empty():
+        return Result(False, what + " (the PCell draws none)", _enc_str(eo), _enc_str(ek))
+    out = (kit_region - own_region).merged()
+    return Result(out.is_empty(), what + " (the PCell's shape inside the project's)",
+                  f"{_enc_str(eo)} (bounding box)",
+                  f"{_enc_str(ek)} (bounding box), {out.area()} nm2 of it outside the project's")
 
 
 def _aligned(cell, names: tuple[str, ...], anchor: str) -> dict:
@@ -472,12 +581,143 @@ def compare_cap(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tup
     return res, skipped
 
 
+RPPD_LAYERS = ("PolyRes", "GatPoly", "Cont", "SalBlock", "pSD", "EXTBlock", "nSD", "Metal1",
+               "Metal1.pin", "HeatRes")
+
+
+def _slabs(region) -> tuple[list, list, bool]:
+    """The merged region cut into horizontal slabs: (segments, bends, every slab a box). A
+    slab that shares an edge (not only a corner) with two or more others is a bend."""
+    slabs = []
+    for p in region.merged().each():
+        slabs += [t for t in p.decompose_trapezoids(kdb.Polygon.TD_simple)]
+    boxes = [t.bbox() for t in slabs]
+    all_boxes = all(t.is_box() for t in slabs)
+
+    def joined(a, b) -> bool:
+        c = a & b
+        return not c.empty() and max(c.width(), c.height()) > 0
+
+    segs, bends = [], []
+    for i, b in enumerate(boxes):
+        n = sum(1 for j, o in enumerate(boxes) if j != i and joined(b, o))
+        (bends if n >= 2 else segs).append(b)
+    key = lambda b: (b.left, b.bottom)  # noqa: E731
+    return sorted(segs, key=key), sorted(bends, key=key), all_boxes
+
+
+def _heads(gatpoly, body) -> list:
+    """The GatPoly beyond the body: merged, the body cut away; boxes left to right."""
+    return _boxes(gatpoly.merged() - body)
+
+
+def _head_place(h, body_box) -> str:
+    if h is None:
+        return "missing"
+    below = h.center().y < body_box.center().y
+    edge = h.top if below else h.bottom
+    return f"x {h.left}..{h.right} nm, {'below' if below else 'above'} the body, edge at y {edge} nm"
+
+
+def _head_size(h) -> str:
+    return "missing" if h is None else f"w {h.width()} x {h.height()} nm beyond the body"
+
+
+def _per_head(cont, heads) -> str:
+    n = [(cont & kdb.Region(h)).count() for h in heads]
+    return (", ".join(str(k) for k in n) or "no head") + f" ({cont.count()} in all)"
+
+
+def _texts(cell, name: str) -> str:
+    from cotmatchgen import tech
+    ly = cell.layout()
+    out = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) == tech.LAYERS[name]:
+            it = cell.begin_shapes_rec(li)
+            while not it.at_end():
+                if it.shape().is_text():
+                    out.append(repr(it.shape().text_string))
+                it.next()
+    return ", ".join(out) or "none"
+
+
+def compare_rppd(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tuple[str, str]]]:
+    o = _aligned(own_cell, RPPD_LAYERS, "PolyRes")
+    k = _aligned(kit_cell, RPPD_LAYERS, "PolyRes")
+    res: list[Result] = []
+    bo, bk = o["PolyRes"].merged(), k["PolyRes"].merged()
+    area = [f"{b.count()} polygon(s), {b.area()} nm2" for b in (bo, bk)]
+    res.append(Result(area[0] == area[1], "PolyRes body (merged): polygons and area", *area))
+    res.append(Result(bo.bbox() == bk.bbox(), "PolyRes body: bounding box",
+                      _box_str(bo.bbox()), _box_str(bk.bbox())))
+    so, bend_o, box_o = _slabs(bo)
+    sk, bend_k, box_k = _slabs(bk)
+    res.append(Result(box_o and box_k, "PolyRes body: every slab a box",
+                      "yes" if box_o else "no", "yes" if box_k else "no"))
+    res.append(Result(len(so) == len(sk) and len(bend_o) == len(bend_k),
+                      "PolyRes body: segment and bend count", f"{len(so)} and {len(bend_o)}",
+                      f"{len(sk)} and {len(bend_k)}"))
+    for i in range(max(len(so), len(sk))):
+        a = so[i] if i < len(so) else None
+        b = sk[i] if i < len(sk) else None
+        wl = ["missing" if x is None else f"w {x.width()} x l {x.height()} nm" for x in (a, b)]
+        res.append(Result(a is not None and b is not None and wl[0] == wl[1],
+                          f"segment {i + 1}: w x l", *wl))
+    ho, hk = _heads(o["GatPoly"], bo), _heads(k["GatPoly"], bk)
+    res.append(Result(len(ho) == len(hk) and _all_boxes(o["GatPoly"].merged() - bo),
+                      "heads (GatPoly beyond the body): count", str(len(ho)), str(len(hk))))
+    for i in range(max(len(ho), len(hk))):
+        a = ho[i] if i < len(ho) else None
+        b = hk[i] if i < len(hk) else None
+        both = a is not None and b is not None
+        res.append(Result(both and (a.width(), a.height()) == (b.width(), b.height()),
+                          f"head {i + 1}: width x length beyond the body", _head_size(a),
+                          _head_size(b)))
+        po, pk = _head_place(a, bo.bbox()), _head_place(b, bk.bbox())
+        res.append(Result(both and po == pk, f"head {i + 1}: place", po, pk))
+    zo, zk = _sizes(o["Cont"]), _sizes(k["Cont"])
+    res.append(Result(_same_sizes(zo, zk), "head contact size", zo, zk))
+    co, ck = _per_head(o["Cont"], ho), _per_head(k["Cont"], hk)
+    res.append(Result(co == ck, "contact count per head, left to right", co, ck))
+    res.append(_at_least("SalBlock enclosure of the body", bo.bbox(), bk.bbox(), o["SalBlock"],
+                         k["SalBlock"]))
+    dev_o = (bo + o["GatPoly"]).bbox()
+    dev_k = (bk + k["GatPoly"]).bbox()
+    for n in ("pSD", "EXTBlock"):
+        res.append(_covers(f"{n} cover of body and heads", dev_o, dev_k, o[n], k[n]))
+    res.append(Result((o["nSD"] & bo).is_empty() and (k["nSD"] & bk).is_empty(),
+                      "nSD over the body (none)", _over(o["nSD"], bo), _over(k["nSD"], bk)))
+    skipped = [
+        ("contact positions", f"project {_centres(o['Cont'])}, PCell {_centres(k['Cont'])} "
+         f"(centres, nm): size and count per head are compared; the kit's DRC deck checks the "
+         f"enclosures in signoff"),
+        ("Metal1 pads", f"project {_outline_str(o['Metal1'])}, PCell {_outline_str(k['Metal1'])}: "
+         f"the pads are wiring, where the cell's own Metal1 lands; the kit's DRC deck checks "
+         f"them and LVS the connection in signoff"),
+        ("Metal1.pin (8/2)", f"project {_outline_str(o['Metal1.pin'])}, PCell "
+         f"{_outline_str(k['Metal1.pin'])}: pin shapes; the project draws its pins on the top "
+         f"cell only (Primitive.gds)"),
+        ("HeatRes (52/0)", f"project {_outline_str(o['HeatRes'])}, PCell "
+         f"{_outline_str(k['HeatRes'])}: a marker over the body; the kit's LVS deck derives "
+         f"rppd from PolyRes, pSD and SalBlock without it"),
+        ("TEXT (63/0)", f"PCell label {_texts(kit_cell, 'TEXT')}, project "
+         f"{_texts(own_cell, 'TEXT')}: a label of the PCell"),
+        ("substrate ring", "Rppd(ring=True) draws a GuardRing around the device; the PCell "
+         "has none; the ring is not part of this comparison"),
+    ]
+    return res, skipped
+
+
 def _own_cell(ly, dev: Device):
     from cotmatchgen.primitives.caparray import CapArray
     cell = ly.create_cell(f"own_{dev.pcell}_" + "_".join(v for v in dev.params.values()))
     if dev.pcell == "cmim":
         w, l = dev.own  # type: ignore[misc]
         CapArray((("U", 1),), w=w, l=l, ring=False)._unit(cell, 0, 0, plate=True)
+    elif dev.pcell == "rppd":
+        replace(dev.own, ring=False).draw(cell)  # type: ignore[type-var]
     else:
         dev.own.draw_device(cell)  # type: ignore[union-attr]
     if cell.is_empty():
@@ -529,7 +769,7 @@ def compare(ly, top, dev: Device, x: int, run: Run) -> int:
     top.insert(kdb.CellInstArray(own.cell_index(), kdb.Trans(x - own.bbox().left, 0)))
     y = own.bbox().top - kit.bbox().bottom + 3000  # the PCell above the project's drawing
     top.insert(kdb.CellInstArray(kit.cell_index(), kdb.Trans(x - kit.bbox().left, y)))
-    fn = compare_cap if dev.pcell == "cmim" else compare_mos
+    fn = {"cmim": compare_cap, "rppd": compare_rppd}.get(dev.pcell, compare_mos)
     results, skipped = fn(dev, own, kit)
     for r in results:
         run.compared += 1
@@ -564,10 +804,11 @@ def main_in_klayout(g: dict) -> int:
         return 1
     from cotmatchgen import draw
     from cotmatchgen.primitives.mos import HvMos
+    from cotmatchgen.primitives.rppd import Rppd
     spec = g.get("device")
     if spec:
         try:
-            devices = [_spec_device(spec, HvMos)]
+            devices = [_spec_device(spec, HvMos, Rppd)]
         except ValueError as e:
             run.fail(str(e))
             return 1

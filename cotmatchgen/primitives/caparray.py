@@ -5,13 +5,15 @@ and C_P = 0.04 fF/um (SG13G2 Process Specification, Section 2.12; the same figur
 kit's model, cap_carea and CJSW). For a square unit of side a and C = 16 fF:
     1.5 a^2 + 0.16 a - 16 = 0  ->  a = (-0.16 + sqrt(0.16^2 + 4 x 1.5 x 16)) / 3 = 3.2131 um,
 on the 5 nm grid a = 3.215 um: 1.5 x 10.3362 + 0.16 x 3.215 = 15.504 + 0.514 = 16.018 fF
-(+0.11 %) at typical; 0.9 and 1.1 times that at the kit's bcs and wcs cap corners.
+(+0.11 %) at typical. The kit's bcs and wcs cap corners scale the area term only (cap_carea
+0.9 and 1.1 times): 14.468 fF and 17.569 fF.
 
 Shared plate. The top plate (the MIM layer, reached through Vmim) of every unit is one
 TopMetal1 sheet: that is the common node, GF in the detector. Each unit has its own Metal5
 bottom plate (MIM.c: 0.6 um around the MIM), so the bottom plates face the substrate and their
-substrate capacitance loads the input drivers, not GF; GF, on the top metal, sees the
-bottom plates below it and no other wire. The cost is the pitch: a + 2 x 0.6 um + 0.24 um
+substrate capacitance loads the input drivers, not GF; GF, on the top metal, sees mostly
+the bottom plates below it (the extracted caparray9 puts 3.1 fF of GF's wiring capacitance
+on the substrate, docs/caparray.md). The cost is the pitch: a + 2 x 0.6 um + 0.24 um
 (M5.e) = 4.655 um, against a + MIM.b = 3.815 um for one shared Metal5 plate, which would leave
 each top plate to escape on TopMetal1 at 1.64 um width and space (TM1.a, TM1.b) through a
 3.8 um grid, and would put the GF plate next to the substrate.
@@ -23,8 +25,11 @@ one-unit weights take the innermost sites, the first the centre site where the c
 `centroid_offsets()` gives each weight's centroid offset from the centre in um; a linear
 gradient g (relative change per um) moves a weight by g times that offset. Core sites left
 over are dummies. A ring of dummy units surrounds the core; all dummies have one bottom plate
-net, DUM (a Metal5 ring for the ring units), so that the level above chooses: DUM on GF adds
-nothing to GF, DUM on VSS makes the dummies part of C_P.
+net, DUM (a Metal5 ring for the ring units). DUM belongs on a quiet rail, VSS: the dummies are
+then part of C_P (16 units, 262.7 fF at typical in the extracted caparray9). DUM on GF would
+short the dummy MIMs but leave the ring plate's side coupling to the input plates and lines
+(0.2 fF to C0, about 1.1 fF to C1..C4, about 2.1 fF to C5..C8, extracted), which makes the
+weights unequal by about 11 %: not a usable choice.
 
 Routing. Each core unit's bottom plate drops through a Via4 to its own Metal4 line, which runs
 down under the array to a port on the array's bottom edge. Ports: GF on TopMetal1, one per

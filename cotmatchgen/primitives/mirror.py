@@ -1,0 +1,277 @@
+"""CurrentMirror: the PMOS current mirror that sets the detector's ramp current, with its
+reference optionally set by an rppd resistor.
+
+Circuit (sg13_hv_pmos; every source and body on VDD, the n-well ring's net):
+
+    MREF  N unit fingers, diode-connected: gate = drain = REF    (w = N x w_unit, ng = N)
+    MOUT  1 unit finger, gate REF, drain OUT                     (w = w_unit, ng = 1)
+    I_OUT = I_REF / N  (ratio N:1)
+    with rref:  rppd from REF to the port RB, body on VSS (its substrate ring)
+
+The reference device holds the N fingers and the output device the one finger: that is the
+way round that divides the reference current by N (architecture Section 2, design review
+finding 8: reference 20 to 50 uA, ramp current 0.5 to 1 uA). The reference branch is switched
+off between searches by SW4B; that switch belongs to the level above (it sits in series with
+RB), not to this primitive. A cascode is not drawn: `cascode=True` raises; the step-linearity
+rows decide whether one is needed (architecture Section 2). The dummies are part of the strip:
+`dummies=False` raises.
+
+Sizing (the default, CurrentMirror() with default_rref()):
+- The ramp current I_OUT is to be about 0.5 to 1 uA, at least 0.4 uA at ss, 3.0 V, 85 C (t8).
+  A 1:1 mirror would need about 4.6 Mohm (finding 8); ratio N = 20 brings R into 50 to 120 kohm.
+- I_REF = (VDD - |VGS|) / R. Each unit finger carries I_REF / N = 1 uA at the default, the
+  same current density in MREF and MOUT.
+- |VGS| of a w = 1 um, l = 1 um hv PMOS finger at 1 uA, diode-connected, from a schematic-level
+  ngspice operating point run for this issue (decks build/scratch_pm/sim/vgs_*.sp, not
+  committed): 0.876 V at tt 27 C, 0.892 V at ss 85 C, 0.855 V at ff -40 C. The formula uses
+  VGS_EST = 0.88 V.
+- R for I_REF = 21 uA at tt, 3.3 V: (3.3 V - 0.88 V) / 21 uA = 115 kohm. default_rref() is
+  Rppd(w=0.5, l=111.4, bends=1): leff = 2 x 111.4 + (2 / 1.85 x 0.506 + 0.18) = 223.53 um,
+  R = 260 ohm x 223.53 / 0.506 + 2 x 70 ohm = 115.0 kohm (Rppd.ohms(), typical).
+- Then I_REF = (3.3 - 0.88) V / 115.0 kohm = 21.0 uA and I_OUT = 1.05 uA (tt, 3.3 V).
+  At ss, 3.0 V, 85 C with the wcs rppd (286 ohm/sq: 126.5 kohm) and |VGS| = 0.892 V:
+  I_REF = 16.7 uA, I_OUT = 0.83 uA, above 0.4 uA. With the bcs rppd (234 ohm/sq:
+  103.5 kohm), 3.3 V and the ff -40 C |VGS| of 0.855 V: I_OUT = 1.18 uA. These are hand
+  figures from the formula; the rppd's temperature coefficient and the mirror's output
+  resistance are not in them. The mirror bench (issue 4, item 6) has not been run.
+
+Layout: one Activ strip of N + 4 gates, left to right: a dummy, N // 2 REF fingers, the OUT
+finger, a middle dummy, N - N // 2 REF fingers, a dummy. The OUT finger's drain column cannot
+be shared with a REF finger (their drains differ) nor, with one strip and shared columns, left
+open, so a third dummy stands beside it; the OUT finger then lies half a gate pitch from the
+centroid of the REF fingers (for N even). The dummies' gates are on VDD through a Metal1 line
+above the gates; their contacts sit 0.69 um above the Activ, clear of the REF gate bars. Every
+REF drain column runs up into its gate bar (the diode); the two REF bars join on Metal2 over the
+middle. The source columns run down to a Metal1 strap below the Activ. OUT is a Via1 on its
+column and a Metal2 stub down past the strap. With `ring` the strip stands in an n+ n-well ring
+(VDD) and the strap and the dummy line reach the ring. With `rref` the rppd stands below, turned
+to lie along x with its heads at the left, in its own p+ substrate ring without thick oxide
+(Rppd(ring=True)), 1.4 um Activ to Activ from the n-well ring (NW.f1: 0.62 um from the n-well
+edge, which lies 0.62 um outside the ring's Activ); REF runs on Metal2 from the left end of the
+REF line down to the PLUS head; MINUS is RB.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+
+import klayout.db as kdb
+
+from .. import draw, tech
+from .base import Primitive, check_int, um
+from .mos import GATE_M1, STRAP, COL_AREA_LEN, HvMos
+from .pair import H, LEVELS, draw_strip, gate_bar
+from .ring import GuardRing
+from .rppd import PS, RSH, Rppd
+
+RATIO_MAX = tech.FINGERS_MAX - 4   # the strip's N + 4 gates within HvMos's finger bound
+VGS_EST = 0.88          # V, |VGS| at 1 uA per 1/1 um finger (ngspice, tt 27 C; docstring)
+VDD_NOM = 3.3           # V
+BODY_M1 = (640, 900)    # the dummies' Metal1 line above the Activ top (their contacts 690..850)
+RING_GAP = 1400         # n-well ring outer Activ to the rppd's substrate ring outer Activ
+OUT_STUB = 400          # the OUT Metal2 stub reaches this far below the source strap
+
+
+def rref_for(ohms: float, w: float = 0.5, bends: int = 1) -> Rppd:
+    """The Rppd (in its own ring) whose typical value is nearest to `ohms`, l on the grid."""
+    weff = w + 0.006
+    rz = 2 * 35e-6 / (w * 1e-6)
+    leff = (ohms - rz) * weff / RSH["typ"]
+    seg = (leff - (2 / 1.85 * weff + PS / 1000) * bends) / (bends + 1)
+    return Rppd(w=w, l=round(seg / 0.005) * 0.005, bends=bends, ring=True)
+
+
+def default_rref() -> Rppd:
+    """The detector's reference resistor: about 115 kohm (docstring arithmetic)."""
+    return Rppd(w=0.5, l=111.4, bends=1, ring=True)
+
+
+@dataclass(frozen=True)
+class CurrentMirror(Primitive):
+    kind: str = "p"              # PMOS only
+    w_unit: float = 1.0          # um, one unit finger
+    l: float = 1.0               # um
+    ratio: int = 20              # N: REF fingers per OUT finger
+    dummies: bool = True         # dummies at both ends (and beside OUT); always drawn
+    ring: bool = False           # n-well ring around the strip (VDD)
+    rref: Rppd | None = None     # the reference resistor, REF to RB
+    cascode: bool = False        # not drawn: True raises
+    kit: str = tech.KIT
+    cell_name: str = ""
+
+    def __post_init__(self) -> None:
+        tech.check_kit(self.kit)
+        if self.kind != "p":
+            raise ValueError(f"kind: {self.kind!r} is not 'p'; this mirror is PMOS only")
+        check_int("ratio", self.ratio, 1, RATIO_MAX)
+        if self.dummies is not True:
+            raise ValueError(f"dummies: {self.dummies!r}; the strip is drawn with its dummies "
+                             f"only (True)")
+        if self.cascode:
+            raise ValueError("cascode: True is not drawn by this primitive (bound: False)")
+        if self.rref is not None:
+            if not isinstance(self.rref, Rppd):
+                raise ValueError(f"rref: {self.rref!r} is not an Rppd or None")
+            if self.rref.kit != self.kit:
+                raise ValueError(f"rref: kit {self.rref.kit!r} differs from {self.kit!r}")
+            if not self.ring:
+                raise ValueError("ring: False with rref; the rppd's body is its substrate "
+                                 "ring, so the mirror with rref is drawn with rings (True)")
+        self.ref_device()
+        self.out_device()
+
+    def ref_device(self) -> HvMos:
+        return HvMos("p", tech.nm(self.w_unit, "w_unit") * self.ratio / 1000, self.l,
+                     fingers=self.ratio, kit=self.kit)
+
+    def out_device(self) -> HvMos:
+        return HvMos("p", self.w_unit, self.l, fingers=1, kit=self.kit)
+
+    @property
+    def name(self) -> str:  # type: ignore[override]
+        if self.cell_name:
+            return self.cell_name
+        d = self.out_device()
+        s = f"mirrorp_w{d.w_nm / 1000:g}_l{d.l_nm / 1000:g}_r{self.ratio}".replace(".", "p")
+        if self.rref is not None:
+            s += "_" + replace(self.rref, ring=False, cell_name="").name
+        return s + ("_ring" if self.ring else "")
+
+    @property
+    def ports(self) -> list[str]:
+        return ["VDD", "OUT", "REF"] + (["RB", "VSS"] if self.rref is not None else [])
+
+    # sizing
+    def i_ref(self, vdd: float = VDD_NOM, vgs: float = VGS_EST, corner: str = "typ") -> float:
+        """I_REF = (VDD - |VGS|) / R, A, with R = rref.ohms(corner); needs rref."""
+        if self.rref is None:
+            raise ValueError("rref: None; I_REF is set outside this mirror")
+        return (vdd - vgs) / self.rref.ohms(corner)
+
+    def i_out(self, vdd: float = VDD_NOM, vgs: float = VGS_EST, corner: str = "typ") -> float:
+        """I_OUT = I_REF / N, A."""
+        return self.i_ref(vdd, vgs, corner) / self.ratio
+
+    # the strip
+    @property
+    def n_left(self) -> int:
+        return self.ratio // 2
+
+    def gate_nets(self) -> list[str]:
+        """dummy, REF x N//2, OUT finger (gate REF), middle dummy, REF x (N - N//2), dummy."""
+        nl, nr = self.n_left, self.ratio - self.n_left
+        return ["VDD"] + ["REF"] * (nl + 1) + ["VDD"] + ["REF"] * nr + ["VDD"]
+
+    def col_nets(self) -> list[str]:
+        """Net of each column (drain nets REF and OUT, source VDD)."""
+        nl, nr = self.n_left, self.ratio - self.n_left
+        cols = ["VDD"]
+        for k in range(1, nl + 3):   # left group: ends with VDD | OUT finger | OUT
+            d = nl + 2 - k
+            cols.append("OUT" if d == 0 else ("VDD" if d % 2 else "REF"))
+        for i in range(nr + 1):      # right group: starts on VDD after the middle dummy
+            cols.append("VDD" if i % 2 == 0 else "REF")
+        cols.append("VDD")
+        return cols
+
+    def spice_body(self) -> list[str]:
+        ref, out = self.ref_device(), self.out_device()
+        cols = self.col_nets()
+        nl = self.n_left
+        lines = [
+            ref.device_line("MREF", "REF", "REF", "VDD", "VDD"),
+            out.device_line("MOUT", "OUT", "REF", "VDD", "VDD"),
+            out.device_line("MDL", cols[1], "VDD", "VDD", "VDD"),
+            out.device_line("MDM", "OUT", "VDD", "VDD", "VDD"),
+            out.device_line("MDR", cols[-2], "VDD", "VDD", "VDD"),
+        ]
+        # the middle dummy sits between OUT (column nl + 2) and VDD (column nl + 3)
+        assert cols[nl + 2] == "OUT" and cols[nl + 3] == "VDD"
+        if self.rref is not None:
+            r = self.rref
+            lines.append(f"XRREF REF RB VSS rppd w={um(tech.nm(r.w))} l={um(tech.nm(r.l))} "
+                         f"b={r.bends} m=1")
+        return lines
+
+    def draw(self, cell: kdb.Cell) -> list[draw.Term]:
+        d = self.out_device()
+        wf, l = d.wf, d.l_nm
+        cols, gates = self.col_nets(), self.gate_nets()
+        dum = tuple(i for i, g in enumerate(gates) if g == "VDD")
+        s = draw_strip(cell, "p", wf, l, cols, "VDD", COL_AREA_LEN, high=dum)
+        c2 = tech.RULES["Cnt.a"] // 2
+        sb, st = STRAP[0] - s.ext, STRAP[1] - s.ext
+        vdd_cols = [s.cx[i] for i, c in enumerate(cols) if c == "VDD"]
+        strap = kdb.Box(vdd_cols[0] - c2, sb, vdd_cols[-1] + c2, st)
+        # REF bars: gates 1..nl+1 and nl+3..N+2, each over its REF drain columns too
+        nl = self.n_left
+        groups = [(1, nl + 1), (nl + 3, len(gates) - 2)]
+        bars = []
+        for a, b in groups:
+            bar = gate_bar(cell, s, a, b)
+            refs = [s.cx[i] for i in range(a, b + 2) if cols[i] == "REF"]
+            for x in refs:
+                draw.box(cell, "Metal1", x - c2, -s.ext, x + c2, wf + GATE_M1[1])
+            left = min([bar.left] + [x - c2 for x in refs])
+            right = max([bar.right] + [x + c2 for x in refs])
+            bars.append(draw.box(cell, "Metal1", left, bar.bottom, right, bar.top))
+        # REF: the two bars joined on Metal2 (via on the OUT finger's and the next REF gate)
+        xa, xb = s.mid(nl + 1), s.mid(nl + 3)
+        y_ref = wf + LEVELS[0]
+        for x in (xa, xb):
+            draw.via1(cell, x, y_ref)
+        ref_line = draw.box(cell, "Metal2", xa - H, y_ref - H, xb + H, y_ref + H)
+        # OUT: Via1 on its column, Metal2 stub down past the source strap
+        xo = s.cx[nl + 2]
+        yo = tech.snap((wf - s.ext) / 2)
+        draw.via1(cell, xo, yo)
+        out = draw.box(cell, "Metal2", xo - H, sb - OUT_STUB, xo + H, yo + H)
+        # dummies' gates: one Metal1 line over their high contacts
+        body = draw.box(cell, "Metal1", s.gx[0], wf + BODY_M1[0], s.gx[-1] + l, wf + BODY_M1[1])
+        terms = [draw.Term("OUT", "Metal2", out)]
+        if self.ring:
+            bb = draw.drawn_bbox(cell, ("Activ", "GatPoly", "Metal1", "Metal2", "pSD"))
+            ring = GuardRing.around("nwell", bb, net="VDD")
+            rt = ring.place(cell, kdb.Trans(bb.left - tech.RING_CLEAR, bb.bottom - tech.RING_CLEAR))
+            reach = tech.RING_CLEAR + tech.RING_W // 2
+            for bx in (strap, body):
+                draw.box(cell, "Metal1", bb.left - reach, bx.bottom, bb.right + reach, bx.top)
+            terms.insert(0, rt["VDD"][0])
+            if self.rref is not None:
+                terms += self._rref(cell, bb, ring, y_ref, ref_line)
+            else:
+                terms.append(draw.Term("REF", "Metal2", ref_line))
+        else:
+            # the dummy line down the left side to the source strap
+            x1 = vdd_cols[0] - c2 - tech.RULES["M1.b"]
+            x0 = x1 - tech.RULES["M1.a"]
+            draw.box(cell, "Metal1", x0, sb, x1, body.top)
+            draw.box(cell, "Metal1", x0, body.bottom, body.right, body.top)
+            terms.insert(0, draw.Term("VDD", "Metal1", draw.box(cell, "Metal1", x0, sb,
+                                                                strap.right, st)))
+            terms.append(draw.Term("REF", "Metal2", ref_line))
+        return terms
+
+    def _rref(self, cell: kdb.Cell, bb: kdb.Box, ring: GuardRing, y_ref: int,
+              ref_line: kdb.Box) -> list[draw.Term]:
+        """The rppd in its substrate ring below the n-well ring, turned to lie along x with its
+        heads at the left; REF on Metal2 from the left end of the REF line down to PLUS."""
+        r = replace(self.rref, ring=True, cell_name="")
+        sly = draw.new_layout()  # the layout owns the scratch cell: keep it alive
+        scratch = sly.create_cell("r")
+        replace(r, ring=False).draw(scratch)
+        rb = draw.drawn_bbox(scratch, ("GatPoly", "PolyRes", "Metal1", "pSD", "SalBlock"))
+        e = tech.RING_CLEAR + tech.RING_W
+        rot = kdb.Trans(kdb.Trans.R270, 0, 0)
+        r_outer = rb.enlarged(e, e).transformed(rot)
+        m_outer = bb.enlarged(e, e)
+        t = kdb.Trans(kdb.Trans.R270, m_outer.left - r_outer.left,
+                      m_outer.bottom - RING_GAP - r_outer.top)
+        rt = r.place(cell, t)
+        p = rt["PLUS"][0].box.center()
+        draw.via1(cell, p.x, p.y)
+        line = draw.wire(cell, "Metal2", [(ref_line.left + H, y_ref), (p.x, y_ref), (p.x, p.y)],
+                         tech.VIA_PAD)
+        return [draw.Term("REF", "Metal2", ref_line),
+                draw.Term("RB", "Metal1", rt["MINUS"][0].box),
+                draw.Term("VSS", "Metal1", rt["VSS"][0].box)]

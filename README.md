@@ -34,10 +34,18 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
 
 - `cotmatchgen/primitives`: `HvMos` (refuses NMOS l < 0.6 um and PMOS l < 0.5 um, the
   lengths from which the kit rates VGS to 3.3 V), `MosSwitch` (NMOS, PMOS or transmission
-  gate, optional half-size dummy), `GuardRing` (p+ substrate ring, n+ n-well ring).
+  gate, optional half-size dummy), `GuardRing` (p+ substrate ring, n+ n-well ring),
+  `CapArray` (unit cap_cmim in common centroid with a dummy ring, shared TopMetal1 top
+  plate; notes in `docs/caparray.md`), `Rppd` (the kit's rppd, straight or bent once).
 - `cotmatchgen/cells/cnci.py`: the clocked neuron inverter with its reset switch, laid out in
   two guard rings; bench `benches/cnci.sp`; notes in `docs/cnci.md`.
-- Committed views (generated; each file names its generator): `views/spice/`, `views/lef/`.
+- Own checks, run by `make test`: `python -m cotmatchgen check pcells` (each drawn device
+  against the kit's SG13_dev PCell, in `klayout -zz -r`) and `python -m cotmatchgen check
+  rings` (every MOS gate inside a closed guard ring of its kind).
+- Faults planted by signoff in a copy (`tests/faults/`): `cap_spacing` (caught by drc),
+  `ring_deleted` (caught by the ring check).
+- Committed views (generated; each file names its generator): `views/spice/`, `views/lef/`,
+  and the layout picture `docs/img/cnci.png` (`make pictures`).
 - Design notes: `docs/` (review table, CI budget, cell notes); the cases of the second review
   of the plan: `doc/design_review.rst`.
 

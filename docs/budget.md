@@ -11,7 +11,8 @@ A bench that outgrows its budget is made shorter, never its corners or samples.
 | bench | CPU s per run (extracted, tt) | runs per CI | CPU s per CI | landing |
 |---|---|---|---|---|
 | `cnci` (`benches/cnci.sp`: 225 ns transient and a 3,301-point DC sweep) | 0.90 (largest of 18; median 0.53) | 7 (the locked corners) | 6.3 | commit `8d979c8` |
-| **total** | | 7 | **6.3 of 3,000** | |
+| `caparray` (`benches/caparray.sp`: each input of `caparray9` stepped alone) | 0.55 (largest seen, `docs/caparray.md`) | 47 (7 corners, 40 samples of the stretch row) | 25.9 | issue 3 landing |
+| **total** | | 54 | **32.2 of 3,000** | |
 
 How the `cnci` figure was measured: `ngspice -b run.sp` on the deck that
 `signoff sim -j 1 --out build/signoff/cnci_sim_tt signoff/cotmatch.toml cnci --corner tt` wrote

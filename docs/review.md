@@ -4,7 +4,7 @@ One row per finding of *cotmatchgen — design review of the plan* (findings 1 t
 
 | # | finding | covered by | state |
 |---|---|---|---|
-| 1 | The floating gate leaves the rails; the HV devices are rated VGS <= 3.3 V only from NMOS L = 0.6 um and PMOS L = 0.5 um. | L bound: `HvMos` refuses NMOS l < 0.6 um and PMOS l < 0.5 um with a `ValueError`; `tests/test_primitives.py` builds each bound and raises at NMOS l = 0.595 um and PMOS l = 0.495 um. C_P: `CapArray` gives C_P two ways: a weight of several units in the core, or the dummy ring, whose bottom plates share the port DUM (DUM on VSS makes the 16 ring units of the detector's 3 x 3 array a C_P of 16 x 16.02 fF = 256 fF at typical; DUM on GF adds nothing). Its size is chosen with the schematic search bench. Rows `gf_range`, `gf_range_mc`: search bench figure `gf_margin_v`. | L bound built in this landing. C_P units built (issue 3: `CapArray`, `tests/test_caparray.py`, `docs/caparray.md`). C_P sizing and `gf_range` not built yet: sizing and rows in step 4, extracted figures in step 5. |
+| 1 | The floating gate leaves the rails; the HV devices are rated VGS <= 3.3 V only from NMOS L = 0.6 um and PMOS L = 0.5 um. | L bound: `HvMos` refuses NMOS l < 0.6 um and PMOS l < 0.5 um with a `ValueError`; `tests/test_primitives.py` builds each bound and raises at NMOS l = 0.595 um and PMOS l = 0.495 um. C_P: `CapArray` gives C_P two ways: a weight of several units in the core, or the dummy ring, whose bottom plates share the port DUM (DUM on VSS makes the 16 ring units of the detector's 3 x 3 array a C_P of 262.7 fF at typical, extracted, `docs/caparray.md`; DUM on GF is not usable: the ring plate's side coupling makes the input weights unequal by about 11 %). Its size is chosen with the schematic search bench. Rows `gf_range`, `gf_range_mc`: search bench figure `gf_margin_v`. | L bound built in this landing. C_P units built (issue 3: `CapArray`, `tests/test_caparray.py`, `docs/caparray.md`). C_P sizing and `gf_range` not built yet: sizing and rows in step 4, extracted figures in step 5. |
 | 2 | The half-size-capacitor fault cannot fail `fg_step`. | Steps predicted from the mean of the nine extracted input capacitors; a post-processor test with one capacitor halved; fault entries `half_cap_fg` and `half_cap_steps`. | Not built yet: capacitance reader and post-processor in step 4, fault entries in step 5. |
 | 3 | A false match at the start of compare. | Search bench figure `false_flags` at every corner and on 40 samples (rows `false_match`, `false_match_mc`). | Not built yet: XOR gate, output stage and search bench in step 4, extracted figures in step 5. Case 1 of the second review of the plan adds to it (`doc/design_review.rst`). |
 | 4 | The offset is measured where it does not act. | First figures: the `cnci` bench on the extracted `cnci` netlist prints `dv_sw1_mv` and `dv_ck_mv` (held-GF shift from the SW1 edge and from the clock edge) at the seven locked corners, in `docs/cnci.md`. Offset row: search bench figure `offset_mv` (rows `offset`, `offset_mc`) and its two second simulations. | First figures measured in this landing; no row judges them. Offset row not built yet: search bench in step 4, offset study in step 5. Case 2 of the second review of the plan moves the reading point (`doc/design_review.rst`). |

@@ -15,10 +15,10 @@ import pytest
 
 from cotmatchgen.benches import capread
 from cotmatchgen.catalog import listed
+from deck import Deck
 
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "caparray_small.spice"
-DECK = Path(__file__).resolve().parents[1] / "benches" / "caparray.sp"
 UNIT = 1.5 * 3.215 * 3.215 + 0.04 * 2 * (2 * 3.215)      # 16.0187375 fF at typical
 
 
@@ -186,24 +186,21 @@ def test_command_line(capsys, tmp_path):
 
 
 # the bench deck, read as text (signoff runs it)
-def _cards() -> list[str]:
-    lines = DECK.read_text().splitlines()
-    assert lines[0].strip() and lines[0][0] not in ".*+", "the first line is the title"
-    return [ln.strip() for ln in lines[1:] if ln.strip() and not ln.lstrip().startswith("*")]
+D = Deck("caparray.sp")
 
 
 def test_deck_instances_caparray9_in_its_port_order():
     prim = [p for p in listed() if p.name == "caparray9"]
     assert len(prim) == 1, "caparray9 is a listed cell"
-    inst = [ln.split() for ln in _cards() if ln[0] in "xX"]
+    inst = [ln.split() for ln in D.cards() if ln[0] in "xX"]
     assert inst == [["Xdut", *prim[0].ports, "caparray9"]]
 
 
 def test_deck_prints_every_figure_and_holds_no_models():
     figures = [f"c{i}_ff" for i in range(9)] + ["cdum_ff", "cunit_mean_ff", "cunit_spread_pct"]
-    printed = {w for ln in _cards() if ln.lower().startswith("print ") for w in ln.split()[1:]}
+    printed = {w for ln in D.cards() if ln.lower().startswith("print ") for w in ln.split()[1:]}
     assert not [f for f in figures if f not in printed]
-    for ln in _cards():
-        assert ln.split()[0].lower() not in (".lib", ".include", ".inc", ".subckt"), ln
-    assert any(re.search(r"\{vdd\}", ln) for ln in _cards()), "the steps are fed from {vdd}"
-    assert "set num_threads=1" in _cards()
+    assert D.copies("caparray9") == []
+    assert not [ln for ln in D.cards() if ln.split()[0].lower() == ".subckt"]
+    assert any(re.search(r"\{vdd\}", ln) for ln in D.cards()), "the steps are fed from {vdd}"
+    assert "set num_threads=1" in D.cards()

@@ -12,7 +12,8 @@ A bench that outgrows its budget is made shorter, never its corners or samples.
 |---|---|---|---|---|
 | `cnci` (`benches/cnci.sp`: 225 ns transient and a 3,301-point DC sweep) | 0.90 (largest of 18; median 0.53) | 7 (the locked corners) | 6.3 | commit `8d979c8` |
 | `caparray` (`benches/caparray.sp`: each input of `caparray9` stepped alone) | 0.55 (largest seen, `docs/caparray.md`) | 47 (7 corners, 40 samples of the stretch row) | 25.9 | issue 3 landing |
-| **total** | | 54 | **32.2 of 3,000** | |
+| `mirror` (`benches/mirror.sp`: a 1,501-point DC sweep of V(OUT), 0 V to 1.50 V) | 1.04 (largest of 24; median 0.59 and 0.63 in two sets of 12) | 8 (the locked corners; ss_85 again at 3.0 V for `mirror_i_min_3v0`) | 8.3 | issue 4 landing (measured at commit `6bd62fd`) |
+| **total** | | 62 | **40.5 of 3,000** | |
 
 How the `cnci` figure was measured: `ngspice -b run.sp` on the deck that
 `signoff sim -j 1 --out build/signoff/cnci_sim_tt signoff/cotmatch.toml cnci --corner tt` wrote
@@ -26,5 +27,13 @@ Runs per CI: signoff runs a bench only when a `[[spec]]` row uses one of its fig
 project's own row `cnci_vinv_check` (`cnci.v_inv_err_mv` within +-10 mV, the V_INV cross-check)
 uses the `cnci` bench, so CI runs it once at each of the 7 locked corners.
 
-Not measured yet: the mirror, search, charge, sense and latch benches (not built), the fault
+Not measured yet: the search, charge, sense and latch benches (not built), the fault
 entries' reruns, and a whole `.ci/run` on a 2-core machine (not run).
+
+How the `mirror` figure was measured (`docs/mirror.md`, "Bench CPU"): `ngspice -b run.sp` on the
+deck that `signoff sim -j 1 --out build/signoff/mirror_sim_tt build/scratch_mirror.toml mirror
+--corner tt` wrote (`build/signoff/mirror_sim_tt/spec/mirror/tt/run.sp`), with signoff's start-up
+file (`SPICE_USERINIT_DIR`, one thread), under `/usr/bin/time`, 24 runs one after another on an
+8-core AMD EPYC host shared with other jobs: user + system time 0.53 s to 1.04 s. The total uses
+the largest run. The bench runs 8 times per CI: the rows `mirror_i_min` (`mirror.i_ramp_ua` >=
+0.4 uA at the 7 locked corners) and `mirror_i_min_3v0` (the same at ss_85, 3.0 V) use it.

@@ -98,8 +98,8 @@ RULES: dict[str, int] = {
     "pSD.i1": 400,   # pSD enclosure of PFET gate inside ThickGateOx (5.10)
     "pSD.j1": 400,   # pSD space to NFET gate inside ThickGateOx (5.10)
     "NW.d1": 620,    # NWell space to external N+Activ inside ThickGateOx (5.1)
-    "NW.f1": 620,
-    "NW.e1": 620,    # NWell enclosure of an n+ tie inside ThickGateOx (5.1)    # NWell space to substrate tie in P+Activ inside ThickGateOx (5.1)
+    "NW.f1": 620,    # NWell space to substrate tie in P+Activ inside ThickGateOx (5.1)
+    "NW.e1": 620,    # NWell enclosure of an n+ tie inside ThickGateOx (5.1)
     "TGO.a": 270,    # ThickGateOx extension over Activ (5.7)
     "TGO.e": 860,    # ThickGateOx space (5.7)
 }

@@ -23,8 +23,9 @@ weight of several units takes point-symmetric pairs of sites (its centroid on th
 an odd count leaves one unit off its pair); a weight of one unit cannot be symmetric, so the
 one-unit weights take the innermost sites, the first the centre site where the core has one.
 `centroid_offsets()` gives each weight's centroid offset from the centre in um; a linear
-gradient g (relative change per um) moves a weight by g times that offset. Core sites left
-over are dummies. A ring of dummy units surrounds the core; all dummies have one bottom plate
+gradient g (relative change per um) moves a weight by g times that offset. The core must be
+full: the weights' units fill its columns x rows exactly (a core with empty sites is refused,
+so that every core site is a weight's unit). A ring of dummy units surrounds the core; all dummies have one bottom plate
 net, DUM (a Metal5 ring for the ring units). DUM belongs on a quiet rail, VSS: the dummies are
 then part of C_P (16 units, 262.7 fF at typical in the extracted caparray9). DUM on GF would
 short the dummy MIMs but leave the ring plate's side coupling to the input plates and lines
@@ -93,8 +94,6 @@ class CapArray(Primitive):
         if len(set(names)) != len(names):
             raise ValueError(f"weights: names repeat in {names}")
         check_int("cols", self.cols, 0, 40)
-        if self.cols and self.cols * self.rows < self.units:
-            raise ValueError(f"cols: {self.cols} columns do not hold {self.units} units")
         if self.ncols * self.rows != self.units:
             raise ValueError(f"cols: a core of {self.ncols} x {self.rows} sites leaves "
                              f"{self.ncols * self.rows - self.units} sites empty for {self.units} units; "

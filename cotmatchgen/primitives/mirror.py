@@ -19,7 +19,7 @@ rows decide whether one is needed (architecture Section 2). The dummies are part
 Sizing (the default, CurrentMirror() with default_rref()):
 - The ramp current I_OUT is to be about 0.5 to 1 uA, at least 0.4 uA at ss, 3.0 V, 85 C (t8).
   A 1:1 mirror would need about 4.6 Mohm (finding 8); ratio N = 20 brings R into 50 to 120 kohm.
-- I_REF = (VDD - |VGS|) / R. Each unit finger carries I_REF / N = 1 uA at the default, the
+- I_REF = (VDD - |VGS|) / R. Each unit finger carries I_REF / N = about 1.05 uA at the default, the
   same current density in MREF and MOUT.
 - |VGS| of a w = 1 um, l = 1 um hv PMOS finger at 1 uA, diode-connected, from a schematic-level
   ngspice operating point run for this issue (decks build/scratch_pm/sim/vgs_*.sp, not
@@ -33,7 +33,7 @@ Sizing (the default, CurrentMirror() with default_rref()):
   I_REF = 16.7 uA, I_OUT = 0.83 uA, above 0.4 uA. With the bcs rppd (234 ohm/sq:
   103.5 kohm), 3.3 V and the ff -40 C |VGS| of 0.855 V: I_OUT = 1.18 uA. These are hand
   figures from the formula; the rppd's temperature coefficient and the mirror's output
-  resistance are not in them. The mirror bench (issue 4, item 6) has not been run.
+  resistance are not in them. The mirror bench (issue 4, item 6) measures the extracted cell: docs/mirror.md.
 
 Layout: one Activ strip of N + 4 gates, left to right: a dummy, N // 2 REF fingers, the OUT
 finger, a middle dummy, N - N // 2 REF fingers, a dummy. The OUT finger's drain column cannot

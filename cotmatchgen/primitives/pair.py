@@ -11,7 +11,7 @@ order of the gates follows from the owners of the drain columns. Here the owners
 A, B, A, B, ... from the left, which gives the gate order A B B A A B B A ...
 
 - "ABBA" needs an even f. Device A then holds strip gates 1, 4, 5, 8, ... and B gates 2, 3, 6,
-  7, ...: the two sets are mirror images of each other about the centre of the strip, so the
+  7, ...: each set is symmetric about the centre of the strip on its own, so the
   channel centroids of A and B coincide in x (common centroid). A linear gradient along the
   strip shifts A and B by the same amount.
 - "ABAB" takes any f. For an even f it draws the same strip as ABBA (no other order exists with

@@ -4,7 +4,8 @@ Ring frame: the clear inside is (0, 0; inner_w, inner_h); the ring's Activ runs 
 RING_W wide, with contacts every RING_CONT_PITCH and Metal1 over the whole ring. The
 "sub" ring carries pSD over its Activ (pSD.c1 enclosure); the "nwell" ring sits in an
 n-well that fills the whole ring and its inside (NWell enclosure of the n+ tie:
-NWELL_TIE_ENC). Both are covered by ThickGateOx (TGO.a beyond the outer Activ edge), so the
+NWELL_TIE_ENC). Both are covered by ThickGateOx unless `tgo` is False (0.27 um beyond the outer Activ edge,
+TGO.a, for "sub"; 0.62 um, with the n-well, for "nwell"), so the
 3.3 V devices inside share one thick-oxide region.
 """
 

@@ -46,7 +46,8 @@ model: `CJ = cap_carea`, `CJSW = 40E-18`). For a square of side a and 16 fF:
 Corners. The kit's `cornerCAP.lib` scales `cap_carea` only: x0.9 in `cap_bcs`, x1.1 in
 `cap_wcs`. `CJSW` is 40 aF/um in every corner. The unit is therefore 14.4683 fF at bcs and
 17.5692 fF at wcs, not 0.9 and 1.1 times 16.0187 fF (14.4169 fF and 17.6206 fF) as the CapArray
-docstring says: +0.36 % and -0.29 % against the docstring. The model's TC1 = 3.6e-6 /K and
+docstring said before this note was written (+0.36 % and -0.29 %); the docstring now gives the
+area-only scaling. The model's TC1 = 3.6e-6 /K and
 TC2 = 2e-9 /K2 (TNOM 27 C) move the MIM part by -0.023 % at -40 C and +0.022 % at 85 C.
 
 ## Layout
@@ -245,8 +246,8 @@ the substrate 2.4122 fF. Centroid offsets (+-2.3275 um, +-2.3275 um) for all fou
 
 ## What the level above must know
 
-- **DUM on GF is not free.** The CapArray docstring and `docs/review.md` (finding 1) say that
-  DUM on GF adds nothing to GF. In the extracted netlist the DUM ring also couples to the
+- **DUM on GF is not free.** The CapArray docstring and `docs/review.md` (finding 1) said, before
+  this note, that DUM on GF adds nothing to GF; both now name VSS as DUM's rail. In the extracted netlist the DUM ring also couples to the
   inputs and to the substrate: 0.1864 fF (C0), 1.0888 fF to 1.1906 fF (C1 to C4), 2.0917 fF to
   2.1954 fF (C5 to C8), and 4.9536 fF to the substrate. With DUM on GF these join the weights:
   C0 16.693 fF to C6 18.720 fF at typical, a spread of 11.27 % (computed from the extracted

@@ -2,7 +2,7 @@
 
 Every length is an integer in database units of 1 nm. Rule names are those of the kit's
 KLayout DRC deck (main and extra rules); the values were read from the kit's rule
-documentation beside that deck (main_rules.md, extra_rules.md), which carries the SG13G2
+documentation beside that deck (its main-rules and extra-rules tables), which carries the SG13G2
 layout rules document's section numbers given here. The device geometry (S/D length, gate
 end cap) follows the SG13_dev PCells as listed in the project's kit notes.
 """

@@ -40,7 +40,7 @@ from typing import Iterator, Sequence
 
 from .. import tech
 
-CJSW_F_UM = 40e-18            # cmim_core CJSW: 40 aF per um of perimeter, at every corner
+CJSW_F_UM = tech.CMIM_PERIM_FF_UM * 1e-15  # cmim_core CJSW: 40 aF per um of perimeter, every corner
 MIN_SIDE_UM = tech.RULES["MIM.a"] / 1000   # 1.14 um, the kit's cmim_minLW
 MAX_DEVICE_FF = 8000.0        # 8 pF, the kit's cmim_maxC, at typical
 SUBSTRATE = "substrate"       # Magic's untied_substrate and the global 0

@@ -18,9 +18,9 @@ What it reads (klayout.db, each top cell flattened; layers from tech.LAYERS):
   holds the whole gate, with both distance limits below met.
 
 Distance limits. The kit's latch-up rules allow 20 um from any portion of the S/D Activ to
-its tie: LU.a for P+Activ in NWell to an nSD-NWell tie (the kit's DRC rule documentation,
-extra_rules.md), LU.b for N+Activ in PWell to a pSD-PWell tie (SG13G2 layout rules,
-Section 7.2, as listed in main_rules.md). Two figures are checked against them:
+its tie: LU.a for P+Activ in NWell to an nSD-NWell tie (the extra-rules table of the kit's
+KLayout DRC documentation), LU.b for N+Activ in PWell to a pSD-PWell tie (SG13G2 layout
+rules, Section 7.2, as the main-rules table of that documentation lists it). Two figures are checked against them:
 - NEAR_MAX_UM = 3.0 um: the least distance from the gate to the ring's inner edge. The
   project draws each ring RING_CLEAR (0.5 um, tech.py) outside the drawn box of the devices
   it holds (GuardRing.around), so a gate lies that 0.5 um plus the device's own S/D Activ,

@@ -140,7 +140,7 @@ Metal4 line to a port below the array.
 | parameter | unit | lower bound | upper bound | source of the bound |
 |---|---|---|---|---|
 | `weights` | (name, units) | one weight; units >= 1 | units <= 400; at most one weight of more than one unit | names: identifiers, not GF or DUM, no repeats. 400: the code names no rule. One weight of several units: its plates join on one Metal4 bar below the array |
-| `w`, `l` (unit MIM) | um | 1.95 | 75.0 | lower: one 0.42 um Vmim cut 0.765 um from each MIM edge, as the kit's cmim PCell draws it (above MIM.a, 1.14 um; SG13G2 layout rules, Section 6.11). Upper: the code names no rule; 75 um x 75 um is the kit's MIM.g, at most 5625 um2 of MIM per device (the kit's `extra_rules.md`). Default 3.215 um |
+| `w`, `l` (unit MIM) | um | 1.95 | 75.0 | lower: one 0.42 um Vmim cut 0.765 um from each MIM edge, as the kit's cmim PCell draws it (above MIM.a, 1.14 um; SG13G2 layout rules, Section 6.11). Upper: the code names no rule; 75 um x 75 um is the kit's MIM.g, at most 5625 um2 of MIM per device (the extra-rules table of the kit's KLayout DRC documentation). Default 3.215 um |
 | `cols` | 1 | 0 (the smallest near-square core) | 40 | the core must be full: columns x rows = units. Rows x 0.6 um (Metal4 line pitch) must fit under one column, w + 2 x 0.6 um (MIM.c): at most 7 rows at w = 3.215 um |
 | `ring` | - | | | `True` (default): a ring of dummy units, bottom plates on DUM |
 
@@ -174,7 +174,7 @@ without thick oxide, whose net VSS is the body.
 
 | parameter | unit | lower bound | upper bound | source of the bound |
 |---|---|---|---|---|
-| `w` | um | 0.5 | 10.0 | lower: the code names no rule; it equals the kit's Rppd.a, GatPoly width at least 0.50 um (the kit's `extra_rules.md`). Upper: the code names no rule |
+| `w` | um | 0.5 | 10.0 | lower: the code names no rule; it equals the kit's Rppd.a, GatPoly width at least 0.50 um (the extra-rules table of the kit's KLayout DRC documentation). Upper: the code names no rule |
 | `l` (each segment) | um | 0.5 | 200.0 | the code names no rule |
 | `bends` | 1 | 0 | 1 | the two forms whose geometry was read from the kit's PCell; the PCell moves the bottom bends of b >= 2 inside the body |
 | `ring` | - | | | `True`: p+ substrate ring, `tgo=False` |

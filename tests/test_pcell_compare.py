@@ -44,33 +44,29 @@ def test_current_tree_passes():
         assert f"not compared  {skipped}:" in out.stdout
 
 
-def apply_fault(copy: Path, name: str) -> None:
-    """Apply tests/faults/NAME.patch to the copy of the package; fail if it does not apply."""
-    run = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
+def planted(copy: Path, name: str):
+    """Copy the package to `copy`, apply the deliberate test bug tests/faults/NAME.patch to the
+    copy only, and run the check there; it must fail, on the copy."""
+    shutil.copytree(ROOT / "cotmatchgen", copy / "cotmatchgen",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    run = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+    out = check("pcells", cwd=copy)
+    assert out.returncode != 0, out.stdout
+    assert f"repository {copy}" in out.stdout  # the copy was checked, not the repository
+    return out
 
 
 def test_gate_5nm_longer_fails(tmp_path):
-    # the deliberate test bug tests/faults/gate_5nm_longer.patch, applied to a copy only
-    shutil.copytree(ROOT / "cotmatchgen", tmp_path / "cotmatchgen",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    apply_fault(tmp_path, "gate_5nm_longer")
-    out = check("pcells", cwd=tmp_path)
-    assert out.returncode != 0, out.stdout
-    assert f"repository {tmp_path}" in out.stdout  # the copy was checked, not the repository
+    out = planted(tmp_path, "gate_5nm_longer")
     assert "FAIL    channel 1: W x L: project W 1000 x L 605 nm; PCell W 1000 x L 600 nm" in out.stdout
     assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
 
 
 def test_rppd_head_5nm_longer_fails(tmp_path):
-    # the deliberate test bug tests/faults/rppd_head_longer.patch, applied to a copy only
-    shutil.copytree(ROOT / "cotmatchgen", tmp_path / "cotmatchgen",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    apply_fault(tmp_path, "rppd_head_longer")
-    out = check("pcells", cwd=tmp_path)
-    assert out.returncode != 0, out.stdout
-    assert f"repository {tmp_path}" in out.stdout  # the copy was checked, not the repository
+    out = planted(tmp_path, "rppd_head_longer")
     bad = ("head 1: width x length beyond the body: project w 500 x 435 nm beyond the body; "
            "PCell w 500 x 430 nm beyond the body")
     assert f"FAIL    {bad}" in out.stdout

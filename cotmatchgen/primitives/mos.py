@@ -26,6 +26,23 @@ STRAP = (-480, -180)  # source strap below the Activ (M1.b 180 from the drain co
 COL_AREA_LEN = 565    # a 160 nm column this long holds the Metal1 area M1.d
 
 
+def device_wells(cell: kdb.Cell, kind: str, ac: kdb.Box, ybot: int, ptop: int) -> None:
+    """Implant, well and thick oxide of HV devices on the Activ `ac`, as the kit's PCells
+    enclose it, stretched down to `ybot` (straps) and up to `ptop` (gate contacts): pSD,
+    NWell and ThickGateOx for a PMOS, ThickGateOx for an NMOS."""
+    wf = ac.height()
+    if kind == "p":
+        px, py = tech.PMOS_PSD
+        draw.box(cell, "pSD", ac.left - px, ac.bottom - py, ac.right + px,
+                 max(ac.top + py, ac.bottom + wf + GATE_POLY_TOP + 70))
+        e = tech.PMOS_NWELL
+        for lay in ("NWell", "ThickGateOx"):
+            draw.box(cell, lay, ac.left - e, ybot - e, ac.right + e, ptop + e)
+    else:
+        tx, ty = tech.NMOS_TGO
+        draw.box(cell, "ThickGateOx", ac.left - tx, ybot - ty, ac.right + tx, ptop + ty)
+
+
 def _name(prefix: str, **sizes: int) -> str:
     parts = [prefix] + [f"{k}{v / 1000:g}".replace(".", "p") for k, v in sizes.items()]
     return "_".join(parts)
@@ -152,21 +169,8 @@ class HvMos(Primitive):
                 h = tech.VIA_PAD // 2
                 m2 = draw.box(cell, "Metal2", drains[0][0] - h, yc - h, drains[-1][0] + h, yc + h)
                 terms.append(draw.Term("D", "Metal2", m2))
-        # implants, well and thick oxide
         ybot = (STRAP[0] if self.fingers > 1 else 0) - ext
-        if self.kind == "p":
-            px, py = tech.PMOS_PSD
-            draw.box(cell, "pSD", ac.left - px, ac.bottom - py, ac.right + px,
-                     max(ac.top + py, wf + GATE_POLY_TOP + 70))
-            e = tech.PMOS_NWELL
-            draw.box(cell, "NWell", ac.left - e, ybot - e,
-                     ac.right + e, wf + GATE_POLY_TOP + e)
-            draw.box(cell, "ThickGateOx", ac.left - e, ybot - e,
-                     ac.right + e, wf + GATE_POLY_TOP + e)
-        else:
-            tx, ty = tech.NMOS_TGO
-            draw.box(cell, "ThickGateOx", ac.left - tx, ybot - ty,
-                     ac.right + tx, wf + GATE_POLY_TOP + ty)
+        device_wells(cell, self.kind, ac, ybot, wf + GATE_POLY_TOP)
         return terms
 
     def core_bbox(self) -> kdb.Box:

@@ -47,7 +47,7 @@ import klayout.db as kdb
 
 from .. import draw, tech
 from .base import Primitive, check_int
-from .mos import GATE_CONT_Y, GATE_M1, GATE_POLY_TOP, STRAP, COL_AREA_LEN, HvMos
+from .mos import COL_AREA_LEN, GATE_CONT_Y, GATE_M1, GATE_POLY_TOP, STRAP, HvMos, device_wells
 from .ring import GuardRing
 
 PATTERNS = ("ABBA", "ABAB")
@@ -98,17 +98,7 @@ def draw_strip(cell: kdb.Cell, kind: str, wf: int, l: int, col_nets: list[str],
         draw.box(cell, "Metal1", x - c2, sb if net == source else -s.ext, x + c2, wf)
     src = [x for x, net in zip(cx, col_nets) if net == source]
     draw.box(cell, "Metal1", src[0] - c2, sb, src[-1] + c2, STRAP[1] - s.ext)
-    ptop = wf + (920 if high else GATE_POLY_TOP)
-    if kind == "p":
-        px, py = tech.PMOS_PSD
-        draw.box(cell, "pSD", ac.left - px, ac.bottom - py, ac.right + px,
-                 max(ac.top + py, wf + GATE_POLY_TOP + 70))
-        e = tech.PMOS_NWELL
-        for lay in ("NWell", "ThickGateOx"):
-            draw.box(cell, lay, ac.left - e, sb - e, ac.right + e, ptop + e)
-    else:
-        tx, ty = tech.NMOS_TGO
-        draw.box(cell, "ThickGateOx", ac.left - tx, sb - ty, ac.right + tx, ptop + ty)
+    device_wells(cell, kind, ac, sb, wf + (920 if high else GATE_POLY_TOP))
     return s
 
 

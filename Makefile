@@ -1,5 +1,5 @@
-# cotmatchgen flow. `make` builds every GDS, schematic netlist and LEF into build/ and renews
-# the committed views; `make test` runs pytest, the PCell comparison and the ring check, then signoff on
+# cotmatchgen flow. `make` builds every GDS, schematic netlist, LEF and generated bench deck
+# into build/ and renews the committed views and decks; `make test` runs pytest, the PCell comparison and the ring check, then signoff on
 # what was just built, then prints the open items.
 PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
@@ -15,6 +15,7 @@ views: build
 	rm -f views/spice/*.spice views/lef/*.lef
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+	cp build/benches/search.sp benches/search.sp
 
 pytest:
 	$(PYTHON) -m pytest -q

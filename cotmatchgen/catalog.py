@@ -1,13 +1,17 @@
 """The listed cells: every primitive instance that the cells use, on its own, and the cells.
 
-Each entry is built into build/gds, build/spice and build/lef by `python -m cotmatchgen build`
-and listed in signoff/cotmatch.toml.
+Each entry of listed() is built into build/gds, build/spice and build/lef by
+`python -m cotmatchgen build` and listed in signoff/cotmatch.toml. The cells of
+schematic_only() have no layout yet: only their SPICE netlist is built, and signoff judges their
+rows on the schematic (architecture, Section 8, step 4).
 """
 
 from __future__ import annotations
 
 from .primitives.base import Primitive
 from .cells.cnci import Cnci
+from .cells.detector import Detector
+from .cells.logic import Gate
 from .primitives.caparray import CapArray
 from .primitives.mirror import CurrentMirror, default_rref
 from .primitives.mos import HvMos
@@ -27,6 +31,7 @@ def listed() -> list[Primitive]:
         MosSwitch("p", 1.0, 0.5, dummy=True, ring=True),
         MosSwitch("tg", 1.0, 0.6, dummy=True),
         Cnci(),
+        Gate("xorsw", wn=0.5, ln=0.6, wp=0.5, lp=0.5),
         CapArray(tuple((f"C{i}", 1) for i in range(9)), cell_name="caparray9"),
         CapArray((("A", 1), ("B", 1), ("C", 1), ("D", 1)), cell_name="caparray4"),
         Rppd(0.5, 10.0, 0, ring=True),
@@ -37,3 +42,7 @@ def listed() -> list[Primitive]:
         CurrentMirror(ratio=20, ring=True),
         CurrentMirror(ratio=20, ring=True, rref=default_rref()),
     ]
+
+
+def schematic_only() -> list[Primitive]:
+    return [Detector(m=8)]

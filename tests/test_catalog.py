@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from cotmatchgen.catalog import listed
+from cotmatchgen.catalog import listed, schematic_only
 
 
 @pytest.fixture(scope="module")
@@ -39,9 +39,11 @@ def test_built_gds_top_cell_at_origin(out):
 
 def test_views_say_generated_and_by_what(out):
     files = sorted((out / "spice").glob("*.spice")) + sorted((out / "lef").glob("*.lef"))
-    assert len(files) == 2 * len(listed())
+    files += sorted((out / "benches").glob("*.sp"))
+    assert len(files) == 2 * len(listed()) + len(schematic_only()) + 1
     for f in files:
-        first = f.read_text().splitlines()[0]
+        # a deck's first line is its title; the note follows it
+        first = f.read_text().splitlines()[1 if f.suffix == ".sp" else 0]
         assert "generated" in first, f.name
         assert "cotmatchgen" in first, f.name
 
@@ -49,3 +51,13 @@ def test_views_say_generated_and_by_what(out):
 def test_toml_cells_equal_catalog():
     cfg = tomllib.loads((ROOT / "signoff" / "cotmatch.toml").read_text())
     assert cfg["library"]["cells"] == [p.name for p in listed()]
+
+
+def test_schematic_only_cells_have_a_netlist_and_no_layout(out):
+    for p in schematic_only():
+        assert (out / "spice" / f"{p.name}.spice").stat().st_size > 0
+        assert not (out / "gds" / f"{p.name}.gds").exists()
+    cfg = tomllib.loads((ROOT / "signoff" / "cotmatch.toml").read_text())
+    cells = {c["name"]: c for c in cfg.get("cell", [])}
+    for p in schematic_only():
+        assert cells[p.name]["layout"] == ""

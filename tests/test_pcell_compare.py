@@ -95,6 +95,38 @@ def test_rppd_refused_parameter_fails(spec, says):
     assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
 
 
+def listed_in_copy(copy: Path, line: str) -> subprocess.CompletedProcess:
+    """Copy the package to `copy`, list one more cell in the copy's catalog only, and run the
+    check there."""
+    shutil.copytree(ROOT / "cotmatchgen", copy / "cotmatchgen",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    cat = copy / "cotmatchgen" / "catalog.py"
+    text = cat.read_text()
+    for anchor in ("from .cells.cnci import Cnci\n", "        Cnci(),\n"):
+        assert anchor in text
+    text = text.replace("from .cells.cnci import Cnci\n",
+                        "from .cells.cnci import Cnci\nfrom .cells.logic import Gate\n")
+    cat.write_text(text.replace("        Cnci(),\n", f"        Cnci(),\n        {line},\n"))
+    out = check("pcells", cwd=copy)
+    assert f"repository {copy}" in out.stdout  # the copy was checked, not the repository
+    return out
+
+
+def test_listed_xor_gate_compares_its_strips(tmp_path):
+    out = listed_in_copy(tmp_path, 'Gate("xorsw", wn=0.5, ln=0.6, wp=0.5, lp=0.5)')
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert fails(out) == []
+    for head in ("== nmosHV w=3.5u l=0.6u ng=7", "== pmosHV w=2u l=0.5u ng=4",
+                 "== pmosHV w=1.5u l=0.5u ng=3"):
+        assert f"{head}   (used by: xorsw_n0p5x0p6_p0p5x0p5)" in out.stdout
+
+
+def test_listed_gate_without_layout_fails(tmp_path):
+    out = listed_in_copy(tmp_path, 'Gate("nand2")')
+    assert out.returncode != 0, out.stdout
+    assert any("(Gate): this check does not know its devices" in f for f in fails(out))
+
+
 def test_rppd_held_in_a_field_is_found():
     from dataclasses import dataclass
 

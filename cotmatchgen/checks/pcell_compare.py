@@ -17,7 +17,10 @@ reference resistor `rref`), found by walking the dataclass fields, and tuples an
 them, down through every dataclass met. The strip of a MatchedPair or a CurrentMirror is
 compared as the one HvMos of all its gates (dummies included) from which draw_strip takes its
 Activ, gates and S/D columns; the netlist devices of such a cell are fingers of that strip and
-count as compared when their finger width and length are the strip's. The strips' own wiring
+count as compared when their finger width and length are the strip's. A Gate of function xorsw
+(cells/xor.py) is compared the same way, strip by strip (cells/xor.py, strip_devices: one NMOS
+strip of 7 gates, PMOS strips of 4 and 3); a Gate of another function has no layout and fails
+as unknown. The strips' own wiring
 (which gate joins which column) is not compared here: LVS judges it in signoff. A listed
 primitive of any other type still fails as
 unknown, even when an Rppd is found in it. Equal devices are compared once. Every kit device
@@ -242,6 +245,8 @@ def _spec_device(spec: str, HvMos, Rppd) -> Device:
 def _catalog_devices(run: Run) -> list[Device]:
     from cotmatchgen.catalog import listed
     from cotmatchgen.cells.cnci import Cnci
+    from cotmatchgen.cells.logic import Gate
+    from cotmatchgen.cells.xor import strip_devices
     from cotmatchgen.primitives.caparray import CapArray
     from cotmatchgen.primitives.base import Primitive
     from cotmatchgen.primitives.mirror import CurrentMirror
@@ -310,6 +315,11 @@ def _catalog_devices(run: Run) -> list[Device]:
         elif isinstance(prim, CurrentMirror):
             d = prim.ref_device()
             add_strip(prim, "p", d.wf, d.l_nm, cell)
+        elif isinstance(prim, Gate) and prim.function == "xorsw":
+            # its strips, each built by draw_strip from the HvMos of all its gates
+            for kind, wf_nm, l_nm, n in strip_devices(prim):
+                add_mos(HvMos(kind, wf_nm * n / 1000, l_nm / 1000, fingers=n), cell)
+                strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
         elif isinstance(prim, Rppd):
             pass  # added above
         else:

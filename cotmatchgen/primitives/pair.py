@@ -73,11 +73,16 @@ class Strip:
 
 
 def draw_strip(cell: kdb.Cell, kind: str, wf: int, l: int, col_nets: list[str],
-               source: str, col_len: int = COL_AREA_LEN, high: tuple[int, ...] = ()) -> Strip:
+               source: str, col_len: int = COL_AREA_LEN, high: tuple[int, ...] = (),
+               wells_to_strap: bool = True) -> Strip:
     """One Activ strip of len(col_nets) - 1 gates of HvMos geometry, each gate with its own
     GatPoly and contact; columns on `source` reach down to the source strap, the others end
     at -ext. Gates listed in `high` have their contact 0.69 um above the Activ instead of
-    0.23 um (poly to 0.92 um). Implants, well and thick oxide as HvMos draws them."""
+    0.23 um (poly to 0.92 um). Implants, well and thick oxide as HvMos draws them; with
+    `wells_to_strap` False their lower edge is taken from the Activ's lower edge instead of
+    the strap's (the PCells' enclosures of the Activ: 0.52 um of ThickGateOx for an NMOS,
+    0.62 um of NWell and ThickGateOx for a PMOS); the strap's Metal1 needs neither, and a
+    cell that stacks rows saves the difference (cells/xor.py)."""
     n = len(col_nets) - 1
     tmpl = HvMos(kind, wf * n / 1000, l / 1000, fingers=n)
     gx, cx, ac = tmpl.gate_x(), tmpl.col_x(), tmpl.activ()
@@ -98,7 +103,8 @@ def draw_strip(cell: kdb.Cell, kind: str, wf: int, l: int, col_nets: list[str],
         draw.box(cell, "Metal1", x - c2, sb if net == source else -s.ext, x + c2, wf)
     src = [x for x, net in zip(cx, col_nets) if net == source]
     draw.box(cell, "Metal1", src[0] - c2, sb, src[-1] + c2, STRAP[1] - s.ext)
-    device_wells(cell, kind, ac, sb, wf + (920 if high else GATE_POLY_TOP))
+    device_wells(cell, kind, ac, sb if wells_to_strap else ac.bottom,
+                 wf + (920 if high else GATE_POLY_TOP))
     return s
 
 

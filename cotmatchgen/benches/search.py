@@ -1,0 +1,328 @@
+"""search: the figures of the search bench (benches/search.sp), read from the run's waveforms
+and the netlist it ran on. signoff runs it after each run of the deck as the bench's `post`:
+
+    python3 -m cotmatchgen.benches.search [--dir DIR] [--netlist FILE] [--vdd V] [--corner NAME]
+
+defaults from $SIGNOFF_DIR, $SIGNOFF_NETLIST, $SIGNOFF_VDD and $SIGNOFF_CORNER (or $SIGNOFF_CAP).
+It prints `name = value` lines, one per figure, and exits 1 with a message (no figure) when an
+input is missing or garbled or a search is missing from the waveforms. A search of DH >= 1
+whose OUT does not rise in the ramp (or is high already when the ramp starts) has no delay: the
+figures that need it (step_lo, step_hi, t8_ns, offset_mv) are printed as nan, which signoff
+counts as a failed figure, and missing_decisions counts such searches.
+
+Definitions (architecture, Section 1; the timing and the search list are
+cotmatchgen/model/phases.py's):
+- t(DH): from the fall of SW4B through VDD/2 to the first rise of OUT through VDD/2 in the same
+  search. For DH = 0 OUT rises in compare: t(0) is no ramp delay and no step.
+- step_lo, step_hi: in each cumulative order (up: bits 1..m on B = 0101..., down: bits m..1 on
+  B = 1010...), the steps t(k+1) - t(k), k = 1..m-1, over the order's mean step
+  (t(m) - t(1)) / (m - 1); step_lo is the least over both orders, step_hi the greatest.
+- t8_ns: the greater t(m) of the two orders.
+- fg_step_err_pct: every search's V(GF) is read in compare READ_COMPARE_OPEN_NS after SW3 starts
+  rising, with the G_i settled and the clock still off (no search has decided; design review,
+  finding 14). Steps: each bit toggled alone against the DH = 0 search of its word, and each
+  cumulative step k-1 -> k of both orders. Predicted: C / C_TOT x VDD, C the mean of the m + 1
+  input capacitors and C_TOT every capacitance on GF (cotmatchgen.benches.gfcap, from the
+  netlist the bench ran on). Error 100 |measured / predicted - 1|, the greatest over all steps.
+- offset_mv: for the DH = 1 search of each order (bit 1 of up, bit m of down), V(GF) settled in
+  compare (READ_COMPARE_SETTLED_NS, clock on, before the ramp) + C_i / C_TOT x VDD - V_trip -
+  C0 / C_TOT x dV(G0). dV(G0) is that search's G0 at the end of the bias step minus G0 at the
+  end of the hold; V_trip is V(GF) at the instant V(NOUT) falls through the output stage's
+  set level in that search's ramp, the set level being V(NOUT) when DEC (the output stage's
+  inverter) rises through VDD/2. Signed, in mV; the figure is the one of greater magnitude.
+- gf_margin_v: the least of V(GF) and VDD - V(GF) over every search, every phase (from the
+  first search's start to the end of the run), in V.
+- false_flags: searches in which OUT is wrong outside the ramp: above VDD/2 at any instant
+  before the ramp starts for DH >= 1; not above VDD/2 by the end of compare for DH = 0; above
+  VDD/2 in phases 0 to 3, or in phase 6 from OUT_COUNT_AFTER_SW1_NS after SW1 starts rising;
+  or falling through VDD/2 after its rise and before SW4B rises.
+- model_vgf_err_pct, model_t3_err_pct: the phase model (Model in phases.py) with C and C_TOT
+  from the netlist, V_INV read at the end of the up search of DH = 0's auto-zero and the ramp
+  current of the mirror's own formula (CurrentMirror.i_out at VDD), against the run at DH = 3
+  of the up order: V(GF) in compare (open reading) in % of the predicted step, t(3) in %.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..model import phases
+from . import gfcap
+from .raw import Trace, read
+
+NS = 1e-9
+
+
+@dataclass(frozen=True)
+class Caps:
+    """What the figures need from the netlist: each input's capacitance to GF, C_TOT, fF."""
+    inputs: dict[str, float]
+    c_tot_ff: float
+
+    @property
+    def c_unit_ff(self) -> float:
+        return sum(self.inputs.values()) / len(self.inputs)
+
+    def check(self, m: int) -> None:
+        want = [f"G{i}" for i in range(m + 1)]
+        missing = [g for g in want if g not in self.inputs]
+        if missing:
+            raise ValueError(f"capacitances: no input {missing}")
+        for k, v in list(self.inputs.items()) + [("C_TOT", self.c_tot_ff)]:
+            if not (math.isfinite(v) and v > 0):
+                raise ValueError(f"capacitances: {k} = {v} fF is not positive")
+        if self.c_tot_ff < sum(self.inputs[g] for g in want):
+            raise ValueError(f"capacitances: C_TOT {self.c_tot_ff} fF is below the sum of the inputs")
+
+
+def caps_from_netlist(path: str, corner: str, m: int, top: str) -> Caps:
+    got = gfcap.read_gf(path, top=top, corner=corner, inputs=tuple(f"G{i}" for i in range(m + 1)))
+    return Caps({n: c.total_ff for n, c in got.inputs.items()}, got.c_tot_ff)
+
+
+@dataclass(frozen=True)
+class SearchRead:
+    label: str
+    dh: int
+    v_open: float          # V(GF) in compare, clock off
+    v_settled: float       # V(GF) in compare, clock on, before the ramp
+    nout_settled: float    # V(NOUT) at that reading
+    v_inv: float           # V(GF) at the end of auto-zero
+    dv_g0: float           # G0's swing in the bias step
+    t_out: float | None    # delay of OUT's first rise in the ramp (s); None if OUT did not
+                           # rise in the ramp or was already high at its start
+    out_in_compare: bool   # OUT rose before the ramp started
+    false_flag: bool
+    v_trip: float | None
+    v_set: float | None
+
+
+def _starts(tr: Trace, searches: list[phases.Search], vdd: float) -> list[float]:
+    """Start time (s) of each search; the run must hold them all."""
+    T = phases.search_ns() * NS
+    t_end = (phases.LEAD_IN_NS + len(searches) * phases.search_ns()) * NS
+    if tr.time[-1] < t_end * (1 - 1e-9):
+        raise ValueError(f"{tr.path}: the run ends at {tr.time[-1] / NS:.1f} ns, before the last "
+                         f"search ends ({t_end / NS:.1f} ns)")
+    return [phases.LEAD_IN_NS * NS + k * T for k in range(len(searches))]
+
+
+def _first(xs: list[float], what: str) -> float:
+    if not xs:
+        raise ValueError(what)
+    return xs[0]
+
+
+def read_search(tr: Trace, s: phases.Search, t0: float, vdd: float) -> SearchRead:
+    p = phases.phase_starts()
+    half = vdd / 2
+    ph = {k: t0 + v * NS for k, v in p.items()}
+    e = phases.EDGE_NS * NS
+    # the control edges, read from the waveforms (a wrong timing table shows here)
+    t_ramp = _first(tr.crossings("v(sw4b)", half, ph["ramp"] - e, ph["ramp"] + 2 * e, False),
+                    f"{s.label}: SW4B does not fall at the ramp's start")
+    t_sw4b_up = _first(tr.crossings("v(sw4b)", half, ph["restore"] - e, ph["restore"] + 2 * e, True),
+                       f"{s.label}: SW4B does not rise at the restore's start")
+    t_sw1_up = _first(tr.crossings("v(sw1)", half, ph["restore"], ph["end"], True),
+                      f"{s.label}: SW1 does not rise in the restore phase")
+    v_inv = tr.at("v(xdut.gf)", ph["hold"])
+    v_open = tr.at("v(xdut.gf)", ph["compare"] + phases.READ_COMPARE_OPEN_NS * NS)
+    v_settled = tr.at("v(xdut.gf)", ph["compare"] + phases.READ_COMPARE_SETTLED_NS * NS)
+    nout_settled = tr.at("v(xdut.nout)", ph["compare"] + phases.READ_COMPARE_SETTLED_NS * NS)
+    dv_g0 = tr.at("v(xdut.g0)", ph["compare"]) - tr.at("v(xdut.g0)", ph["bias"])
+    ups = tr.crossings("v(out)", half, t0, ph["end"], True)
+    downs = tr.crossings("v(out)", half, t0, ph["end"], False)
+    rise = ups[0] if ups else None
+    flag = False
+    # OUT above VDD/2 at the start, or in phases 0 to 3
+    if tr.at("v(out)", t0) > half or tr.extreme("v(out)", t0, ph["compare"], True) > half:
+        flag = True
+    if s.dh >= 1 and (tr.at("v(out)", t_ramp) > half or (rise is not None and rise < t_ramp)):
+        flag = True
+    if s.dh == 0 and not (rise is not None and rise <= ph["ramp"]):
+        flag = True
+    if rise is not None and any(rise < d < t_sw4b_up for d in downs):
+        flag = True
+    count_from = t_sw1_up + phases.OUT_COUNT_AFTER_SW1_NS * NS
+    if tr.extreme("v(out)", count_from, ph["end"], True) > half:
+        flag = True
+    t_out = None
+    v_trip = v_set = None
+    in_ramp = [u for u in ups if t_ramp < u < t_sw4b_up]
+    if s.dh >= 1 and in_ramp and not tr.at("v(out)", t_ramp) > half:
+        t_out = in_ramp[0] - t_ramp
+        # DEC's rise precedes OUT's, but two edges inside one simulator step may interpolate
+        # the other way round: DEC's first rise anywhere in the ramp
+        t_dec = _first(tr.crossings("v(xdut.dec)", half, t_ramp, t_sw4b_up, True),
+                       f"{s.label}: OUT rose but DEC never rose through VDD/2 in the ramp")
+        v_set = tr.at("v(xdut.nout)", t_dec)
+        t_set = _first(tr.crossings("v(xdut.nout)", v_set, t_ramp, t_dec, False) or [t_dec],
+                       f"{s.label}: no fall of NOUT through the set level")
+        v_trip = tr.at("v(xdut.gf)", t_set)
+    return SearchRead(s.label, s.dh, v_open, v_settled, nout_settled, v_inv, dv_g0, t_out,
+                      rise is not None and rise <= t_ramp, flag, v_trip, v_set)
+
+
+def step_ratios(delays: list[float]) -> tuple[float, float]:
+    """(least, greatest) adjacent step over the mean step, for t(1)..t(m)."""
+    if len(delays) < 3:
+        raise ValueError(f"steps: need t(1)..t(m) for m >= 3, got {len(delays)} delays")
+    steps = [b - a for a, b in zip(delays, delays[1:])]
+    mean = (delays[-1] - delays[0]) / len(steps)
+    if not mean > 0:
+        raise ValueError(f"steps: the mean step {mean} is not positive (t(m) <= t(1))")
+    return min(steps) / mean, max(steps) / mean
+
+
+def worst_signed(values: list[float]) -> float:
+    """The value of greatest magnitude, with its sign (the first of equal magnitudes)."""
+    if not values:
+        raise ValueError("no value")
+    best = values[0]
+    for v in values[1:]:
+        if abs(v) > abs(best):
+            best = v
+    return best
+
+
+def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = None) -> dict[str, float]:
+    searches = phases.search_list(m)
+    caps.check(m)
+    starts = _starts(tr, searches, vdd)
+    reads = {s.label: read_search(tr, s, t0, vdd) for s, t0 in zip(searches, starts)}
+    out: dict[str, float] = {}
+    # delays and steps
+    lo, hi = [], []
+    t_last = []
+    missing = [r.label for r in reads.values() if r.dh >= 1 and r.t_out is None]
+    out["missing_decisions"] = float(len(missing))
+    for order in ("up", "down"):
+        ds = []
+        for k in range(1, m + 1):
+            r = reads[f"{order}{k}"]
+            ds.append(math.nan if r.t_out is None else r.t_out / NS)
+            out[f"t_{order}{k}_ns"] = ds[-1]
+        if any(math.isnan(d) for d in ds):
+            # no delay for some DH of this order: the step rows and t8 have no figure
+            lo.append(math.nan)
+            hi.append(math.nan)
+            t_last.append(ds[-1])
+            out[f"step_lo_{order}"] = out[f"step_hi_{order}"] = math.nan
+            continue
+        a, b = step_ratios(ds)
+        out[f"step_lo_{order}"], out[f"step_hi_{order}"] = a, b
+        lo.append(a)
+        hi.append(b)
+        out[f"step_mean_{order}_ns"] = (ds[-1] - ds[0]) / (m - 1)
+        t_last.append(ds[-1])
+    nan_or = lambda f, xs: math.nan if any(math.isnan(x) for x in xs) else f(xs)  # noqa: E731
+    out["step_lo"], out["step_hi"] = nan_or(min, lo), nan_or(max, hi)
+    out["t8_ns"] = nan_or(max, t_last)
+    # floating-gate steps
+    pred = caps.c_unit_ff / caps.c_tot_ff * vdd
+    measured = []
+    for i in range(1, m + 1):
+        alone = reads["up1" if i == 1 else f"bit{i}"]
+        measured.append((f"bit{i}", reads["up0"].v_open - alone.v_open))
+    for order in ("up", "down"):
+        for k in range(1, m + 1):
+            measured.append((f"{order}{k}", reads[f"{order}{k - 1}"].v_open - reads[f"{order}{k}"].v_open))
+    errs = [(100 * abs(dv / pred - 1), lab) for lab, dv in measured]
+    worst = max(errs)
+    out["fg_step_err_pct"] = worst[0]
+    out["fg_step_pred_mv"] = 1000 * pred
+    out["fg_step_min_mv"] = 1000 * min(dv for _, dv in measured)
+    out["fg_step_max_mv"] = 1000 * max(dv for _, dv in measured)
+    out["c_unit_ff"] = caps.c_unit_ff
+    out["c_tot_ff"] = caps.c_tot_ff
+    # offset, from the DH = 1 search of each order
+    offs = []
+    for lab, bit in (("up1", 1), ("down1", m)):
+        r = reads[lab]
+        if r.v_trip is None:
+            out[f"offset_{lab}_mv"] = math.nan
+            offs.append(math.nan)
+            continue
+        off = (r.v_settled + caps.inputs[f"G{bit}"] / caps.c_tot_ff * vdd - r.v_trip
+               - caps.inputs["G0"] / caps.c_tot_ff * r.dv_g0)
+        out[f"offset_{lab}_mv"] = 1000 * off
+        out[f"v_trip_{lab}"] = r.v_trip
+        out[f"v_set_{lab}"] = r.v_set if r.v_set is not None else math.nan
+        out[f"nout_settled_{lab}"] = r.nout_settled
+        offs.append(1000 * off)
+    out["offset_mv"] = math.nan if any(math.isnan(o) for o in offs) else worst_signed(offs)
+    out["v_inv"] = reads["up0"].v_inv
+    out["dv_g0"] = reads["up1"].dv_g0
+    # floating-gate range over the whole run from the first search
+    t_first = starts[0]
+    vmin = tr.extreme("v(xdut.gf)", t_first, tr.time[-1], False)
+    vmax = tr.extreme("v(xdut.gf)", t_first, tr.time[-1], True)
+    out["gf_min_v"], out["gf_max_v"] = vmin, vmax
+    out["gf_margin_v"] = min(vmin, vdd - vmax)
+    out["false_flags"] = float(sum(r.false_flag for r in reads.values()))
+    if i_ua is not None and m >= 3:
+        out.update(model_check(reads["up0"], reads["up1"], reads["up3"], caps, vdd, i_ua, m))
+    return out
+
+
+def model_check(r0: SearchRead, r1: SearchRead, r3: SearchRead, caps: Caps, vdd: float,
+                i_ua: float, m: int = 8) -> dict[str, float]:
+    """The phase model against a run at DH = 3: C and C_TOT from the netlist, V_INV read at
+    the end of the DH = 0 search's auto-zero, V_trip read in the DH = 1 search's ramp (the
+    offset's trip point), the ramp current given (the mirror's formula).
+    model_vgf_err_pct: V(GF) in compare (open reading) minus the model's equation (8), in % of
+    the model's step; model_t3_err_pct: t(3) over the model's C_TOT (V_trip - V''_F) / I, %."""
+    if r0.dh != 0 or r1.dh != 1 or r3.dh != 3:
+        raise ValueError(f"model check: needs a DH = 0, a DH = 1 and a DH = 3 search, got "
+                         f"{r0.label}, {r1.label} and {r3.label}")
+    if r1.v_trip is None:
+        raise ValueError(f"model check: {r1.label} has no trip point")
+    mod = phases.Model(m, caps.c_unit_ff, caps.c_tot_ff, r0.v_inv, vdd, i_ua, v_trip=r1.v_trip)
+    t3 = math.nan if r3.t_out is None else r3.t_out / NS
+    return {"model_vgf_err_pct": 100 * (r3.v_open - mod.v_gf("compare", 3)) / mod.step_v,
+            "model_t3_err_pct": 100 * (t3 / mod.delay_ns(3) - 1),
+            "model_t3_ns": mod.delay_ns(3), "model_step_mv": 1000 * mod.step_v}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m cotmatchgen.benches.search")
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    ap.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD", ""))
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CAP") or os.environ.get("SIGNOFF_CORNER", ""))
+    ap.add_argument("--m", type=int, default=8)
+    a = ap.parse_args(argv)
+    try:
+        if not a.netlist:
+            raise ValueError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+        if not a.corner or a.corner == "None":
+            a.corner = os.environ.get("SIGNOFF_PROCESS", "")
+        if not a.corner:
+            raise ValueError("no corner: give --corner or set SIGNOFF_CORNER")
+        try:
+            vdd = float(a.vdd)
+        except ValueError:
+            raise ValueError(f"VDD {a.vdd!r} is not a number (give --vdd or set SIGNOFF_VDD)") from None
+        if not 0 < vdd < 10:
+            raise ValueError(f"VDD {vdd} V is out of range")
+        from ..cells.detector import Detector
+        det = Detector(m=a.m)
+        caps = caps_from_netlist(a.netlist, a.corner, a.m, det.name)
+        tr = read(Path(a.dir) / "search.raw")
+        i_ua = det.mirror.i_out(vdd=vdd) * 1e6
+        figs = figures(tr, caps, vdd, a.m, i_ua)
+    except (ValueError, FileNotFoundError) as e:
+        print(f"search: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

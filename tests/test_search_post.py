@@ -1,0 +1,233 @@
+"""The search bench's post-processor (cotmatchgen/benches/search.py) on synthetic waveforms
+(tests/synth.py): each figure against a hand calculation, a case just past each limit, the
+worst picked in both orders, the reading points of the design review (findings 2 and 14), and
+missing or garbled inputs, which must fail."""
+
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from cotmatchgen.benches import search
+from cotmatchgen.benches.search import Caps, figures, step_ratios, worst_signed
+from cotmatchgen.model import phases
+
+from synth import VDD, Plan, build
+
+M = 8
+# nine equal inputs of 16 fF on a C_TOT of 400 fF: predicted step 16 / 400 x 3.3 V = 0.132 V
+CAPS = Caps({f"G{i}": 16.0 for i in range(M + 1)}, 400.0)
+STEP = 0.132
+
+
+def plans_linear(step=STEP, delay0=40.0, dstep=50.0, **over) -> dict[str, Plan]:
+    """Every search with an exact floating-gate step and linear delays."""
+    out = {}
+    for s in phases.search_list(M):
+        out[s.label] = Plan(v_open=1.57 - step * s.dh, v_settled=1.571 - step * s.dh,
+                            delay=None if s.dh == 0 else delay0 + dstep * s.dh)
+    out.update(over)
+    return out
+
+
+def test_clean_run_meets_every_row():
+    f = figures(build(plans_linear()), CAPS, VDD, M)
+    assert f["step_lo"] == pytest.approx(1.0, abs=1e-6)
+    assert f["step_hi"] == pytest.approx(1.0, abs=1e-6)
+    assert f["t8_ns"] == pytest.approx(440.0, abs=1e-6)
+    assert f["fg_step_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert f["false_flags"] == 0
+    assert f["gf_margin_v"] > 0
+
+
+def test_delay_is_measured_from_sw4b_50_percent():
+    # SW4B crosses VDD/2 half an edge after the ramp starts; OUT at ramp + 0.5 ns + 90 ns
+    f = figures(build(plans_linear()), CAPS, VDD, M)
+    assert f["t_up1_ns"] == pytest.approx(90.0, abs=1e-6)
+    assert f["t_down8_ns"] == pytest.approx(440.0, abs=1e-6)
+
+
+def test_step_ratio_limits_by_hand():
+    # one step of 0.59 of the mean (just past 0.6) and one of 1.41 (just past 1.4):
+    # seven steps s, with s3 = 0.59 x and s5 = 1.41 x, the others x: the mean is x
+    x = 50.0
+    steps = [x, x, 0.59 * x, x, 1.41 * x, x, x]
+    d = [90.0]
+    for s in steps:
+        d.append(d[-1] + s)
+    lo, hi = step_ratios(d)
+    assert lo == pytest.approx(0.59) and lo < 0.6
+    assert hi == pytest.approx(1.41) and hi > 1.4
+
+
+def test_steps_pick_the_worst_order_either_way():
+    short_up = {"up4": Plan(v_open=1.57 - STEP * 4, v_settled=1.571 - STEP * 4, delay=40 + 50 * 4 - 20)}
+    short_down = {"down4": Plan(v_open=1.57 - STEP * 4, v_settled=1.571 - STEP * 4, delay=40 + 50 * 4 - 20)}
+    fu = figures(build(plans_linear(**short_up)), CAPS, VDD, M)
+    fd = figures(build(plans_linear(**short_down)), CAPS, VDD, M)
+    assert fu["step_lo"] == pytest.approx(fu["step_lo_up"]) and fu["step_lo_up"] < fu["step_lo_down"]
+    assert fd["step_lo"] == pytest.approx(fd["step_lo_down"]) and fd["step_lo_down"] < fd["step_lo_up"]
+    assert fu["step_hi"] == pytest.approx(fu["step_hi_up"])
+    assert fd["step_hi"] == pytest.approx(fd["step_hi_down"])
+    # hand: t(3) = 190, t(4) = 220, t(5) = 290: steps 30 and 70 on a mean of 50
+    assert fu["step_lo"] == pytest.approx(0.6) and fu["step_hi"] == pytest.approx(1.4)
+
+
+def test_t8_takes_the_greater_order():
+    slow = {"down8": Plan(v_open=1.57 - STEP * 8, v_settled=1.571 - STEP * 8, delay=460.0)}
+    f = figures(build(plans_linear(**slow)), CAPS, VDD, M)
+    assert f["t8_ns"] == pytest.approx(460.0)
+    slow = {"up8": Plan(v_open=1.57 - STEP * 8, v_settled=1.571 - STEP * 8, delay=470.0)}
+    f = figures(build(plans_linear(**slow)), CAPS, VDD, M)
+    assert f["t8_ns"] == pytest.approx(470.0)
+
+
+def test_fg_step_just_past_the_limit():
+    # bit 5 alone steps 0.86 x 0.132 V: error 14 % (in); 0.84: 16 % (out)
+    for k, want in ((0.86, 14.0), (0.84, 16.0)):
+        pl = plans_linear(bit5=Plan(v_open=1.57 - k * STEP, v_settled=1.571 - k * STEP, delay=90.0))
+        f = figures(build(pl), CAPS, VDD, M)
+        assert f["fg_step_err_pct"] == pytest.approx(want, abs=1e-6)
+
+
+def test_fg_step_from_the_mean_unit_catches_a_half_capacitor():
+    # design review, finding 2: C3 at half size. Predicted from the mean of the nine inputs,
+    # C = (8 x 16 + 8) / 9 = 15.111 fF, C_TOT = 392 fF: 0.12721 V. Bit 3 steps 8 / 392 x 3.3 V
+    # = 0.067347 V: error 100 (1 - 0.067347 / 0.12721) = 47.06 %.
+    caps = Caps({**{f"G{i}": 16.0 for i in range(M + 1)}, "G3": 8.0}, 392.0)
+    step = 16.0 / 392.0 * VDD
+    half = 8.0 / 392.0 * VDD
+    pl = plans_linear(step=step)
+    pl["bit3"] = Plan(v_open=1.57 - half, v_settled=1.571 - half, delay=90.0)
+    # the cumulative orders step by half at bit 3 too
+    for order, bits in (("up", list(range(1, 9))), ("down", list(range(8, 0, -1)))):
+        v = 1.57
+        for k, b in enumerate(bits, 1):
+            v -= half if b == 3 else step
+            pl[f"{order}{k}"] = Plan(v_open=v, v_settled=v + 0.001, delay=40 + 50 * k)
+    f = figures(build(pl), caps, VDD, M)
+    assert f["fg_step_err_pct"] == pytest.approx(47.06, abs=0.01)
+
+
+def test_fg_step_ignores_a_kick_after_the_clock_rises():
+    # design review, finding 14: a -10 mV kick on the DH = 0 reading after the clock's rise
+    base = figures(build(plans_linear()), CAPS, VDD, M)
+    kicked = plans_linear(up0=Plan(v_open=1.57, v_settled=1.561, delay=None))
+    f = figures(build(kicked), CAPS, VDD, M)
+    assert f["fg_step_err_pct"] == pytest.approx(base["fg_step_err_pct"], abs=1e-9)
+
+
+def test_offset_by_hand():
+    # up1: V(GF) settled 1.450 V, C1/C_TOT x VDD = 0.132 V, V_trip 1.520 V,
+    # C0/C_TOT x dV(G0) = 0.04 x (3.3 - 1.5) = 0.072 V: offset = 1.450 + 0.132 - 1.520 - 0.072
+    # = -0.010 V
+    pl = plans_linear(up1=Plan(v_settled=1.450, v_open=1.438, delay=90.0, v_trip=1.520),
+                      down1=Plan(v_settled=1.450, v_open=1.438, delay=90.0, v_trip=1.5125))
+    f = figures(build(pl), CAPS, VDD, M)
+    assert f["offset_up1_mv"] == pytest.approx(-10.0, abs=1e-6)
+    assert f["offset_down1_mv"] == pytest.approx(-2.5, abs=1e-6)
+    assert f["offset_mv"] == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_offset_picks_the_greater_magnitude_either_way():
+    assert worst_signed([-10.0, 4.0]) == -10.0
+    assert worst_signed([4.0, -10.0]) == -10.0
+    assert worst_signed([12.0, -3.0]) == 12.0
+    assert worst_signed([-3.0, 12.0]) == 12.0
+    with pytest.raises(ValueError):
+        worst_signed([])
+
+
+def test_offset_just_past_the_limit():
+    # trip 51 mV below the stored threshold reads +51 mV; 49 mV reads +49 mV
+    for dv, want in ((0.051, 51.0), (0.049, 49.0)):
+        v_s = 1.450
+        trip = v_s + 0.132 - 0.072 - dv
+        pl = plans_linear(up1=Plan(v_settled=v_s, v_open=1.438, delay=90.0, v_trip=trip),
+                          down1=Plan(v_settled=v_s, v_open=1.438, delay=90.0, v_trip=v_s + 0.06))
+        f = figures(build(pl), CAPS, VDD, M)
+        assert f["offset_mv"] == pytest.approx(want, abs=1e-6)
+
+
+def test_gf_margin_just_past_each_rail():
+    low = plans_linear(up5=Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=290,
+                                gf_extra=[(300.0, -0.001)]))
+    f = figures(build(low), CAPS, VDD, M)
+    assert f["gf_margin_v"] == pytest.approx(-0.001, abs=1e-9)
+    high = plans_linear(down2=Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=140,
+                                   gf_extra=[(800.0, VDD + 0.002)]))
+    f = figures(build(high), CAPS, VDD, M)
+    assert f["gf_margin_v"] == pytest.approx(-0.002, abs=1e-9)
+    ok = plans_linear(down2=Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=140,
+                                 gf_extra=[(800.0, VDD - 0.002)]))
+    assert figures(build(ok), CAPS, VDD, M)["gf_margin_v"] == pytest.approx(0.002, abs=1e-9)
+
+
+@pytest.mark.parametrize("label,plan,flags", [
+    # OUT high in hold (phase 2) of a DH = 3 search
+    ("up3", Plan(v_open=1.57 - 3 * STEP, v_settled=1.571 - 3 * STEP, delay=190.0, out_glitch=(75.0, 76.0)), 1),
+    # OUT high in compare of a DH = 1 search, before the ramp
+    ("bit4", Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=90.0, out_glitch=(120.0, 121.0)), 1),
+    # a DH = 0 search that decides only after the end of compare
+    ("up0", Plan(v_open=1.57, v_settled=1.571, delay=None, dh0_rise=41.5), 1),
+    # OUT falls after its rise and rises again before SW4B rises
+    ("up2", Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=140.0, out_drop=30.0), 1),
+    # OUT high in phase 6 after the counting starts
+    ("down5", Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=290.0, out_glitch=(805.0, 806.0)), 1),
+    # OUT high in phase 6 before the counting starts: not counted
+    ("down5", Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=290.0, out_glitch=(780.0, 782.0)), 0),
+])
+def test_false_flags(label, plan, flags):
+    f = figures(build(plans_linear(**{label: plan})), CAPS, VDD, M)
+    assert f["false_flags"] == flags
+
+
+def test_a_search_that_never_decides_has_no_step_figures():
+    pl = plans_linear(up6=Plan(v_open=1.57 - 6 * STEP, v_settled=1.571 - 6 * STEP, delay=None, dh0_rise=None))
+    f = figures(build(pl), CAPS, VDD, M)
+    assert f["missing_decisions"] == 1
+    for k in ("step_lo", "step_hi", "t_up6_ns"):
+        assert math.isnan(f[k])
+    assert not math.isnan(f["step_lo_down"])
+    assert f["t8_ns"] == pytest.approx(440.0)   # both t(8) are there
+
+
+def test_a_latched_false_match_has_no_ramp_delay():
+    # OUT rises in hold of the DH = 1 search of the up order and stays high: a false flag, and
+    # no delay, so no offset either
+    pl = plans_linear(up1=Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=None, dh0_rise=-25.0))
+    f = figures(build(pl), CAPS, VDD, M)
+    assert f["false_flags"] == 1
+    assert f["missing_decisions"] == 1
+    assert math.isnan(f["offset_mv"]) and math.isnan(f["step_lo"])
+
+
+def test_a_run_cut_short_fails():
+    with pytest.raises(ValueError, match="before the last search"):
+        figures(build(plans_linear(), stop_after=20), CAPS, VDD, M)
+
+
+@pytest.mark.parametrize("caps", [
+    Caps({f"G{i}": 16.0 for i in range(M)}, 400.0),                     # G8 missing
+    Caps({**{f"G{i}": 16.0 for i in range(M + 1)}, "G2": 0.0}, 400.0),  # a zero capacitor
+    Caps({f"G{i}": 16.0 for i in range(M + 1)}, 100.0),                 # C_TOT below the inputs
+    Caps({f"G{i}": 16.0 for i in range(M + 1)}, math.nan),
+])
+def test_bad_capacitances_fail(caps):
+    with pytest.raises(ValueError):
+        figures(build(plans_linear()), caps, VDD, M)
+
+
+def test_main_fails_without_inputs(tmp_path, capsys, monkeypatch):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_CAP",
+              "SIGNOFF_PROCESS"):
+        monkeypatch.delenv(k, raising=False)
+    assert search.main(["--dir", str(tmp_path)]) == 1
+    assert "no netlist" in capsys.readouterr().err
+    net = tmp_path / "n.spice"
+    net.write_text("* empty\n")
+    assert search.main(["--dir", str(tmp_path), "--netlist", str(net), "--vdd", "3.3",
+                        "--corner", "tt"]) == 1
+    assert search.main(["--dir", str(tmp_path), "--netlist", str(net), "--vdd", "x",
+                        "--corner", "tt"]) == 1

@@ -28,18 +28,18 @@ Figures marked "hand calculation" were computed for this note.
    * - 1
      - OUT is not latched; a fall of OUT in the ramp is not counted
      - yes
-     - not built yet
-     - ``miss:own:review2_1``
+     - built on the schematic (step 4(a)): latch, fall counted
+     - none (``miss:own:review2_1`` dropped)
    * - 2
      - the offset is read after the clock-off edge of the DH = 0 search
      - yes
-     - not built yet
-     - ``miss:own:review2_2``
+     - built on the schematic (step 4(a)): DH = 1 reading
+     - none (``miss:own:review2_2`` dropped)
    * - 3
      - the distance patterns leave two input states of each XOR gate unused
      - yes
-     - not built yet
-     - ``miss:own:review2_3``
+     - built on the schematic (step 4(a)): two stored words
+     - none (``miss:own:review2_3`` dropped)
    * - 4
      - the Verilog model has no delay for DH = 0 in compare
      - yes
@@ -76,11 +76,14 @@ in the ramp (DH >= 1). The search bench states from which instant after SW1's ri
 OUT in phase 6; the plan's output without a latch needs the same statement, since OUT stays
 high after SW4B rises until the re-enabled inverter lifts NOUT.
 
-**State.** Not built yet: the output stage comes with the ``cotmatch8`` schematic and the
-search bench (*cotmatchgen — architecture*, Section 8, step 4) and its layout (step 5).
-Listed in ``signoff/pending`` as ``miss:own:review2_1``. Not run: the shortest run that shows
-the case, one DH = 4 search at tt 27 C with OUT and NOUT over the ramp, needs the output stage,
-the clock gate and the ramp stop, which do not exist yet.
+**State.** Built on the schematic in step 4(a) (``docs/search.md``, Sections 2 and 4): a latch
+(AOI31 and NOR2, reset wins) is set by DEC . SW3 . CKD and cleared by SW1; it drives OUT, and
+through QD, two inverter delays later, the clock gate and the ramp stop. The case was seen in a
+run of this landing: at the decision the clock-off edge lifted NOUT from about 0.66 V to
+1.7 V within 0.5 ns (ff, 85 C), and with the clock gate on Q itself the latch had not finished
+setting. ``false_flags`` counts a fall of OUT after its rise and before SW4B rises, and counts
+OUT in phase 6 from 10 ns after SW1 starts rising (``tests/test_search_post.py`` plants both).
+The layout comes in step 5. ``miss:own:review2_1`` is dropped from ``signoff/pending``.
 
 
 Case 2: the offset is read with the clock devices off
@@ -108,9 +111,13 @@ DH = 1 reading NOUT sits near VDD; the bench prints the NOUT level at the readin
 V_trip, since NOUT couples into GF through the inverter's gate-to-drain capacitance (not
 estimated here).
 
-**State.** Not built yet: the search bench comes in *cotmatchgen — architecture*, Section 8,
-step 4, the offset study on the extracted cell in step 5. Listed in ``signoff/pending`` as
-``miss:own:review2_2``. Not run: there is no search bench and no ``cotmatch8`` netlist yet.
+**State.** Built on the schematic in step 4(a): ``offset_mv`` is read in the DH = 1 search of
+each order (bit 1 of the up order, bit 8 of the down order), settled in compare with the clock
+on, and the figure is the one of greater magnitude (``cotmatchgen/benches/search.py``). The
+bench prints the NOUT level at the reading (``nout_settled_up1``, ``nout_settled_down1``) and at
+V_trip (the set level, ``v_set_up1``, ``v_set_down1``); the DC-sweep cross-check on the extracted ``cnci``
+and the offset study come in step 5. ``miss:own:review2_2`` is dropped from
+``signoff/pending``.
 
 **Note on the CNCI.** The case also bears on the CNCI of this landing. Its ``cnci`` bench
 prints ``dv_ck_mv``, the shift of a held GF when the clock devices turn off, at the seven
@@ -141,9 +148,11 @@ and (1, 0) in one order and (1, 1) and (0, 1) in the other. A wrong branch then 
 step of one order, and ``step_lo`` fails. The second DH = 0 search adds one search per corner
 and sample; ``docs/budget.md`` takes it when the search bench is timed.
 
-**State.** Not built yet: the XOR gate and the search bench come in *cotmatchgen —
-architecture*, Section 8, step 4. Listed in ``signoff/pending`` as ``miss:own:review2_3``.
-Not run: there is no XOR gate and no search bench yet.
+**State.** Built in step 4(a): the search list of ``cotmatchgen/model/phases.py`` runs the order
+1..8 on B = 01010101 and the order 8..1 on B = 10101010, each from its own DH = 0 search;
+``tests/test_phases.py`` checks that every XOR gate sees all four (a, b) states, and
+``tests/test_detector.py`` checks the XOR gate's transistor networks against its truth table
+at switch level. ``miss:own:review2_3`` is dropped from ``signoff/pending``.
 
 
 Case 4: the Verilog model and an exact match

@@ -40,7 +40,7 @@ clean:
 	rm -rf build
 
 # Layout pictures for the design notes (generated; committed with this generator).
-PICTURES := docs/img/cnci.png
+PICTURES := docs/img/cnci.png docs/img/xorsw_n0p5x0p6_p0p5x0p5.png
 pictures: build
 	mkdir -p docs/img
 	for p in $(PICTURES); do c=$$(basename $$p .png); \

@@ -55,7 +55,8 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
 - Faults planted by signoff in a copy (`tests/faults/`): `cap_spacing` (caught by drc),
   `ring_deleted` (caught by the ring check).
 - Committed views (generated; each file names its generator): `views/spice/`, `views/lef/`,
-  and the layout picture `docs/img/cnci.png` (`make pictures`).
+  and the layout pictures `docs/img/cnci.png` and `docs/img/xorsw_n0p5x0p6_p0p5x0p5.png`
+  (`make pictures`).
 - Design notes: `docs/` (review table, CI budget, cell notes); the cases of the second review
   of the plan: `doc/design_review.rst`.
 

@@ -13,7 +13,8 @@ A bench that outgrows its budget is made shorter, never its corners or samples.
 | `cnci` (`benches/cnci.sp`: 225 ns transient and a 3,301-point DC sweep) | 0.90 (largest of 18; median 0.53) | 7 (the locked corners) | 6.3 | commit `8d979c8` |
 | `caparray` (`benches/caparray.sp`: each input of `caparray9` stepped alone) | 0.55 (largest seen, `docs/caparray.md`) | 47 (7 corners, 40 samples of the stretch row) | 25.9 | issue 3 landing |
 | `mirror` (`benches/mirror.sp`: a 1,501-point DC sweep of V(OUT), 0 V to 1.50 V) | 1.04 (largest of 24; median 0.59 and 0.63 in two sets of 12) | 8 (the locked corners; ss_85 again at 3.0 V for `mirror_i_min_3v0`) | 8.3 | issue 4 landing (measured at commit `6bd62fd`) |
-| **total** | | 62 | **40.5 of 3,000** | |
+| `search` (`benches/search.sp`: 25 searches of 815 ns, 20.4 us; on the schematic, no layout yet) | 96.1 (one run, tt; 25,589 points, 111,996 Newton iterations) | 48 (7 corners, ss_85 at 3.0 V for `t8`, 40 samples) | 4,613 | step 4(a) landing |
+| **total** | | 110 | **4,653.5 of 3,000: over** | |
 
 How the `cnci` figure was measured: `ngspice -b run.sp` on the deck that
 `signoff sim -j 1 --out build/signoff/cnci_sim_tt signoff/cotmatch.toml cnci --corner tt` wrote
@@ -27,8 +28,30 @@ Runs per CI: signoff runs a bench only when a `[[spec]]` row uses one of its fig
 project's own row `cnci_vinv_check` (`cnci.v_inv_err_mv` within +-10 mV, the V_INV cross-check)
 uses the `cnci` bench, so CI runs it once at each of the 7 locked corners.
 
-Not measured yet: the search, charge, sense and latch benches (not built), the fault
-entries' reruns, and a whole `.ci/run` on a 2-core machine (not run).
+Not measured yet: the charge, sense and latch benches (not built), the search bench on an
+extracted netlist (no layout of `cotmatch8` yet, so the extracted-to-schematic slowdown of the
+design review's finding 18 is not known), the fault entries' reruns, and a whole `.ci/run` on a
+2-core machine (not run).
+
+The search bench is over the plan. The plan allowed about 1.0 s of CPU per extracted search
+(design review, finding 18); on the schematic it takes 3.8 s per search, before any
+extraction slows it. What it costs is set by the number of Newton iterations, about 4,480
+per search, each loading about 170 PSP devices (the eight XOR gates hold 112 of them), and by
+the simulator settings that keep it from stopping (`docs/search.md`, "Simulator settings": the
+2 ns largest step costs about 1.6 times the points of a 5 ns step). The bench is to be made
+shorter in step 4(b), never its corners or samples; candidates, none tried yet: fewer edges per
+search, a shorter ramp window once the ramp current is set for margin (the window is 640 ns
+against t(8) of 488 ns at ss, 3.0 V, 85 C), and the cause of the simulator's stops, which
+would allow the 5 ns step back.
+
+How the `search` figure was measured: `ngspice -b` on the tt deck that `signoff run
+signoff/cotmatch.toml` wrote for commit `dca6f17` (`build/signoff/cotmatch/spec/search/tt/run.sp`,
+with `rusage all` added before the `write`), with that run's start-up file (`SPICE_USERINIT_DIR`,
+one thread), under `/usr/bin/time` on the 8-core AMD EPYC host with a load average of 1.9: user
+time 96.1 s, ngspice's analysis time 95.9 s. The whole signoff run took 10 min 40 s on 8 cores
+and 81 min of user CPU, most of it the 48 search runs. On a 2-core machine that is about 40 min
+for the search bench alone: inside the hour of `.ci/run`, but the charge bench (two transients
+per run, 43 runs) does not fit beside it as the bench stands.
 
 How the `mirror` figure was measured (`docs/mirror.md`, "Bench CPU"): `ngspice -b run.sp` on the
 deck that `signoff sim -j 1 --out build/signoff/mirror_sim_tt build/scratch_mirror.toml mirror

@@ -127,9 +127,9 @@ ends in their sources. Transient to 105 ns, largest step 10 ps, one ngspice thre
 
 ## Results
 
-Run: commit `d80cda7` (`git -C /work/main rev-parse --short HEAD`), with the five files of this
+Run: commit `d80cda7` (`git rev-parse --short HEAD` in the project), with the five files of this
 note (`cotmatchgen/benches/capread.py`, `benches/caparray.sp`, `tests/test_capread.py`,
-`tests/cases/*`, this file) not committed, in a copy of the project (`/tmp/capwork`) whose
+`tests/cases/*`, this file) not committed, in a scratch copy of the project whose
 `signoff/cotmatch.toml` held the `[[bench]]` and the two `[[spec]]` rows proposed in the
 specification above. signoff 1.6c, ngspice-45, 3.3 V. Commands, from the copy's root:
 

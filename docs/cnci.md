@@ -88,7 +88,7 @@ is printed as zero in its place.
 
 ## Results
 
-Run: commit `8d979c8` (`git -C /work/main rev-parse --short HEAD`); the working copy's
+Run: commit `8d979c8` (`git rev-parse --short HEAD` in the project); the working copy's
 `benches/cnci.sp` differs from that commit's by two comment lines only. The runs used the
 layout that `python3 -m cotmatchgen build` writes from that commit. signoff 1.6c, ngspice-45,
 extracted netlist (Magic, `rc`), 3.3 V, one run per corner:

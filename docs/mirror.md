@@ -96,7 +96,7 @@ default). One ngspice thread per run.
 
 ## Results
 
-Run: commit `6bd62fd` (`git -C /work/main rev-parse --short HEAD`); `benches/mirror.sp` and
+Run: commit `6bd62fd` (`git rev-parse --short HEAD` in the project); `benches/mirror.sp` and
 `cotmatchgen/primitives/mirror.py` of the working copy equal that commit's. At that commit the
 cell is listed in `signoff/cotmatch.toml`, but the bench and its row are not: the runs used the
 scratch configuration `build/scratch_mirror.toml` (the cell alone, the seven `[[corner]]` blocks
@@ -105,7 +105,7 @@ schematic and LEF were written by `python3 build/scratch_mirror/build.py` into
 `build/scratch_mirror/`; the schematic and the LEF are the same text as
 `views/spice/mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring.spice` and
 `views/lef/mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring.lef` apart from the comment line. signoff
-1.6c, ngspice-45, extracted netlist (Magic, `rc`), one run per corner, from `/work/main`:
+1.6c, ngspice-45, extracted netlist (Magic, `rc`), one run per corner, from the project's root:
 
     signoff sim -j 1 --out build/signoff/mirror_sim_CORNER build/scratch_mirror.toml mirror --corner CORNER
     signoff sim -j 1 --out build/signoff/mirror_sim_ss_85_3v0 build/scratch_mirror.toml mirror --corner ss_85 --at vdd=3.0

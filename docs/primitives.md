@@ -27,8 +27,8 @@ The eighteenth listed cell, `cnci`, is a cell (`cotmatchgen/cells/cnci.py`) buil
 
 ### Where the figures come from
 
-- **Signoff run.** The last whole run: commit `6bd62fd` (`git -C /work/main rev-parse --short
-  HEAD` at the time of the run), `signoff run signoff/cotmatch.toml`, signoff 1.6c. Its report
+- **Signoff run.** The last whole run: commit `6bd62fd` (`git rev-parse --short HEAD` in the
+  project at the time of the run), `signoff run signoff/cotmatch.toml`, signoff 1.6c. Its report
   was `build/signoff/cotmatch/report.json`; the sha256 of every input that it lists equals that
   of the file at `6bd62fd`. Verdict `SIGNOFF OPEN`: lock, drc, lvs, pex, lef, rebuilt and faults
   pass; spec is open (the detector's rows wait for the detector, `signoff/pending`). Every

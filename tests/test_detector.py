@@ -14,6 +14,8 @@ from cotmatchgen.cells.logic import FUNCTIONS, Gate, truth
 from cotmatchgen.primitives.mos import HvMos
 from cotmatchgen.primitives.switch import MosSwitch
 
+from switchlevel import evaluate
+
 
 def subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
     out = {}
@@ -77,7 +79,7 @@ def test_every_device_at_its_rating():
 
 
 @pytest.mark.parametrize("kw", [
-    dict(m=4), dict(m=9), dict(xor=Gate("inv")), dict(dec=Gate("nor2")),
+    dict(m=4), dict(m=9), dict(m=16), dict(m=True), dict(xor=Gate("inv")), dict(dec=Gate("nor2")),
     dict(g0_switch=MosSwitch("n", 1.0, 0.6)), dict(ramp_switch=HvMos("n", 1.0, 0.6)),
     dict(ref_switch=HvMos("p", 1.0, 0.5)), dict(kit="nokit"),
 ])
@@ -97,44 +99,12 @@ def test_gate_refuses_short_channels_and_unknown_functions():
         truth("nand2", {"A": 1})
 
 
-def conducts(kind: str, gate: int) -> bool:
-    return gate == 1 if kind == "n" else gate == 0
-
-
-def evaluate(function: str, values: dict[str, int]) -> int:
-    """Switch-level value of a gate's output: the output node reaches VSS through conducting
-    NMOS or VDD through conducting PMOS, exactly one of the two (else the test fails)."""
-    ins, outp, devs = FUNCTIONS[function]
-    # nets driven by other gates inside the cell (xorsw: N then X), evaluated in order
-    known = dict(values)
-    order = [outp]
-    if function == "xorsw":
-        order = ["N", "X", "G"]
-    for net in order:
-        reach = {"n": {"VSS"}, "p": {"VDD"}}
-        for side in ("n", "p"):
-            changed = True
-            while changed:
-                changed = False
-                for _, kind, d, g, s in devs:
-                    if kind != side or g not in known or not conducts(kind, known[g]):
-                        continue
-                    for a, b in ((d, s), (s, d)):
-                        if a in reach[side] and b not in reach[side] and b not in known:
-                            reach[side].add(b)
-                            changed = True
-        down, up = net in reach["n"], net in reach["p"]
-        assert down != up, (function, values, net, down, up)
-        known[net] = 1 if up else 0
-    return known[outp]
-
-
 @pytest.mark.parametrize("function", sorted(FUNCTIONS))
 def test_gate_networks_match_their_truth_table(function):
-    ins = FUNCTIONS[function][0]
+    ins, out, devices = FUNCTIONS[function]
     for bits in itertools.product((0, 1), repeat=len(ins)):
         v = dict(zip(ins, bits))
-        assert evaluate(function, v) == truth(function, v), (function, v)
+        assert evaluate(devices, ins, v)[out] == truth(function, v), (function, v)
 
 
 def test_output_latch_sets_holds_and_resets():

@@ -96,13 +96,12 @@ class SearchRead:
     dv_g0: float           # G0's swing in the bias step
     t_out: float | None    # delay of OUT's first rise in the ramp (s); None if OUT did not
                            # rise in the ramp or was already high at its start
-    out_in_compare: bool   # OUT rose before the ramp started
     false_flag: bool
     v_trip: float | None
     v_set: float | None
 
 
-def _starts(tr: Trace, searches: list[phases.Search], vdd: float) -> list[float]:
+def _starts(tr: Trace, searches: list[phases.Search]) -> list[float]:
     """Start time (s) of each search; the run must hold them all."""
     T = phases.search_ns() * NS
     t_end = (phases.LEAD_IN_NS + len(searches) * phases.search_ns()) * NS
@@ -161,11 +160,12 @@ def read_search(tr: Trace, s: phases.Search, t0: float, vdd: float) -> SearchRea
         t_dec = _first(tr.crossings("v(xdut.dec)", half, t_ramp, t_sw4b_up, True),
                        f"{s.label}: OUT rose but DEC never rose through VDD/2 in the ramp")
         v_set = tr.at("v(xdut.nout)", t_dec)
-        t_set = _first(tr.crossings("v(xdut.nout)", v_set, t_ramp, t_dec, False) or [t_dec],
-                       f"{s.label}: no fall of NOUT through the set level")
+        # NOUT's first fall through the set level in the ramp; at the latest that is t_dec,
+        # where NOUT equals the set level by definition
+        t_set = (tr.crossings("v(xdut.nout)", v_set, t_ramp, t_dec, False) or [t_dec])[0]
         v_trip = tr.at("v(xdut.gf)", t_set)
     return SearchRead(s.label, s.dh, v_open, v_settled, nout_settled, v_inv, dv_g0, t_out,
-                      rise is not None and rise <= t_ramp, flag, v_trip, v_set)
+                      flag, v_trip, v_set)
 
 
 def step_ratios(delays: list[float]) -> tuple[float, float]:
@@ -193,7 +193,7 @@ def worst_signed(values: list[float]) -> float:
 def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = None) -> dict[str, float]:
     searches = phases.search_list(m)
     caps.check(m)
-    starts = _starts(tr, searches, vdd)
+    starts = _starts(tr, searches)
     reads = {s.label: read_search(tr, s, t0, vdd) for s, t0 in zip(searches, starts)}
     out: dict[str, float] = {}
     # delays and steps

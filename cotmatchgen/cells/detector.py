@@ -49,7 +49,7 @@ from ..primitives.switch import MosSwitch
 from .cnci import Cnci
 from .logic import Gate
 
-M_SUPPORTED = (8, 16)
+M_SUPPORTED = (8,)   # m = 16 (cotmatch16) comes with its own capacitor array, step 8
 
 
 def ports_for(m: int) -> list[str]:
@@ -76,9 +76,10 @@ class Detector(Primitive):
 
     def __post_init__(self) -> None:
         tech.check_kit(self.kit)
-        check_int("m", self.m, min(M_SUPPORTED), max(M_SUPPORTED))
+        check_int("m", self.m, 1, 64)
         if self.m not in M_SUPPORTED:
-            raise ValueError(f"m: {self.m} is not one of {M_SUPPORTED}")
+            raise ValueError(f"m: {self.m} is not built; the detector is drawn for m in "
+                             f"{M_SUPPORTED} (its capacitor array is caparray9)")
         if self.xor.function != "xorsw":
             raise ValueError(f"xor: {self.xor.function!r} is not the XOR input gate 'xorsw'")
         for label, g in (("logic", self.logic), ("dec", self.dec), ("delay", self.delay)):
@@ -102,8 +103,7 @@ class Detector(Primitive):
         return ports_for(self.m)
 
     def caparray(self) -> CapArray:
-        cols = 3 if self.m == 8 else 0
-        return CapArray(tuple((f"C{i}", 1) for i in range(self.m + 1)), cols=cols,
+        return CapArray(tuple((f"C{i}", 1) for i in range(self.m + 1)), cols=3,
                         cell_name=f"caparray{self.m + 1}")
 
     def gates(self) -> dict[str, Gate]:

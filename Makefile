@@ -1,14 +1,24 @@
-# cotmatchgen flow. `make` builds every GDS, schematic netlist, LEF and generated bench deck
-# into build/ and renews the committed views and decks; `make test` runs pytest, the PCell comparison and the ring check, then signoff on
-# what was just built, then prints the open items.
+# cotmatchgen flow. `make` installs the Python packages pinned in pyproject.toml where they are
+# missing, builds every GDS, schematic netlist, LEF and generated bench deck into build/ and
+# renews the committed views and decks; `make test` runs pytest, the PCell comparison, the ring
+# check and the cut-size check, then signoff on what was just built, then prints the open items.
 PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
+DEPS := build/.deps-stamp
 
-.PHONY: all build views test pytest pcells rings signoff pending clean pictures
+.PHONY: all build views test pytest pcells rings cuts signoff pending clean pictures deps
 
 all: views
 
-build:
+# The pinned packages (scripts/deps.py reads them from pyproject.toml and installs only those
+# missing or of another version); the stamp is renewed when pyproject.toml changes.
+$(DEPS): pyproject.toml scripts/deps.py
+	$(PYTHON) scripts/deps.py
+	@mkdir -p build && touch $@
+
+deps: $(DEPS)
+
+build: $(DEPS)
 	$(PYTHON) -m cotmatchgen build build
 
 views: build
@@ -16,12 +26,13 @@ views: build
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	cp build/benches/search.sp benches/search.sp
+	cp build/benches/cnci_trip.sp benches/cnci_trip.sp
 
-pytest:
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q
 
 # The drawn devices against the kit's SG13_dev PCells (klayout -zz -r, KLAYOUT_PATH at the kit).
-pcells:
+pcells: $(DEPS)
 	$(PYTHON) -m cotmatchgen check pcells
 
 signoff: build
@@ -34,7 +45,12 @@ pending:
 rings: build
 	$(PYTHON) -m cotmatchgen check rings
 
-test: pytest pcells rings signoff pending
+# Every contact 0.16 x 0.16 um or a contact bar, every Vmim 0.42 x 0.42 um (stands in for the
+# cut-size rules that the kit's DRC deck does not apply).
+cuts: build
+	$(PYTHON) -m cotmatchgen check cuts
+
+test: pytest pcells rings cuts signoff pending
 
 clean:
 	rm -rf build

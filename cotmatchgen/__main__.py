@@ -1,10 +1,12 @@
 """python -m cotmatchgen build [OUT]: every listed cell's GDS, SPICE and LEF under OUT (build/),
 the SPICE netlist of each cell without a layout yet, and the generated bench decks
-(OUT/benches/search.sp).
+(OUT/benches/search.sp, OUT/benches/cnci_trip.sp).
 python -m cotmatchgen check pcells [--device SPEC] [--gds PATH]: the drawn devices against the
 kit's SG13_dev PCells (cotmatchgen/checks/pcell_compare.py, run in klayout -zz -r).
-python -m cotmatchgen check rings [GDS ...]: every MOS gate in a closed guard ring of its kind
-(cotmatchgen/checks/rings.py); default: the listed cells' GDS under build/gds."""
+python -m cotmatchgen check rings [GDS ...]: every MOS gate and every rppd body in a closed
+guard ring of its kind (cotmatchgen/checks/rings.py); default: the listed cells' GDS under build/gds.
+python -m cotmatchgen check cuts [GDS ...]: every Cont 0.16 x 0.16 um or a ContBar, every Vmim
+0.42 x 0.42 um (cotmatchgen/checks/cuts.py); default: the listed cells' GDS under build/gds."""
 
 from __future__ import annotations
 
@@ -12,7 +14,7 @@ import sys
 from pathlib import Path
 
 from . import draw
-from .benches.decks import search_deck
+from .benches.decks import search_deck, trip_deck
 from .catalog import listed, schematic_only
 from .views.lef import lef_file
 
@@ -37,12 +39,15 @@ def build(out: Path) -> list[str]:
         names.append(prim.name)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "benches" / "search.sp").write_text(search_deck(8))
+    from .cells.detector import Detector
+    (out / "benches" / "cnci_trip.sp").write_text(trip_deck(Detector().dec))
     return names
 
 
-CHECKS = ("pcells", "rings")
+CHECKS = ("pcells", "rings", "cuts")
 CHECK_USAGE = ("usage: python -m cotmatchgen check pcells [--device SPEC] [--gds PATH]\n"
-               "       python -m cotmatchgen check rings [GDS ...]")
+               "       python -m cotmatchgen check rings [GDS ...]\n"
+               "       python -m cotmatchgen check cuts [GDS ...]")
 
 
 def check(argv: list[str]) -> int:
@@ -54,6 +59,9 @@ def check(argv: list[str]) -> int:
     if argv[0] == "rings":
         from .checks import rings
         return rings.main(argv[1:])
+    if argv[0] == "cuts":
+        from .checks import cuts
+        return cuts.main(argv[1:])
     from .checks.pcell_compare import launch
     return launch(argv[1:])
 

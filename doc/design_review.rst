@@ -76,7 +76,7 @@ in the ramp (DH >= 1). The search bench states from which instant after SW1's ri
 OUT in phase 6; the plan's output without a latch needs the same statement, since OUT stays
 high after SW4B rises until the re-enabled inverter lifts NOUT.
 
-**State.** Built on the schematic in step 4(a) (``docs/search.md``, Sections 2 and 4): a latch
+**State.** Built on the schematic in step 4(a) (``docs/cotmatch8.md``, Sections 2 and 4): a latch
 (AOI31 and NOR2, reset wins) is set by DEC . SW3 . CKD and cleared by SW1; it drives OUT, and
 through QD, two inverter delays later, the clock gate and the ramp stop. The case was seen in a
 run of this landing: at the decision the clock-off edge lifted NOUT from about 0.66 V to
@@ -115,8 +115,12 @@ estimated here).
 each order (bit 1 of the up order, bit 8 of the down order), settled in compare with the clock
 on, and the figure is the one of greater magnitude (``cotmatchgen/benches/search.py``). The
 bench prints the NOUT level at the reading (``nout_settled_up1``, ``nout_settled_down1``) and at
-V_trip (the set level, ``v_set_up1``, ``v_set_down1``); the DC-sweep cross-check on the extracted ``cnci``
-and the offset study come in step 5. ``miss:own:review2_2`` is dropped from
+V_trip (the set level, ``v_set_up1``, ``v_set_down1``). Two second readings came in issue 9: the
+trip bench ``cnci_trip`` (a DC sweep of GF on the extracted ``cnci`` with the DEC inverter on
+NOUT, ``offset_dc_mv``; run by ``signoff sim``, since no row uses it) and the intercept of the line
+fitted to t(DH) (``offset_fit_up_mv``, ``offset_fit_down_mv``, printed by every run of the search
+bench); ``docs/cotmatch8.md``, Section 6a. The
+offset study comes in step 5. ``miss:own:review2_2`` is dropped from
 ``signoff/pending``.
 
 **Note on the CNCI.** The case also bears on the CNCI of this landing. Its ``cnci`` bench

@@ -40,7 +40,7 @@ def test_built_gds_top_cell_at_origin(out):
 def test_views_say_generated_and_by_what(out):
     files = sorted((out / "spice").glob("*.spice")) + sorted((out / "lef").glob("*.lef"))
     files += sorted((out / "benches").glob("*.sp"))
-    assert len(files) == 2 * len(listed()) + len(schematic_only()) + 1
+    assert len(files) == 2 * len(listed()) + len(schematic_only()) + 2  # search.sp, cnci_trip.sp
     for f in files:
         # a deck's first line is its title; the note follows it
         first = f.read_text().splitlines()[1 if f.suffix == ".sp" else 0]

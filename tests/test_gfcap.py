@@ -492,3 +492,28 @@ def test_command_line(capsys, tmp_path):
     assert "no such netlist" in capsys.readouterr().err
     assert gfcap.main([str(HIER)]) == 1
     assert "no subcircuit cotmatch8" in capsys.readouterr().err
+
+
+def test_detector_with_every_device_renamed(tmp_path):
+    # design review of the plan, finding 16: an extracted netlist renumbers the devices; the
+    # reader finds the same capacitances when every instance of the schematic is renamed
+    import re
+    from cotmatchgen.cells.detector import Detector
+    text = Detector().spice()
+    a, b = tmp_path / "orig.spice", tmp_path / "renamed.spice"
+    a.write_text(text)
+    count = [0]
+
+    def rename(m):
+        count[0] += 1
+        return f"{m.group(1)}{m.group(2)[0]}Q{count[0]}_{m.group(2)[1:][::-1]} "
+
+    renamed = re.sub(r"^(\s*)([XCRMxcrm]\w*) ", rename, text, flags=re.M)
+    assert renamed != text and count[0] > 50
+    b.write_text(renamed)
+    r0, r1 = gfcap.read_gf(a), gfcap.read_gf(b)
+    assert {n: i.total_ff for n, i in r0.inputs.items()} == \
+        {n: i.total_ff for n, i in r1.inputs.items()}
+    assert r1.c_tot_ff == r0.c_tot_ff
+    assert r1.device_bound_ff == r0.device_bound_ff
+    assert len(r1.devices) == len(r0.devices)

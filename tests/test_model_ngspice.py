@@ -1,7 +1,9 @@
 """The phase model (cotmatchgen/model/phases.py) against a schematic-level ngspice run of the
 detector at one point, tt 27 C, 3.3 V, DH = 3 (architecture, Section 2, model): V(GF) in
-compare within 5 % of the step and t(3) within 10 %. Tight enough to catch a factor of 2, a
-swapped sign or a swapped edge: a factor of 2 in C moves V(GF) at DH = 3 by 1.5 steps.
+compare within 5 % of the step and t(3) within 10 %, the limits of the own rows model_vgf and
+model_t3 of signoff/cotmatch.toml, which repeat the comparison on every signoff run. The test
+plants a factor of 2 in C, in C_TOT and in the ramp current, the bias step with its sign
+swapped and t(3) read from the ramp window's closing edge, and asserts that each fails a row.
 
 The run: the searches up0 to up3 of the search list with the bench's own deck generator,
 ngspice with the kit's tt models (cornerMOShv mos_tt, cornerRES res_typ, cornerCAP cap_typ)
@@ -71,9 +73,41 @@ def test_model_against_ngspice_at_dh3(tmp_path):
     print(res)
     assert abs(res["model_vgf_err_pct"]) <= 5.0
     assert abs(res["model_t3_err_pct"]) <= 10.0
-    # a factor of 2 in the ramp current or a swapped sign of the step would not pass
-    mod2 = search.model_check(reads["up0"], reads["up1"], reads["up3"], caps, vdd, 2 * i_ua)
-    assert abs(mod2["model_t3_err_pct"]) > 10.0
-    swapped = phases.Model(8, caps.c_unit_ff, caps.c_tot_ff, reads["up0"].v_inv, vdd, i_ua)
-    v_wrong = reads["up0"].v_inv + 3 * swapped.step_v   # equation (8) with the sign swapped
-    assert abs(reads["up3"].v_open - v_wrong) / swapped.step_v > 0.05
+    # The rows of signoff/cotmatch.toml that repeat this comparison on every run: each planted
+    # error below must fail one of them at its limit.
+    lim = model_limits()
+    assert abs(res["model_vgf_err_pct"]) <= lim["model_vgf"]
+    assert abs(res["model_t3_err_pct"]) <= lim["model_t3"]
+    r0, r1, r3 = reads["up0"], reads["up1"], reads["up3"]
+
+    def fails(r: dict[str, float]) -> bool:
+        return (abs(r["model_vgf_err_pct"]) > lim["model_vgf"]
+                or abs(r["model_t3_err_pct"]) > lim["model_t3"])
+
+    # a factor of 2 in C (every input capacitor doubled, C_TOT kept) and in C_TOT
+    c2 = search.Caps({n: 2 * c for n, c in caps.inputs.items()}, caps.c_tot_ff)
+    assert fails(search.model_check(r0, r1, r3, c2, vdd, i_ua))
+    ct2 = search.Caps(caps.inputs, 2 * caps.c_tot_ff)
+    assert fails(search.model_check(r0, r1, r3, ct2, vdd, i_ua))
+    # a factor of 2 in the ramp current
+    assert fails(search.model_check(r0, r1, r3, caps, vdd, 2 * i_ua))
+    # the bias step with its sign swapped: V_INV - C/C_TOT (VDD - V_INV) in place of +
+    mod = phases.Model(8, caps.c_unit_ff, caps.c_tot_ff, r0.v_inv, vdd, i_ua, v_trip=r1.v_trip)
+    k = caps.c_unit_ff / caps.c_tot_ff
+    v_swapped = mod.v_gf("compare", 3) - 2 * k * (vdd - r0.v_inv)
+    assert abs(r3.v_open - v_swapped) / mod.step_v * 100 > lim["model_vgf"]
+    # the ramp read from its other edge: t(3) counted from the close of the ramp window
+    t3_swapped = r3.t_out / NS - dict((n, t) for n, t, _ in phases.PHASES)["ramp"]
+    assert abs(100 * (t3_swapped / mod.delay_ns(3) - 1)) > lim["model_t3"]
+
+
+def model_limits() -> dict[str, float]:
+    """The max of the own rows model_vgf and model_t3 in signoff/cotmatch.toml (the rows that
+    signoff judges on the search bench at tt)."""
+    import tomllib
+    cfg = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "cotmatch.toml")
+                        .read_text())
+    rows = {r["name"]: r for r in cfg.get("spec", [])}
+    missing = [n for n in ("model_vgf", "model_t3") if n not in rows]
+    assert not missing, f"rows {missing} are not in signoff/cotmatch.toml"
+    return {n: float(rows[n]["max"]) for n in ("model_vgf", "model_t3")}

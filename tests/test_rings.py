@@ -1,7 +1,9 @@
-"""The own ring check (cotmatchgen/checks/rings.py): every listed cell passes; a removed ring,
-a gap cut in a ring, a ring of the wrong kind, an uncontacted ring, a gate partly in NWell, a
-missing, garbled, truncated or empty GDS each fail; a gate and a hole just past each distance
-limit fail and just inside pass. Damaged layouts are test-side edits of copies."""
+"""The own ring check (cotmatchgen/checks/rings.py) on MOS gates and rppd bodies: every listed
+cell passes; a removed ring (around a gate, and around each listed rppd body), a gap cut in a
+ring, a ring of the wrong kind or of mixed kind (pSD taken off one side of an rppd's ring), an
+uncontacted ring, a gate partly in NWell, a PolyRes body that is not an rppd or lies in NWell,
+a missing, garbled, truncated or empty GDS each fail; a gate, an rppd body and a hole just past
+each distance limit fail and just inside pass. Damaged layouts are test-side edits of copies."""
 
 from __future__ import annotations
 
@@ -16,9 +18,13 @@ from cotmatchgen.catalog import listed
 from cotmatchgen.checks import rings
 from cotmatchgen.primitives.mos import HvMos
 from cotmatchgen.primitives.ring import GuardRing
+from cotmatchgen.primitives.rppd import Rppd
 
 NMOS = "hvnmos_w1_l0p6_f1_ring"
 PMOS = "hvpmos_w2_l0p5_f1_ring"
+RPPD = "rppd_w0p5_l10_b0_ring"
+RPPDS = [RPPD, "rppd_w0p5_l20_b1_ring", "mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring"]
+BODY_AT = r"rppd body at \(\d+\.\d{3}, \d+\.\d{3}\) um \(\d+\.\d{3} x \d+\.\d{3} um\)"
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +58,11 @@ def test_every_listed_cell_passes(gds, monkeypatch, capsys):
     assert rings.main([]) == 0  # default: build/gds of the listed cells
     out = capsys.readouterr().out
     assert "PASS caparray9: no MOS gate" in out
-    assert out.splitlines()[-1].startswith(f"rings: PASS: {len(listed())} GDS")
+    for cell in RPPDS:
+        assert re.search(rf"^PASS {cell}: {BODY_AT}: closed p\+ substrate ring, 0\.700 um ", out,
+                         re.M), cell
+    assert re.fullmatch(rf"rings: PASS: {len(listed())} GDS, \d+ MOS gates, 3 rppd bodies, "
+                        "each in its ring", out.splitlines()[-1])
 
 
 @pytest.mark.parametrize("cell,kind,mos,gates,says", [
@@ -70,7 +80,20 @@ def test_removed_ring_fails(gds, tmp_path, cell, kind, mos, gates, says):
                             rf"\(.*thick oxide\): {re.escape(says)}", line), line
 
 
-@pytest.mark.parametrize("cell,kind,mos", [(NMOS, "sub", "NMOS"), (PMOS, "nwell", "PMOS")])
+@pytest.mark.parametrize("cell", RPPDS)
+def test_removed_rppd_ring_fails(gds, tmp_path, cell):
+    def remove(ly):
+        (c,) = ring_cells(ly, "sub")
+        c.clear_shapes()
+    p = rings.check_gds(edited(gds / "build" / "gds" / f"{cell}.gds", tmp_path / "x.gds", remove))
+    assert len(p) == 1 and re.fullmatch(
+        rf"{cell}: {BODY_AT}: missing: no p\+ substrate ring around it", p[0]), p
+
+
+@pytest.mark.parametrize("cell,kind,mos", [
+    (NMOS, "sub", "NMOS gate"), (PMOS, "nwell", "PMOS gate"),
+    (RPPD, "sub", "rppd body"), (RPPDS[2], "sub", "rppd body"),
+])
 def test_gap_in_ring_fails(gds, tmp_path, cell, kind, mos):
     def cut(ly):
         (c,) = ring_cells(ly, kind)
@@ -82,7 +105,40 @@ def test_gap_in_ring_fails(gds, tmp_path, cell, kind, mos):
         c.shapes(li).clear()
         c.shapes(li).insert(act)
     p = rings.check_gds(edited(gds / "build" / "gds" / f"{cell}.gds", tmp_path / "x.gds", cut))
-    assert len(p) == 1 and p[0].startswith(f"{cell}: {mos} gate at ") and "open ring" in p[0]
+    assert len(p) == 1 and p[0].startswith(f"{cell}: {mos} at ") and "open ring" in p[0], p
+
+
+def test_psd_off_one_side_of_rppd_ring_fails(gds, tmp_path):
+    def strip(ly):
+        (c,) = ring_cells(ly, "sub")
+        shapes = c.shapes(draw.layer(ly, "pSD"))
+        # the left side's pSD box: as far left as the bottom side's, and the taller of the two
+        left = min(shapes.each(), key=lambda s: (s.bbox().left, -s.bbox().height()))
+        shapes.erase(left)
+    p = rings.check_gds(edited(gds / "build" / "gds" / f"{RPPD}.gds", tmp_path / "x.gds", strip))
+    assert len(p) == 1 and re.fullmatch(
+        rf"{RPPD}: {BODY_AT}: wrong kind: the ring around it is neither all p\+ \(pSD, outside "
+        r"NWell\) nor all n\+ \(no pSD, in NWell\) but of mixed kind; a p\+ substrate ring is "
+        "needed", p[0]), p
+
+
+@pytest.mark.parametrize("edit,says", [
+    ("no pSD", "PolyRes body at (1.340, 6.500) um (0.500 x 10.000 um) is not an rppd (pSD does "
+               "not cover all of it): no ring rule for it in this check"),
+    ("nSD", "PolyRes body at (1.340, 6.500) um (0.500 x 10.000 um) is not an rppd (nSD over it): "
+            "no ring rule for it in this check"),
+    ("NWell", "rppd body at (1.340, 6.500) um (0.500 x 10.000 um) lies in NWell, partly or "
+              "wholly: this check knows the rppd on the p substrate, tied by a p+ substrate ring"),
+])
+def test_body_of_no_rppd_fails(gds, tmp_path, edit, says):
+    def change(ly):
+        top = ly.top_cell()
+        if edit == "no pSD":
+            top.shapes(draw.layer(ly, "pSD")).clear()  # the resistor's own pSD, not the ring's
+        else:
+            draw.add(top, edit, top.bbox_per_layer(draw.layer(ly, "PolyRes")))
+    p = rings.check_gds(edited(gds / "build" / "gds" / f"{RPPD}.gds", tmp_path / "x.gds", change))
+    assert p == [f"{RPPD}: {says}"]
 
 
 def test_uncontacted_ring_fails(gds, tmp_path):
@@ -182,6 +238,39 @@ def test_hole_side_limit(tmp_path, w, h, ok):
         assert "hole too wide" in p[0] and "40.005 um (limit 40.000 um" in p[0]
 
 
+def rppd_in_ring(tmp_path, hole_w, hole_h, x, y):
+    """An rppd w = 0.5 um, l = 10 um, its body's lower-left corner at (x, y) nm, inside a p+
+    ring whose hole is (0, 0; hole_w, hole_h) nm."""
+    ly = draw.new_layout()
+    top = ly.create_cell("res")
+    dev = ly.create_cell("dev")
+    Rppd(0.5, 10.0, 0).draw(dev)
+    top.insert(kdb.CellInstArray(dev.cell_index(), kdb.Trans(x, y)))
+    GuardRing("sub", hole_w / 1000, hole_h / 1000, tgo=False).place(top, kdb.Trans())
+    ly.write(str(tmp_path / "res.gds"))
+    return rings.check_gds(tmp_path / "res.gds")
+
+
+@pytest.mark.parametrize("d,ok", [(3000, True), (3005, False)])  # at the limit, just past it
+def test_body_distance_limit(tmp_path, d, ok):
+    p = rppd_in_ring(tmp_path, 500 + 2 * d, 10000 + 2 * d, d, d)
+    assert (p == []) is ok, p
+    if not ok:
+        assert p == ["res: rppd body at (3.255, 8.005) um (0.500 x 10.000 um): too far: the "
+                     "nearest closed p+ substrate ring has its inner edge 3.005 um from the body "
+                     "(limit 3.000 um)"]
+
+
+@pytest.mark.parametrize("side,ok", [(40000, True), (40005, False)])
+def test_body_hole_side_limit(tmp_path, side, ok):
+    p = rppd_in_ring(tmp_path, side, side, 1000, 1000)
+    assert (p == []) is ok, p
+    if not ok:
+        assert p == ["res: rppd body at (1.250, 6.000) um (0.500 x 10.000 um): hole too wide: the "
+                     "p+ substrate ring around it has a hole whose shorter side is 40.005 um "
+                     "(limit 40.000 um)"]
+
+
 @pytest.mark.parametrize("layer,says", [
     ("NWell", "lies partly in NWell: neither NMOS nor PMOS"),
     ("pSD", "lies outside NWell with pSD over it: not an NMOS"),
@@ -220,6 +309,10 @@ def test_bad_inputs_fail(gds, tmp_path, capsys):
     good = gds / "build" / "gds" / f"{NMOS}.gds"
     assert rings.main([str(good), str(missing)]) == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("rings: FAIL: 1 problem in 2 GDS")
+    res = gds / "build" / "gds" / f"{RPPD}.gds"
+    assert rings.main([str(res), str(garbled)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == \
+        "rings: FAIL: 1 problem in 2 GDS (0 MOS gates, 1 rppd body seen)"
 
 
 def test_default_paths_missing_fail(tmp_path, monkeypatch):

@@ -231,3 +231,31 @@ def test_main_fails_without_inputs(tmp_path, capsys, monkeypatch):
                         "--corner", "tt"]) == 1
     assert search.main(["--dir", str(tmp_path), "--netlist", str(net), "--vdd", "x",
                         "--corner", "tt"]) == 1
+
+
+def test_offset_fit_by_hand():
+    # t(DH) = -8 + 50 DH ns, step 0.128 V, bias 0.070 V: -a step / b - bias
+    # = 8 / 50 x 0.128 - 0.070 = 0.02048 - 0.070 = -0.04952 V
+    ds = [-8.0 + 50.0 * k for k in range(1, 9)]
+    assert search.offset_fit(ds, 0.128, 0.070) == pytest.approx(-0.04952, abs=1e-9)
+    # a trip 5 ns later everywhere reads 5 / 50 x 0.128 = 12.8 mV more negative
+    late = [d + 5.0 for d in ds]
+    assert search.offset_fit(late, 0.128, 0.070) == pytest.approx(-0.04952 - 0.0128, abs=1e-9)
+
+
+@pytest.mark.parametrize("ds,step,bias", [
+    ([90.0], 0.128, 0.07),                       # one delay: no line
+    ([90.0, math.nan, 190.0], 0.128, 0.07),      # a failed delay
+    ([190.0, 140.0, 90.0], 0.128, 0.07),         # falling delays: no positive step
+    ([90.0, 140.0, 190.0], 0.0, 0.07),           # no floating-gate step
+    ([90.0, 140.0, 190.0], 0.128, math.nan),     # no bias step
+])
+def test_offset_fit_refuses_bad_inputs(ds, step, bias):
+    with pytest.raises(ValueError, match="offset fit"):
+        search.offset_fit(ds, step, bias)
+
+
+def test_offset_fit_printed_on_a_clean_run():
+    f = figures(build(plans_linear()), CAPS, VDD, M)
+    assert math.isfinite(f["offset_fit_up_mv"]) and math.isfinite(f["offset_fit_down_mv"])
+    assert f["latch_delay_up1_ns"] >= 0

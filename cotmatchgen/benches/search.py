@@ -36,6 +36,10 @@ cotmatchgen/model/phases.py's):
   before the ramp starts for DH >= 1; not above VDD/2 by the end of compare for DH = 0; above
   VDD/2 in phases 0 to 3, or in phase 6 from OUT_COUNT_AFTER_SW1_NS after SW1 starts rising;
   or falling through VDD/2 after its rise and before SW4B rises.
+- offset_fit_up_mv, offset_fit_down_mv: the offset again, from the intercept of the line
+  fitted to t(1)..t(m) of each order (offset_fit below; a second reading, printed, not judged),
+  and latch_delay_up1_ns, latch_delay_down1_ns: the time from the trip (V_trip's instant) to
+  OUT's rise in the DH = 1 search, which the intercept reading includes.
 - model_vgf_err_pct, model_t3_err_pct: the phase model (Model in phases.py) with C and C_TOT
   from the netlist, V_INV read at the end of the up search of DH = 0's auto-zero and the ramp
   current of the mirror's own formula (CurrentMirror.i_out at VDD), against the run at DH = 3
@@ -99,6 +103,7 @@ class SearchRead:
     false_flag: bool
     v_trip: float | None
     v_set: float | None
+    t_trip: float | None = None  # NOUT's fall through the set level, from SW4B's fall (s)
 
 
 def _starts(tr: Trace, searches: list[phases.Search]) -> list[float]:
@@ -150,7 +155,7 @@ def read_search(tr: Trace, s: phases.Search, t0: float, vdd: float) -> SearchRea
     count_from = t_sw1_up + phases.OUT_COUNT_AFTER_SW1_NS * NS
     if tr.extreme("v(out)", count_from, ph["end"], True) > half:
         flag = True
-    t_out = None
+    t_out = t_set = None
     v_trip = v_set = None
     in_ramp = [u for u in ups if t_ramp < u < t_sw4b_up]
     if s.dh >= 1 and in_ramp and not tr.at("v(out)", t_ramp) > half:
@@ -165,7 +170,7 @@ def read_search(tr: Trace, s: phases.Search, t0: float, vdd: float) -> SearchRea
         t_set = (tr.crossings("v(xdut.nout)", v_set, t_ramp, t_dec, False) or [t_dec])[0]
         v_trip = tr.at("v(xdut.gf)", t_set)
     return SearchRead(s.label, s.dh, v_open, v_settled, nout_settled, v_inv, dv_g0, t_out,
-                      flag, v_trip, v_set)
+                      flag, v_trip, v_set, None if t_out is None else t_set - t_ramp)
 
 
 def step_ratios(delays: list[float]) -> tuple[float, float]:
@@ -177,6 +182,28 @@ def step_ratios(delays: list[float]) -> tuple[float, float]:
     if not mean > 0:
         raise ValueError(f"steps: the mean step {mean} is not positive (t(m) <= t(1))")
     return min(steps) / mean, max(steps) / mean
+
+
+def offset_fit(delays_ns: list[float], step_v: float, bias_v: float) -> float:
+    """The offset from the intercept of the line fitted to t(1)..t(m) (least squares), in V.
+    In the ramp V(GF) rises from V''_F(DH) = V''_F(0) - DH x step at I / C_TOT until it
+    reaches V_trip, so t(DH) = a + b DH with b = step / (I / C_TOT) and
+    a = (V_trip - V''_F(0)) / (I / C_TOT). V''_F(0) is V_INV plus the bias step bias_v
+    (C0 / C_TOT x dV(G0)), so the offset in the sense of offset_mv, V_INV - V_trip, is
+    -a step / b - bias_v. Any delay from the trip to OUT's rise adds to a and moves this
+    reading by -delay x step / b."""
+    n = len(delays_ns)
+    if n < 2 or any(not math.isfinite(d) for d in delays_ns):
+        raise ValueError(f"offset fit: needs t(1)..t(m) as numbers, got {delays_ns}")
+    if not (math.isfinite(step_v) and step_v > 0 and math.isfinite(bias_v)):
+        raise ValueError(f"offset fit: step {step_v} V or bias {bias_v} V is not usable")
+    xs = list(range(1, n + 1))
+    mx, my = sum(xs) / n, sum(delays_ns) / n
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, delays_ns)) / sum((x - mx) ** 2 for x in xs)
+    if not b > 0:
+        raise ValueError(f"offset fit: the fitted step {b} ns is not positive")
+    a = my - b * mx
+    return -a * step_v / b - bias_v
 
 
 def worst_signed(values: list[float]) -> float:
@@ -256,6 +283,18 @@ def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = 
         out[f"nout_settled_{lab}"] = r.nout_settled
         offs.append(1000 * off)
     out["offset_mv"] = math.nan if any(math.isnan(o) for o in offs) else worst_signed(offs)
+    # the same offset from the intercept of the fitted line t(DH) of each order (a second
+    # reading; printed, not judged), and the delay from the trip to OUT's rise in it
+    for order in ("up", "down"):
+        ds = [out[f"t_{order}{k}_ns"] for k in range(1, m + 1)]
+        r1 = reads[f"{order}1"]
+        step = (reads[f"{order}0"].v_open - reads[f"{order}{m}"].v_open) / m
+        if any(math.isnan(d) for d in ds) or r1.t_trip is None or not step > 0:
+            out[f"offset_fit_{order}_mv"] = math.nan
+            continue
+        bias = caps.inputs["G0"] / caps.c_tot_ff * r1.dv_g0
+        out[f"offset_fit_{order}_mv"] = 1000 * offset_fit(ds, step, bias)
+        out[f"latch_delay_{order}1_ns"] = (r1.t_out - r1.t_trip) / NS
     out["v_inv"] = reads["up0"].v_inv
     out["dv_g0"] = reads["up1"].dv_g0
     # floating-gate range over the whole run from the first search

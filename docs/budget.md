@@ -14,7 +14,9 @@ A bench that outgrows its budget is made shorter, never its corners or samples.
 | `caparray` (`benches/caparray.sp`: each input of `caparray9` stepped alone) | 0.55 (largest seen, `docs/caparray.md`) | 47 (7 corners, 40 samples of the stretch row) | 25.9 | issue 3 landing |
 | `mirror` (`benches/mirror.sp`: a 1,501-point DC sweep of V(OUT), 0 V to 1.50 V) | 1.04 (largest of 24; median 0.59 and 0.63 in two sets of 12) | 8 (the locked corners; ss_85 again at 3.0 V for `mirror_i_min_3v0`) | 8.3 | issue 4 landing (measured at commit `6bd62fd`) |
 | `search` (`benches/search.sp`: 25 searches of 815 ns, 20.4 us; on the schematic, no layout yet) | 96.1 (one run, tt; 25,589 points, 111,996 Newton iterations) | 48 (7 corners, ss_85 at 3.0 V for `t8`, 40 samples) | 4,613 | step 4(a) landing |
-| **total** | | 110 | **4,653.5 of 3,000: over** | |
+| `xor` (`benches/xor.sp`: 15 states of 20 ns on the extracted `xorsw`) | 5.71 (largest of 2: tt 5.48, ss_85 5.71) | 7 | 40.0 | issue 9 |
+| `cnci_trip` (`benches/cnci_trip.sp`: a DC sweep of GF, 16,501 points, on the extracted `cnci`) | 1.30 (largest of 2: tt 1.30, ss_85 1.27) | 0 (no row uses it: `signoff run` does not run it; `signoff sim` does) | 0 | issue 9 |
+| **total** | | 117 | **4,693.5 of 3,000: over** | |
 
 How the `cnci` figure was measured: `ngspice -b run.sp` on the deck that
 `signoff sim -j 1 --out build/signoff/cnci_sim_tt signoff/cotmatch.toml cnci --corner tt` wrote
@@ -29,15 +31,28 @@ project's own row `cnci_vinv_check` (`cnci.v_inv_err_mv` within +-10 mV, the V_I
 uses the `cnci` bench, so CI runs it once at each of the 7 locked corners.
 
 Not measured yet: the charge, sense and latch benches (not built), the search bench on an
-extracted netlist (no layout of `cotmatch8` yet, so the extracted-to-schematic slowdown of the
-design review's finding 18 is not known), the fault entries' reruns, and a whole `.ci/run` on a
-2-core machine (not run).
+extracted netlist (no layout of `cotmatch8` yet), the fault entries' reruns, and a whole
+`.ci/run` on a 2-core machine (not run).
+
+**Slowdown from schematic to extracted netlist** (design review of the plan, finding 18),
+measured on the drawn `cnci` with its own bench (225 ns transient and a DC sweep, not a bench of
+searches): `signoff sim` of the `cnci` bench on the extracted netlist and again with
+`--schematic` (issue 9), then `ngspice -b run.sp` of each tt deck three times under
+`/usr/bin/time` with that run's start-up file: 0.79, 0.82, 0.79 s extracted against 0.67, 0.67,
+0.55 s on the schematic, a ratio of 1.27 (means 0.80 and 0.63 s). The extracted `cnci` has 110
+netlist lines against 21. The detector's extracted netlist will add the array's wiring and the
+XOR gates' parasitics: the ratio of the `cnci` is a first figure, not a bound; on it the search
+bench's 4,613 s would grow to about 5,860 s.
+
+How the `xor` and `cnci_trip` figures were measured: `ngspice -b run.sp` on the tt and ss_85
+decks that `signoff sim` wrote for each bench (issue 9), one run each, with signoff's start-up
+file, under `/usr/bin/time`: user + system time.
 
 The search bench is over the plan. The plan allowed about 1.0 s of CPU per extracted search
 (design review, finding 18); on the schematic it takes 3.8 s per search, before any
 extraction slows it. What it costs is set by the number of Newton iterations, about 4,480
 per search, each loading about 170 PSP devices (the eight XOR gates hold 112 of them), and by
-the simulator settings that keep it from stopping (`docs/search.md`, "Simulator settings": the
+the simulator settings that keep it from stopping (`docs/cotmatch8.md`, "Simulator settings": the
 2 ns largest step costs about 1.6 times the points of a 5 ns step). The bench is to be made
 shorter in step 4(b), never its corners or samples; candidates, none tried yet: fewer edges per
 search, a shorter ramp window once the ramp current is set for margin (the window is 640 ns

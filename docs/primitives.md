@@ -280,7 +280,9 @@ ss_85, 3.0 V. `mirrorp_w1_l1_r20_ring` (without the rppd): no bench, not run.
 | lef | signoff run | each LEF against its GDS: pins, metal under a PIN or OBS, size | pass, 18 cells |
 | rebuilt | signoff run | `views/spice/*.spice` and `views/lef/*.lef` equal the rebuilt ones | pass, 36 files |
 | `check pcells` | `python3 -m cotmatchgen check pcells` (in `make test`), KLayout 0.30.8 | each device that a listed cell uses, drawn beside the kit's SG13_dev PCell (nmosHV, pmosHV, cmim, rppd) of the same parameters: channel, Activ, end caps, enclosures, contacts; MIM and Vmim; rppd body, segments, heads, contacts, SalBlock, pSD and EXTBlock. A pair's or a mirror's strip is compared as one `HvMos` of all its gates; the strip's wiring is left to LVS | pass, 17 devices, 261 features compared, 0 failures |
-| `check rings` | `python3 -m cotmatchgen check rings` (in `make test`) | every MOS gate lies in a closed, contacted ring of its kind (p+ substrate ring for NMOS, n+ n-well ring for PMOS), at most 3.0 um from the gate to the ring's inner edge, the hole's shorter side at most 40 um (within the kit's 20 um of LU.a and LU.b) | pass, 18 GDS, 85 MOS gates in 14 cells; largest gate to ring distance 1.38 um (the mirror strips); `caparray9`, `caparray4` and the two rppd cells have no MOS gate; no ring around an rppd is judged, in these cells or in the mirror |
+| `check rings` | `python3 -m cotmatchgen check rings` (in `make test`) | every MOS gate lies in a closed, contacted ring of its kind (p+ substrate ring for NMOS, n+ n-well ring for PMOS), at most 3.0 um from the gate to the ring's inner edge, the hole's shorter side at most 40 um (within the kit's 20 um of LU.a and LU.b) | pass, 18 GDS, 85 MOS gates in 14 cells; largest gate to ring distance 1.38 um (the mirror strips); `caparray9`, `caparray4` and the two rppd cells have no MOS gate (as of `6bd62fd`) |
+| `check rings`, rppd bodies (issue 8) | the same command | every rppd body (a merged PolyRes polygon under pSD and SalBlock, no nSD, no NWell) lies in a closed, contacted p+ substrate ring, pSD over all of the ring's Activ, at most 3.0 um from the body to the ring's inner edge, the hole's shorter side at most 40 um | pass at the commit of issue 8: 19 GDS, 99 MOS gates, 3 rppd bodies (the two rppd cells and the mirror), each 0.700 um from its ring's inner edge; a ring removed, a gap cut in it, or pSD taken off one side of it fails in `tests/test_rings.py` |
+| `check cuts` (issue 8) | `python3 -m cotmatchgen check cuts` (in `make test`) | every Cont 0.16 x 0.16 um (Cnt.a) or a contact bar 0.16 um wide and at least 0.34 um long (CntB.a, CntB.a1), every Vmim 0.42 x 0.42 um (TV1.a, which the SG13G2 layout rules, Section 6.11, apply to Vmim within a MIM); stands in for the rules that the kit's DRC deck does not apply to these cuts | pass at the commit of issue 8: 19 GDS, 2096 cuts (1926 Cont, 6 contact bars of 0.16 x 0.36 um, 164 Vmim); the review's shrunk contacts and grown Vmim fail in `tests/test_cuts.py` |
 
 Faults (signoff run, each patch applied to a copy of the project, never to the product):
 

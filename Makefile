@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 DEPS := build/.deps-stamp
 
-.PHONY: all build views test pytest pcells rings cuts signoff pending clean pictures deps
+.PHONY: all build views test pytest pcells rings cuts signoff pending clean pictures charge-pictures deps
 
 all: views
 
@@ -61,3 +61,13 @@ pictures: build
 	mkdir -p docs/img
 	for p in $(PICTURES); do c=$$(basename $$p .png); \
 	  klayout -zz -rd gds=build/gds/$$c.gds -rd png=$$p -r cotmatchgen/views/picture.py || exit 1; done
+	klayout -zz -rd gds=build/gds/outstage.gds -rd png=docs/img/outstage.png -rd size=1800x400 \
+	  -r cotmatchgen/views/picture.py
+	klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring.gds \
+	  -rd png=docs/img/mirror_folded.png -r cotmatchgen/views/picture.py
+	klayout -zz -r cotmatchgen/views/floorplan.py -rd png=docs/img/floorplan_cotmatch8.png
+
+# The charge bench's pictures, from the tt run of the last `signoff run` (generated; committed
+# with this generator).
+charge-pictures:
+	$(PYTHON) -m cotmatchgen.views.charge_plot build/signoff/cotmatch/spec/charge/tt --out docs/img

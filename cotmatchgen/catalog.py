@@ -12,8 +12,9 @@ from .primitives.base import Primitive
 from .cells.cnci import Cnci
 from .cells.detector import Detector
 from .cells.logic import Gate
+from .cells.outstage import OutputStage
 from .primitives.caparray import CapArray
-from .primitives.mirror import CurrentMirror, default_rref
+from .primitives.mirror import CurrentMirror, default_rref, folded_rref
 from .primitives.mos import HvMos
 from .primitives.pair import MatchedPair
 from .primitives.rppd import Rppd
@@ -32,16 +33,30 @@ def listed() -> list[Primitive]:
         MosSwitch("tg", 1.0, 0.6, dummy=True),
         Cnci(),
         Gate("xorsw", wn=0.5, ln=0.6, wp=0.5, lp=0.5),
+        *detector_gates(),
+        OutputStage.of(Detector()),
         CapArray(tuple((f"C{i}", 1) for i in range(9)), cell_name="caparray9"),
         CapArray((("A", 1), ("B", 1), ("C", 1), ("D", 1)), cell_name="caparray4"),
         Rppd(0.5, 10.0, 0, ring=True),
         Rppd(0.5, 20.0, 1, ring=True),
+        Rppd(0.5, 10.0, 2, ring=True),
         MatchedPair("n", 2.0, 0.6, fingers=2, pattern="ABBA", ring=True),
         MatchedPair("p", 2.0, 0.5, fingers=2, pattern="ABBA", ring=True),
         MatchedPair("n", 1.0, 0.6, fingers=1, pattern="ABAB", ring=True),
         CurrentMirror(ratio=20, ring=True),
         CurrentMirror(ratio=20, ring=True, rref=default_rref()),
+        CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref()),
     ]
+
+
+def detector_gates() -> list[Gate]:
+    """The detector's static gates at its sizes (Detector's fields, so that a resize flows
+    through): the glue inverter, NOR2 and AOI31, a NAND2 at the glue sizes, the DEC inverter
+    and the delay inverter."""
+    d = Detector()
+    gs, g = d.gates(), d.logic
+    return [gs["inv"], gs["nor2"], gs["aoi31"], Gate("nand2", g.wn, g.ln, g.wp, g.lp), d.dec,
+            d.delay]
 
 
 def schematic_only() -> list[Primitive]:

@@ -69,6 +69,15 @@ def via1(cell: kdb.Cell, x: int, y: int) -> kdb.Box:
     return box(cell, "Via1", x - v, y - v, x + v, y + v)
 
 
+def via2(cell: kdb.Cell, x: int, y: int) -> kdb.Box:
+    """One Via2 centred at (x, y) with Metal2 and Metal3 pads enclosing it by 50 nm."""
+    h = tech.VIA_PAD // 2
+    v = tech.RULES["V2.a"] // 2
+    box(cell, "Metal2", x - h, y - h, x + h, y + h)
+    box(cell, "Metal3", x - h, y - h, x + h, y + h)
+    return box(cell, "Via2", x - v, y - v, x + v, y + v)
+
+
 def pin(cell: kdb.Cell, metal: str, net: str, bx: kdb.Box) -> None:
     """A port: the pin-purpose shape over `bx` and a text label at its centre."""
     add(cell, metal + ".pin", bx)

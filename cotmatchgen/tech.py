@@ -30,6 +30,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
@@ -82,6 +83,10 @@ RULES: dict[str, int] = {
     "M2.c1": 50,     # Metal2 end-cap enclosure of Via1 (5.17)
     "M2.d": 144000,  # Metal2 area, nm2 (5.17)
     "M2.e": 240,     # Metal2 space, wide lines (5.17)
+    "V2.a": 190,     # Via2 width, min and max (5.20)
+    "V2.b": 220,     # Via2 space (5.20)
+    "M3.a": 200,     # Metal3 width (5.17)
+    "M3.b": 210,     # Metal3 space (5.17)
     "M4.a": 200,     # Metal4 width (5.17)
     "M4.b": 210,     # Metal4 space (5.17)
     "M4.d": 144000,  # Metal4 area, nm2 (5.17)

@@ -43,7 +43,7 @@ def _edge(points, t, v_from, v_to):
 
 def build(plans: dict[str, Plan], m: int = 8, stop_after: int | None = None) -> Trace:
     """A trace of the whole search list; a search missing from `plans` gets a default plan
-    from its DH (step 0.128 V, delay 40 + 50 DH ns). stop_after cuts the run after that many
+    from its DH (step 0.128 V, delay 20 + 25 DH ns). stop_after cuts the run after that many
     searches."""
     searches = phases.search_list(m)
     if stop_after is not None:
@@ -62,7 +62,7 @@ def build(plans: dict[str, Plan], m: int = 8, stop_after: int | None = None) -> 
         t0 = phases.LEAD_IN_NS + k * T
         step = 0.128
         pl = plans.get(s.label) or Plan(v_open=1.57 - step * s.dh, v_settled=1.571 - step * s.dh,
-                                        delay=None if s.dh == 0 else 40.0 + 50.0 * s.dh)
+                                        delay=None if s.dh == 0 else 20.0 + 25.0 * s.dh)
         ph = {n: t0 + v for n, v in p.items()}
         ck_on = ph["compare"] + phases.COMPARE_CK_NS + E
         ramp50 = ph["ramp"] + E / 2

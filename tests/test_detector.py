@@ -62,7 +62,7 @@ def test_blocks_and_nets():
     assert inst["XMNREF"][:4] == ["RB", "RAMP", "VSS", "VSS"]
     # clock gate and ramp stop from the latch's delayed copy QD
     assert inst["XNORCK"][:3] == ["CKB", "QD", "CKG"]
-    assert inst["XINVCK"][:2] == ["CKG", "CKBG"]
+    assert inst["XNANDCK"][:3] == ["CK", "QN", "CKBG"]  # MPCKb off one gate before MNCK
     assert inst["XNORRAMP"][:3] == ["SW4B", "QD", "RAMP"]
     # latch: set by DEC . SW3 . CKD, reset by SW1
     assert inst["XSET"][:5] == ["DEC", "SW3", "CKD", "Q", "QB"]

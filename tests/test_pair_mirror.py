@@ -5,7 +5,7 @@ from __future__ import annotations
 import klayout.db as kdb
 import pytest
 
-from cotmatchgen.primitives.mirror import RATIO_MAX, CurrentMirror, default_rref
+from cotmatchgen.primitives.mirror import RATIO_MAX, CurrentMirror, default_rref, folded_rref
 from cotmatchgen.primitives.pair import MatchedPair
 from cotmatchgen.primitives.rppd import Rppd
 
@@ -39,6 +39,12 @@ def test_pair_abab_odd_fingers_accepted():
     (dict(cascode=True), "cascode"),
     (dict(rref=default_rref(), ring=False), "ring"),
     (dict(kit="nokit"), "kit"),
+    (dict(rows=3, ring=True), "rows: 3 is above the bound 2"),
+    (dict(rows=0, ring=True), "rows: 0 is below the bound 1"),
+    (dict(rows=True, ring=True), "rows: True is not a whole number"),
+    (dict(rows=2), "ring: False with rows = 2"),
+    (dict(rows=2, ring=True, ratio=3), "ratio: 3 is below the bound 4"),
+    (dict(rows=2, ring=True, rref=Rppd(0.5, 10.0, 2, ring=True)), "rref: bends 2 is even"),
 ])
 def test_mirror_bounds(kwargs, word):
     with pytest.raises(ValueError, match=word):
@@ -164,3 +170,119 @@ def test_rref_is_an_rppd():
     with pytest.raises(ValueError, match="rref"):
         CurrentMirror(ring=True, rref="100k")  # type: ignore[arg-type]
     assert isinstance(default_rref(), Rppd)
+
+
+TWO_ROWS = CurrentMirror(ratio=20, ring=True, rows=2, rref=folded_rref())
+
+
+def test_two_row_mirror_accepts_its_bounds():
+    assert CurrentMirror(ratio=4, ring=True, rows=2).n_left == 1
+    assert CurrentMirror(ratio=RATIO_MAX, ring=True, rows=2).rows == 2
+
+
+def test_two_row_mirror_spice():
+    s = TWO_ROWS.spice()
+    assert ".subckt mirrorp_w1_l1_r20_rows2_rppd_w0p5_l6p75_b29_ring VDD OUT REF RB VSS" in s
+    assert "XMREF REF REF VDD VDD sg13_hv_pmos w=20u l=1u ng=20" in s
+    assert "XMOUT OUT REF VDD VDD sg13_hv_pmos w=1u l=1u ng=1" in s
+    # strip B's two dummies, every terminal on VDD
+    assert "XMDLB VDD VDD VDD VDD sg13_hv_pmos" in s and "XMDRB VDD VDD VDD VDD sg13_hv_pmos" in s
+    assert "XRREF REF RB VSS rppd w=0.5u l=6.75u b=29" in s
+
+
+def test_two_row_mirror_strips():
+    a, b = TWO_ROWS.strips()
+    # strip A: 14 gates (10 REF, the OUT finger, 3 dummies); strip B: 12 gates (10 REF, 2 dummies)
+    assert len(a) - 1 == 14 and len(b) - 1 == 12
+    assert TWO_ROWS.gate_nets().count("REF") == 11 and TWO_ROWS.gate_nets_b().count("REF") == 10
+    assert b.count("REF") == 5 and b[0] == b[1] == b[-2] == b[-1] == "VDD"
+
+
+def test_two_row_mirror_gates():
+    _, cell = built(TWO_ROWS)
+    g = gates(cell)
+    mid = (min(b.center().y for b in g) + max(b.center().y for b in g)) / 2
+    ga = [b for b in g if b.center().y > mid]
+    gb = [b for b in g if b.center().y < mid]
+    assert len(ga) == 14 and len(gb) == 12
+    assert all(b.width() == 1000 and b.height() == 1000 for b in g)
+    # every gate of strip B stands under a gate of strip A, one pitch in from A's ends
+    xa = [b.center().x for b in ga]
+    assert [b.center().x for b in gb] == xa[1:-1]
+    # the REF fingers of both strips share one centroid in x; the OUT finger stands half a
+    # gate pitch left of it
+    na, nb = TWO_ROWS.gate_nets(), TWO_ROWS.gate_nets_b()
+    out = ga[TWO_ROWS.n_left + 1].center().x
+    ref_a = [b.center().x for i, (b, n) in enumerate(zip(ga, na))
+             if n == "REF" and i != TWO_ROWS.n_left + 1]
+    ref_b = [b.center().x for b, n in zip(gb, nb) if n == "REF"]
+    pitch = ga[1].left - ga[0].left
+    assert sum(ref_a) / len(ref_a) == sum(ref_b) / len(ref_b)
+    assert sum(ref_a) / len(ref_a) - out == pitch / 2
+
+
+def test_two_row_mirror_is_near_square():
+    ly, cell = built(TWO_ROWS)
+    bb = cell.bbox()
+    assert bb.left == 0 and bb.bottom == 0
+    # 22.94 um x 19.26 um (441.82 um2) against the one-strip cell's 115.08 um x 9.87 um
+    assert (bb.width(), bb.height()) == (22940, 19260)
+    assert max(bb.width(), bb.height()) / min(bb.width(), bb.height()) < 1.2
+    for li in ly.layer_indexes():
+        for poly in kdb.Region(cell.begin_shapes_rec(li)).each():
+            assert all(pt.x % 5 == 0 and pt.y % 5 == 0 for pt in poly.each_point_hull())
+
+
+def test_folded_rref_keeps_the_value():
+    f, d = folded_rref(), default_rref()
+    # leff = 30 x 6.75 + 29 x (2 / 1.85 x 0.506 + 0.18) = 223.58 um: 115.02 kohm at typical
+    leff = 30 * 6.75 + 29 * (2 / 1.85 * 0.506 + 0.18)
+    assert f.ohms() == pytest.approx(260 * leff / 0.506 + 140)
+    assert f.ohms() == pytest.approx(d.ohms(), rel=3e-4)
+    assert f.bends % 2 == 1 and f.ring
+    assert TWO_ROWS.i_out() == pytest.approx(CurrentMirror(ratio=20, ring=True,
+                                                           rref=d).i_out(), rel=3e-4)
+
+
+# The detector's mirror (issue 10): 10:1 in two rows with the folded rppd, about twice the
+# ramp current of the 20:1 mirror out of the same reference.
+TEN = CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref())
+
+
+def test_detector_mirror_is_the_folded_ten_to_one():
+    from cotmatchgen.cells.detector import Detector
+    assert Detector().mirror == TEN
+    assert TEN.name == "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"
+    s = TEN.spice()
+    assert "XMREF REF REF VDD VDD sg13_hv_pmos w=10u l=1u ng=10" in s
+    assert "XMOUT OUT REF VDD VDD sg13_hv_pmos w=1u l=1u ng=1" in s
+    assert "XRREF REF RB VSS rppd w=0.5u l=6.75u b=29" in s
+    assert TEN.i_out() == pytest.approx(2 * TWO_ROWS.i_out())
+
+
+def test_ten_to_one_strips_and_gates():
+    a, b = TEN.strips()
+    # strip A: 9 gates (5 REF, the OUT finger, 3 dummies); strip B: 7 gates (5 REF, 2 dummies)
+    assert len(a) - 1 == 9 and len(b) - 1 == 7
+    assert TEN.gate_nets().count("REF") == 6 and TEN.gate_nets_b().count("REF") == 5
+    ly, cell = built(TEN)
+    g = gates(cell)
+    mid = (min(x.center().y for x in g) + max(x.center().y for x in g)) / 2
+    ga = [x for x in g if x.center().y > mid]
+    gb = [x for x in g if x.center().y < mid]
+    assert len(ga) == 9 and len(gb) == 7
+    assert [x.center().x for x in gb] == [x.center().x for x in ga][1:-1]
+    na, nb = TEN.gate_nets(), TEN.gate_nets_b()
+    out = ga[TEN.n_left + 1].center().x
+    ref_a = [x.center().x for i, (x, n) in enumerate(zip(ga, na))
+             if n == "REF" and i != TEN.n_left + 1]
+    ref_b = [x.center().x for x, n in zip(gb, nb) if n == "REF"]
+    pitch = ga[1].left - ga[0].left
+    # N // 2 = 5 is odd: strip A holds 2 REF fingers left of the OUT finger and 3 right of the
+    # middle dummy, so its REF centroid lies 0.2 pitch right of strip B's, and the REF
+    # fingers' common centroid 1.1 pitch right of the OUT finger (20:1: half a pitch)
+    assert sum(ref_a) / len(ref_a) - sum(ref_b) / len(ref_b) == pytest.approx(0.2 * pitch)
+    assert (sum(ref_a) + sum(ref_b)) / 10 - out == pytest.approx(1.1 * pitch)
+    # the folded rppd's ring sets the width: 22.40 um x 19.26 um (431.42 um2)
+    bb = cell.bbox()
+    assert (bb.left, bb.bottom, bb.width(), bb.height()) == (0, 0, 22400, 19260)

@@ -33,11 +33,18 @@ def test_current_tree_passes():
     # both kinds, one and several fingers, and the cap unit are in the list
     for head in ("== nmosHV w=1u l=0.6u ng=1", "== nmosHV w=2u l=0.6u ng=2",
                  "== pmosHV w=2u l=0.5u ng=1", "== pmosHV w=3u l=0.5u ng=3", "== cmim w=3.215u",
-                 "== rppd w=0.5u l=10u b=0", "== rppd w=0.5u l=20u b=1"):
+                 "== rppd w=0.5u l=10u b=0", "== rppd w=0.5u l=20u b=1",
+                 "== rppd w=0.5u l=10u b=2", "== rppd w=0.5u l=6.75u b=29",
+                 "== pmosHV w=9u l=1u ng=9", "== pmosHV w=7u l=1u ng=7"):
         assert head in out.stdout
     assert "not compared  Metal1" in out.stdout
     # the rppd: the bent body's two segments and both heads, and what is left out
     assert "PASS    segment 2: w x l: project w 500 x l 20000 nm; PCell w 500 x l 20000 nm" in out.stdout
+    # the folded rppd: its bottom bend inside the first stripe's reach, and 30 segments
+    assert ("PASS    bend 2: place: project x 680..1860, y 200..700 nm; PCell x 680..1860, "
+            "y 200..700 nm") in out.stdout
+    assert ("PASS    PolyRes body: segment and bend count: project 30 and 29; PCell 30 and 29"
+            in out.stdout)
     assert ("PASS    head 2: width x length beyond the body: project w 500 x 430 nm beyond the "
             "body; PCell w 500 x 430 nm beyond the body") in out.stdout
     for skipped in ("Metal1 pads", "HeatRes (52/0)", "TEXT (63/0)"):
@@ -81,10 +88,30 @@ def test_rppd_by_parameters_passes():
     assert "PASS    PolyRes body: segment and bend count: project 2 and 1; PCell 2 and 1" in out.stdout
 
 
+@pytest.mark.parametrize("spec,count", [("rppd w=1u l=5u b=4", "5 and 4"),
+                                        ("rppd w=0.5u l=10u b=3", "4 and 3")])
+def test_folded_rppd_by_parameters_passes(spec, count):
+    out = check("pcells", "--device", spec)
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert f"PASS    PolyRes body: segment and bend count: project {count}; PCell {count}" in out.stdout
+    assert ("PASS    PolyRes body: outline (aligned on the body): project 0 nm2 outside the "
+            "PCell's; PCell 0 nm2 outside the project's") in out.stdout
+
+
+def test_rppd_fold_cut_5nm_more_fails(tmp_path):
+    out = planted(tmp_path, "rppd_fold_cut")
+    # the folded devices fail on their outline and segments; the straight and bent ones pass
+    assert any(f.startswith("FAIL    PolyRes body: outline") for f in fails(out)), fails(out)
+    assert "FAIL    segment 2: w x l: project w 500 x l 9525 nm; PCell w 500 x l 9530 nm" in out.stdout
+    body = out.stdout.split("== rppd w=0.5u l=20u b=1")[1].split("\n== ")[0]
+    assert "FAIL" not in body
+    assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
+
+
 @pytest.mark.parametrize("spec,says", [
     # one bend past the project's bound: the PCell draws it, the project refuses it
-    ("rppd w=0.5u l=10u b=2", "rppd w=0.5u l=10u b=2: the project's device is not drawn: "
-                              "bends: 2 is above the bound 1"),
+    ("rppd w=0.5u l=10u b=50", "rppd w=0.5u l=10u b=50: the project's device is not drawn: "
+                               "bends: 50 is above the bound 49"),
     ("rppd w=0.5u l=10u b=x", "rppd w=0.5u l=10u b=x: the project's device is not drawn: "
                               "b: 'x' is not a whole number"),
 ])
@@ -95,9 +122,10 @@ def test_rppd_refused_parameter_fails(spec, says):
     assert out.stdout.rstrip().splitlines()[-1].startswith("pcell_compare: FAIL")
 
 
-def listed_in_copy(copy: Path, line: str) -> subprocess.CompletedProcess:
-    """Copy the package to `copy`, list one more cell in the copy's catalog only, and run the
-    check there."""
+def listed_in_copy(copy: Path, line: str,
+                   imports: str = "from .cells.logic import Gate\n") -> subprocess.CompletedProcess:
+    """Copy the package to `copy`, list one more cell in the copy's catalog only (with the
+    imports it needs), and run the check there."""
     shutil.copytree(ROOT / "cotmatchgen", copy / "cotmatchgen",
                     ignore=shutil.ignore_patterns("__pycache__"))
     cat = copy / "cotmatchgen" / "catalog.py"
@@ -105,7 +133,7 @@ def listed_in_copy(copy: Path, line: str) -> subprocess.CompletedProcess:
     for anchor in ("from .cells.cnci import Cnci\n", "        Cnci(),\n"):
         assert anchor in text
     text = text.replace("from .cells.cnci import Cnci\n",
-                        "from .cells.cnci import Cnci\nfrom .cells.logic import Gate\n")
+                        "from .cells.cnci import Cnci\n" + imports)
     cat.write_text(text.replace("        Cnci(),\n", f"        Cnci(),\n        {line},\n"))
     out = check("pcells", cwd=copy)
     assert f"repository {copy}" in out.stdout  # the copy was checked, not the repository
@@ -118,13 +146,24 @@ def test_listed_xor_gate_compares_its_strips(tmp_path):
     assert fails(out) == []
     for head in ("== nmosHV w=3.5u l=0.6u ng=7", "== pmosHV w=2u l=0.5u ng=4",
                  "== pmosHV w=1.5u l=0.5u ng=3"):
-        assert f"{head}   (used by: xorsw_n0p5x0p6_p0p5x0p5)" in out.stdout
+        # the AOI31 and the output stage share the 4-gate PMOS strip
+        [used] = [ln for ln in out.stdout.splitlines() if ln.startswith(f"{head}   (used by: ")]
+        assert "xorsw_n0p5x0p6_p0p5x0p5" in used.split("(used by: ")[1].rstrip(")").split(", ")
 
 
-def test_listed_gate_without_layout_fails(tmp_path):
-    out = listed_in_copy(tmp_path, 'Gate("nand2")')
+def test_listed_row_gate_compares_its_strips(tmp_path):
+    out = listed_in_copy(tmp_path, 'Gate("nand2", wn=1.0, ln=0.7, wp=0.6, lp=0.5)')
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert fails(out) == []
+    for head in ("== nmosHV w=2u l=0.7u ng=2", "== pmosHV w=1.2u l=0.5u ng=2"):
+        assert f"{head}   (used by: nand2_n1x0p7_p0p6x0p5)" in out.stdout
+
+
+def test_listed_cell_of_unknown_type_fails(tmp_path):
+    out = listed_in_copy(tmp_path, 'GuardRing("sub", 2.0, 2.0)',
+                         "from .primitives.ring import GuardRing\n")
     assert out.returncode != 0, out.stdout
-    assert any("(Gate): this check does not know its devices" in f for f in fails(out))
+    assert any("(GuardRing): this check does not know its devices" in f for f in fails(out))
 
 
 def test_rppd_held_in_a_field_is_found():

@@ -23,7 +23,9 @@ from cotmatchgen.primitives.rppd import Rppd
 NMOS = "hvnmos_w1_l0p6_f1_ring"
 PMOS = "hvpmos_w2_l0p5_f1_ring"
 RPPD = "rppd_w0p5_l10_b0_ring"
-RPPDS = [RPPD, "rppd_w0p5_l20_b1_ring", "mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring"]
+RPPDS = [RPPD, "rppd_w0p5_l20_b1_ring", "mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring",
+         # issue 10: the folded forms (bends >= 2)
+         "rppd_w0p5_l10_b2_ring", "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"]
 BODY_AT = r"rppd body at \(\d+\.\d{3}, \d+\.\d{3}\) um \(\d+\.\d{3} x \d+\.\d{3} um\)"
 
 
@@ -61,8 +63,8 @@ def test_every_listed_cell_passes(gds, monkeypatch, capsys):
     for cell in RPPDS:
         assert re.search(rf"^PASS {cell}: {BODY_AT}: closed p\+ substrate ring, 0\.700 um ", out,
                          re.M), cell
-    assert re.fullmatch(rf"rings: PASS: {len(listed())} GDS, \d+ MOS gates, 3 rppd bodies, "
-                        "each in its ring", out.splitlines()[-1])
+    assert re.fullmatch(rf"rings: PASS: {len(listed())} GDS, \d+ MOS gates, {len(RPPDS)} rppd "
+                        "bodies, each in its ring", out.splitlines()[-1])
 
 
 @pytest.mark.parametrize("cell,kind,mos,gates,says", [
@@ -92,7 +94,7 @@ def test_removed_rppd_ring_fails(gds, tmp_path, cell):
 
 @pytest.mark.parametrize("cell,kind,mos", [
     (NMOS, "sub", "NMOS gate"), (PMOS, "nwell", "PMOS gate"),
-    (RPPD, "sub", "rppd body"), (RPPDS[2], "sub", "rppd body"),
+    (RPPD, "sub", "rppd body"), (RPPDS[2], "sub", "rppd body"), (RPPDS[4], "sub", "rppd body"),
 ])
 def test_gap_in_ring_fails(gds, tmp_path, cell, kind, mos):
     def cut(ly):

@@ -19,9 +19,11 @@ M = 8
 # nine equal inputs of 16 fF on a C_TOT of 400 fF: predicted step 16 / 400 x 3.3 V = 0.132 V
 CAPS = Caps({f"G{i}": 16.0 for i in range(M + 1)}, 400.0)
 STEP = 0.132
+# start of the restore phase in a search (ns), from the timing table
+R = phases.phase_starts()["restore"]
 
 
-def plans_linear(step=STEP, delay0=40.0, dstep=50.0, **over) -> dict[str, Plan]:
+def plans_linear(step=STEP, delay0=20.0, dstep=25.0, **over) -> dict[str, Plan]:
     """Every search with an exact floating-gate step and linear delays."""
     out = {}
     for s in phases.search_list(M):
@@ -35,17 +37,17 @@ def test_clean_run_meets_every_row():
     f = figures(build(plans_linear()), CAPS, VDD, M)
     assert f["step_lo"] == pytest.approx(1.0, abs=1e-6)
     assert f["step_hi"] == pytest.approx(1.0, abs=1e-6)
-    assert f["t8_ns"] == pytest.approx(440.0, abs=1e-6)
+    assert f["t8_ns"] == pytest.approx(220.0, abs=1e-6)
     assert f["fg_step_err_pct"] == pytest.approx(0.0, abs=1e-6)
     assert f["false_flags"] == 0
     assert f["gf_margin_v"] > 0
 
 
 def test_delay_is_measured_from_sw4b_50_percent():
-    # SW4B crosses VDD/2 half an edge after the ramp starts; OUT at ramp + 0.5 ns + 90 ns
+    # SW4B crosses VDD/2 half an edge after the ramp starts; OUT at ramp + 0.5 ns + 45 ns
     f = figures(build(plans_linear()), CAPS, VDD, M)
-    assert f["t_up1_ns"] == pytest.approx(90.0, abs=1e-6)
-    assert f["t_down8_ns"] == pytest.approx(440.0, abs=1e-6)
+    assert f["t_up1_ns"] == pytest.approx(45.0, abs=1e-6)
+    assert f["t_down8_ns"] == pytest.approx(220.0, abs=1e-6)
 
 
 def test_step_ratio_limits_by_hand():
@@ -62,31 +64,31 @@ def test_step_ratio_limits_by_hand():
 
 
 def test_steps_pick_the_worst_order_either_way():
-    short_up = {"up4": Plan(v_open=1.57 - STEP * 4, v_settled=1.571 - STEP * 4, delay=40 + 50 * 4 - 20)}
-    short_down = {"down4": Plan(v_open=1.57 - STEP * 4, v_settled=1.571 - STEP * 4, delay=40 + 50 * 4 - 20)}
+    short_up = {"up4": Plan(v_open=1.57 - STEP * 4, v_settled=1.571 - STEP * 4, delay=20 + 25 * 4 - 10)}
+    short_down = {"down4": Plan(v_open=1.57 - STEP * 4, v_settled=1.571 - STEP * 4, delay=20 + 25 * 4 - 10)}
     fu = figures(build(plans_linear(**short_up)), CAPS, VDD, M)
     fd = figures(build(plans_linear(**short_down)), CAPS, VDD, M)
     assert fu["step_lo"] == pytest.approx(fu["step_lo_up"]) and fu["step_lo_up"] < fu["step_lo_down"]
     assert fd["step_lo"] == pytest.approx(fd["step_lo_down"]) and fd["step_lo_down"] < fd["step_lo_up"]
     assert fu["step_hi"] == pytest.approx(fu["step_hi_up"])
     assert fd["step_hi"] == pytest.approx(fd["step_hi_down"])
-    # hand: t(3) = 190, t(4) = 220, t(5) = 290: steps 30 and 70 on a mean of 50
+    # hand: t(3) = 95, t(4) = 110, t(5) = 145: steps 15 and 35 on a mean of 25
     assert fu["step_lo"] == pytest.approx(0.6) and fu["step_hi"] == pytest.approx(1.4)
 
 
 def test_t8_takes_the_greater_order():
-    slow = {"down8": Plan(v_open=1.57 - STEP * 8, v_settled=1.571 - STEP * 8, delay=460.0)}
+    slow = {"down8": Plan(v_open=1.57 - STEP * 8, v_settled=1.571 - STEP * 8, delay=230.0)}
     f = figures(build(plans_linear(**slow)), CAPS, VDD, M)
-    assert f["t8_ns"] == pytest.approx(460.0)
-    slow = {"up8": Plan(v_open=1.57 - STEP * 8, v_settled=1.571 - STEP * 8, delay=470.0)}
+    assert f["t8_ns"] == pytest.approx(230.0)
+    slow = {"up8": Plan(v_open=1.57 - STEP * 8, v_settled=1.571 - STEP * 8, delay=235.0)}
     f = figures(build(plans_linear(**slow)), CAPS, VDD, M)
-    assert f["t8_ns"] == pytest.approx(470.0)
+    assert f["t8_ns"] == pytest.approx(235.0)
 
 
 def test_fg_step_just_past_the_limit():
     # bit 5 alone steps 0.86 x 0.132 V: error 14 % (in); 0.84: 16 % (out)
     for k, want in ((0.86, 14.0), (0.84, 16.0)):
-        pl = plans_linear(bit5=Plan(v_open=1.57 - k * STEP, v_settled=1.571 - k * STEP, delay=90.0))
+        pl = plans_linear(bit5=Plan(v_open=1.57 - k * STEP, v_settled=1.571 - k * STEP, delay=45.0))
         f = figures(build(pl), CAPS, VDD, M)
         assert f["fg_step_err_pct"] == pytest.approx(want, abs=1e-6)
 
@@ -99,7 +101,7 @@ def test_fg_step_from_the_mean_unit_catches_a_half_capacitor():
     step = 16.0 / 392.0 * VDD
     half = 8.0 / 392.0 * VDD
     pl = plans_linear(step=step)
-    pl["bit3"] = Plan(v_open=1.57 - half, v_settled=1.571 - half, delay=90.0)
+    pl["bit3"] = Plan(v_open=1.57 - half, v_settled=1.571 - half, delay=45.0)
     # the cumulative orders step by half at bit 3 too
     for order, bits in (("up", list(range(1, 9))), ("down", list(range(8, 0, -1)))):
         v = 1.57
@@ -122,8 +124,8 @@ def test_offset_by_hand():
     # up1: V(GF) settled 1.450 V, C1/C_TOT x VDD = 0.132 V, V_trip 1.520 V,
     # C0/C_TOT x dV(G0) = 0.04 x (3.3 - 1.5) = 0.072 V: offset = 1.450 + 0.132 - 1.520 - 0.072
     # = -0.010 V
-    pl = plans_linear(up1=Plan(v_settled=1.450, v_open=1.438, delay=90.0, v_trip=1.520),
-                      down1=Plan(v_settled=1.450, v_open=1.438, delay=90.0, v_trip=1.5125))
+    pl = plans_linear(up1=Plan(v_settled=1.450, v_open=1.438, delay=45.0, v_trip=1.520),
+                      down1=Plan(v_settled=1.450, v_open=1.438, delay=45.0, v_trip=1.5125))
     f = figures(build(pl), CAPS, VDD, M)
     assert f["offset_up1_mv"] == pytest.approx(-10.0, abs=1e-6)
     assert f["offset_down1_mv"] == pytest.approx(-2.5, abs=1e-6)
@@ -144,8 +146,8 @@ def test_offset_just_past_the_limit():
     for dv, want in ((0.051, 51.0), (0.049, 49.0)):
         v_s = 1.450
         trip = v_s + 0.132 - 0.072 - dv
-        pl = plans_linear(up1=Plan(v_settled=v_s, v_open=1.438, delay=90.0, v_trip=trip),
-                          down1=Plan(v_settled=v_s, v_open=1.438, delay=90.0, v_trip=v_s + 0.06))
+        pl = plans_linear(up1=Plan(v_settled=v_s, v_open=1.438, delay=45.0, v_trip=trip),
+                          down1=Plan(v_settled=v_s, v_open=1.438, delay=45.0, v_trip=v_s + 0.06))
         f = figures(build(pl), CAPS, VDD, M)
         assert f["offset_mv"] == pytest.approx(want, abs=1e-6)
 
@@ -155,28 +157,28 @@ def test_gf_margin_just_past_each_rail():
                                 gf_extra=[(300.0, -0.001)]))
     f = figures(build(low), CAPS, VDD, M)
     assert f["gf_margin_v"] == pytest.approx(-0.001, abs=1e-9)
-    high = plans_linear(down2=Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=140,
-                                   gf_extra=[(800.0, VDD + 0.002)]))
+    high = plans_linear(down2=Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=70.0,
+                                   gf_extra=[(R + 25.0, VDD + 0.002)]))
     f = figures(build(high), CAPS, VDD, M)
     assert f["gf_margin_v"] == pytest.approx(-0.002, abs=1e-9)
-    ok = plans_linear(down2=Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=140,
-                                 gf_extra=[(800.0, VDD - 0.002)]))
+    ok = plans_linear(down2=Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=70.0,
+                                 gf_extra=[(R + 25.0, VDD - 0.002)]))
     assert figures(build(ok), CAPS, VDD, M)["gf_margin_v"] == pytest.approx(0.002, abs=1e-9)
 
 
 @pytest.mark.parametrize("label,plan,flags", [
     # OUT high in hold (phase 2) of a DH = 3 search
-    ("up3", Plan(v_open=1.57 - 3 * STEP, v_settled=1.571 - 3 * STEP, delay=190.0, out_glitch=(75.0, 76.0)), 1),
+    ("up3", Plan(v_open=1.57 - 3 * STEP, v_settled=1.571 - 3 * STEP, delay=95.0, out_glitch=(75.0, 76.0)), 1),
     # OUT high in compare of a DH = 1 search, before the ramp
-    ("bit4", Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=90.0, out_glitch=(120.0, 121.0)), 1),
+    ("bit4", Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=45.0, out_glitch=(120.0, 121.0)), 1),
     # a DH = 0 search that decides only after the end of compare
     ("up0", Plan(v_open=1.57, v_settled=1.571, delay=None, dh0_rise=41.5), 1),
     # OUT falls after its rise and rises again before SW4B rises
-    ("up2", Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=140.0, out_drop=30.0), 1),
+    ("up2", Plan(v_open=1.57 - 2 * STEP, v_settled=1.571 - 2 * STEP, delay=70.0, out_drop=30.0), 1),
     # OUT high in phase 6 after the counting starts
-    ("down5", Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=290.0, out_glitch=(805.0, 806.0)), 1),
+    ("down5", Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=145.0, out_glitch=(R + 30.0, R + 31.0)), 1),
     # OUT high in phase 6 before the counting starts: not counted
-    ("down5", Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=290.0, out_glitch=(780.0, 782.0)), 0),
+    ("down5", Plan(v_open=1.57 - 5 * STEP, v_settled=1.571 - 5 * STEP, delay=145.0, out_glitch=(R + 5.0, R + 7.0)), 0),
 ])
 def test_false_flags(label, plan, flags):
     f = figures(build(plans_linear(**{label: plan})), CAPS, VDD, M)
@@ -190,7 +192,7 @@ def test_a_search_that_never_decides_has_no_step_figures():
     for k in ("step_lo", "step_hi", "t_up6_ns"):
         assert math.isnan(f[k])
     assert not math.isnan(f["step_lo_down"])
-    assert f["t8_ns"] == pytest.approx(440.0)   # both t(8) are there
+    assert f["t8_ns"] == pytest.approx(220.0)   # both t(8) are there
 
 
 def test_a_latched_false_match_has_no_ramp_delay():

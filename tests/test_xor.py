@@ -101,11 +101,6 @@ def test_bad_size_refused(kw, word):
         Gate("xorsw", **{**LISTED, **kw})
 
 
-def test_other_functions_have_no_layout():
-    with pytest.raises(NotImplementedError):
-        built(Gate("nand2"))
-
-
 # the drawn layout
 
 def gates_by_kind(cell: kdb.Cell) -> dict[str, list[kdb.Box]]:

@@ -18,13 +18,16 @@ Blocks:
   (its NMOS gate on SW2B, its PMOS gate on SW2 = NOT SW2B); a PMOS pulls G0 to VDD while
   SW2BD = NOT SW2 is low. SW2BD follows SW2B two inverter delays later, so the switch opens
   before the pull-up turns on (break before make, the paper's time lag).
-- Ramp: the 20:1 rppd-biased PMOS mirror (CurrentMirror with default_rref()); MPSW4b joins its
-  output to GF and MNREF closes its reference branch, both while RAMP = NOT (SW4B + Q) is high:
+- Ramp: the 10:1 rppd-biased PMOS mirror (the `mirror` field); MPSW4b joins its
+  output to GF and MNREF closes its reference branch, both while RAMP = NOT (SW4B + QD) is high:
   the ramp current and the reference run in the ramp only and stop at the decision.
 - CNCI: the clocked neuron inverter with its reset switch SW1 (cell cnci). Its clock devices'
-  gates are CKG = NOT (CKB + Q) (MNCK) and CKBG = NOT CKG (MPCKb): on while the clock is,
-  off from the decision until SW1 clears the latch.
-- Output stage: DEC = NOT NOUT through an inverter whose trip point lies well below V_INV; the
+  gates are CKG = NOT (CKB + QD) (MNCK) and CKBG = NOT (CK . QN) (MPCKb): on while the clock
+  is, off from the decision until SW1 clears the latch. QN falls one gate before QD rises, so
+  MPCKb turns off before MNCK: with MNCK off first, MPneu and MPCKb lifted NOUT from about
+  1.0 V to 2.6 V within 0.3 ns at the decision (issue 10, tt) and NOUT then floated high.
+- Output stage: DEC = NOT NOUT through an inverter whose trip point lies below V_INV (about
+  1.2 V against 1.44 to 1.56 V); the
   latch Q is set while DEC, SW3 and CKD are high and cleared while SW1 is high (reset wins):
   QB = NOT (DEC . SW3 . CKD + Q), Q = NOT (SW1 + QB). CKD is CK delayed by two long-channel
   inverters, so the latch can be set only once NOUT has settled after the clock turns on in
@@ -43,7 +46,7 @@ import klayout.db as kdb
 from .. import draw, tech
 from ..primitives.base import Primitive, check_int
 from ..primitives.caparray import CapArray
-from ..primitives.mirror import CurrentMirror, default_rref
+from ..primitives.mirror import CurrentMirror, folded_rref
 from ..primitives.mos import HvMos
 from ..primitives.switch import MosSwitch
 from .cnci import Cnci
@@ -62,14 +65,14 @@ class Detector(Primitive):
     m: int = 8
     cnci: Cnci = field(default_factory=Cnci)
     xor: Gate = field(default_factory=lambda: Gate("xorsw", wn=0.5, ln=0.6, wp=0.5, lp=0.5))
-    mirror: CurrentMirror = field(default_factory=lambda: CurrentMirror(ratio=20, ring=True,
-                                                                       rref=default_rref()))
+    mirror: CurrentMirror = field(default_factory=lambda: CurrentMirror(ratio=10, ring=True, rows=2,
+                                                                       rref=folded_rref()))
     g0_switch: MosSwitch = field(default_factory=lambda: MosSwitch("tg", 1.0, 0.6, dummy=True))
     g0_pullup: HvMos = field(default_factory=lambda: HvMos("p", 1.0, 0.5))
     ramp_switch: HvMos = field(default_factory=lambda: HvMos("p", 1.0, 0.5))
     ref_switch: HvMos = field(default_factory=lambda: HvMos("n", 2.0, 0.6))
     logic: Gate = field(default_factory=lambda: Gate("inv"))
-    dec: Gate = field(default_factory=lambda: Gate("inv", wn=2.0, ln=0.6, wp=0.3, lp=2.0))
+    dec: Gate = field(default_factory=lambda: Gate("inv", wn=0.5, ln=1.2, wp=0.3, lp=1.0))
     delay: Gate = field(default_factory=lambda: Gate("inv", wn=0.3, ln=4.0, wp=0.3, lp=4.0))
     kit: str = tech.KIT
     cell_name: str = ""
@@ -109,16 +112,17 @@ class Detector(Primitive):
     def gates(self) -> dict[str, Gate]:
         """The glue gates, each an inverter's sizes applied to its function."""
         g = self.logic
-        return {f: Gate(f, g.wn, g.ln, g.wp, g.lp) for f in ("inv", "nor2", "aoi31")}
+        return {f: Gate(f, g.wn, g.ln, g.wp, g.lp) for f in ("inv", "nor2", "nand2", "aoi31")}
 
     def subckts(self) -> list[Primitive]:
         gs = self.gates()
         return [self.cnci, self.caparray(), self.xor, self.mirror, self.g0_switch,
-                gs["inv"], gs["nor2"], gs["aoi31"], self.dec, self.delay]
+                gs["inv"], gs["nor2"], gs["nand2"], gs["aoi31"], self.dec, self.delay]
 
     def spice_body(self) -> list[str]:
         gs = self.gates()
-        inv, nor2, aoi31 = gs["inv"].name, gs["nor2"].name, gs["aoi31"].name
+        inv, nor2, nand2, aoi31 = (gs["inv"].name, gs["nor2"].name, gs["nand2"].name,
+                                   gs["aoi31"].name)
         cap = self.caparray()
         gi = " ".join(f"G{i}" for i in range(self.m + 1))
         lines = [
@@ -142,9 +146,10 @@ class Detector(Primitive):
             self.ref_switch.device_line("MNREF", "RB", "RAMP", "VSS", "VSS"),
             f"XNORRAMP SW4B QD RAMP VDD VSS {nor2}",
             f"XINVRAMP RAMP RAMPB VDD VSS {inv}",
-            "* clock gate: MNCK and MPCKb off from the decision until SW1",
+            "* clock gate: MNCK and MPCKb off from the decision until SW1; MPCKb first (CKBG from",
+            "* QN, one gate before CKG from QD), so that NOUT is not pulled up once MNCK is off",
             f"XNORCK CKB QD CKG VDD VSS {nor2}",
-            f"XINVCK CKG CKBG VDD VSS {inv}",
+            f"XNANDCK CK QN CKBG VDD VSS {nand2}",
             "* output stage: low-trip inverter, set enable CKD, latch (reset wins), buffer",
             f"XDEC NOUT DEC VDD VSS {self.dec.name}",
             f"XDLY1 CK CKD1 VDD VSS {self.delay.name}",

@@ -16,10 +16,10 @@ Functions (Y is the output unless named otherwise):
                                            is low, NOT (A XOR B) while SW3 is high
                                            (NOR2 -> N, AOI21 -> X = A XOR B, NAND2 -> G)
 
-The XOR gate's layout is drawn by cells/xor.py (Gate.draw); `ring` chooses its two guard rings
-(True, the listed cell) or the bare rows for shared rings at the level above (False, name
-suffix "_noring"). The other gates have a schematic only: they are drawn with the detector's
-layout, and their draw() raises NotImplementedError.
+Gate.draw draws the XOR gate by cells/xor.py and the other four by cells/gates.py, each from
+its device table; `ring` chooses the two guard rings (True, the listed cells) or the bare rows
+for shared rings at the level above (False, name suffix "_noring"). Gate.strips() gives the
+drawn strips (kind, finger width, l, gates) that checks/pcell_compare.py compares.
 """
 
 from __future__ import annotations
@@ -162,5 +162,13 @@ class Gate(Primitive):
         if self.function == "xorsw":
             from .xor import draw_xorsw  # xor.py reads this module's tables
             return draw_xorsw(self, cell)
-        raise NotImplementedError(f"{self.name}: this gate has no layout yet (the detector's "
-                                  f"layout draws its gates)")
+        from .gates import draw_gate  # so does gates.py
+        return draw_gate(self, cell)
+
+    def strips(self) -> list[tuple[str, int, int, int]]:
+        """(kind, finger width nm, l nm, gates) of each drawn strip, NMOS first."""
+        if self.function == "xorsw":
+            from .xor import strip_devices
+            return strip_devices(self)
+        from .gates import strip_devices as row_strips
+        return row_strips(self)

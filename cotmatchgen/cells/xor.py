@@ -85,21 +85,23 @@ JOG_MAX = 1000                         # the widest jog tried between an NMOS an
 OFFSET_SPAN, OFFSET_STEP = 1000, 10    # PMOS row offsets tried beyond the least one
 
 
-def trail(function_devices: tuple, start: str, names: tuple[str, ...]) -> tuple[list[str], list[str]]:
+def trail(function_devices: tuple, start: str, names: tuple[str, ...],
+          function: str = FUNCTION) -> tuple[list[str], list[str]]:
     """Column nets and gate nets of one strip that runs through the named devices from the net
-    `start`; each device must continue the path from the column before it."""
+    `start`; each device must continue the path from the column before it. `function` names
+    the gate in the messages (cells/gates.py walks its rows with this too)."""
     table = {d[0]: d for d in function_devices}
     cols, gates = [start], []
     for n in names:
         if n not in table:
-            raise ValueError(f"{FUNCTION}: device {n} is not in the device table")
+            raise ValueError(f"{function}: device {n} is not in the device table")
         _, _, d, g, s = table[n]
         if cols[-1] == d:
             cols.append(s)
         elif cols[-1] == s:
             cols.append(d)
         else:
-            raise ValueError(f"{FUNCTION}: device {n} ({d}, {s}) does not continue the strip "
+            raise ValueError(f"{function}: device {n} ({d}, {s}) does not continue the strip "
                              f"from net {cols[-1]}")
         gates.append(g)
     return cols, gates

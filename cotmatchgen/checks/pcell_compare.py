@@ -16,11 +16,12 @@ Rppd: a listed Rppd, and an Rppd held in a dataclass field of a listed primitive
 reference resistor `rref`), found by walking the dataclass fields, and tuples and lists in
 them, down through every dataclass met. The strip of a MatchedPair or a CurrentMirror is
 compared as the one HvMos of all its gates (dummies included) from which draw_strip takes its
-Activ, gates and S/D columns; the netlist devices of such a cell are fingers of that strip and
-count as compared when their finger width and length are the strip's. A Gate of function xorsw
-(cells/xor.py) is compared the same way, strip by strip (cells/xor.py, strip_devices: one NMOS
-strip of 7 gates, PMOS strips of 4 and 3); a Gate of another function has no layout and fails
-as unknown. The strips' own wiring
+Activ, gates and S/D columns, strip by strip for a two-row CurrentMirror (`strips()`); the
+netlist devices of such a cell are fingers of those strips and count as compared when their
+finger width and length are a strip's. A Gate is compared the same way, strip by strip
+(Gate.strips(): for xorsw one NMOS strip of 7 gates and PMOS strips of 4 and 3, cells/xor.py;
+for inv, nand2, nor2 and aoi31 one NMOS and one PMOS strip, cells/gates.py), and so is each
+gate of an OutputStage (its subcircuits). The strips' own wiring
 (which gate joins which column) is not compared here: LVS judges it in signoff. A listed
 primitive of any other type still fails as
 unknown, even when an Rppd is found in it. Equal devices are compared once. Every kit device
@@ -54,19 +55,24 @@ Compared, cap_cmim (cmim):
 - MIM: the count of boxes and the box w x l; equal.
 - Vmim cut size: the set of cut sizes; equal (420 x 420 nm).
 - Metal5 enclosure of MIM: at least the PCell's on each side.
-Compared, rppd (rppd, bends 0 or 1):
-- PolyRes body, merged: the polygon count and area; its bounding box; equal.
-- body segments: the merged body cut into horizontal slabs (klayout.db trapezoid
-  decomposition); a slab that shares an edge with two or more others is a bend, every other
-  slab a segment. The segment count and each segment's w x l; equal. Every slab must be a box.
+Compared, rppd (rppd, any bends: straight, one bend, and the folded form of b >= 2, whose
+bottom bends the PCell draws inside the body):
+- PolyRes body, merged: the polygon count and area; its bounding box; its outline (the two
+  bodies, aligned, differ nowhere); equal.
+- body segments and bends: the body's bounding box is cut into b + 1 stripe columns w wide at
+  the pitch w + 0.18 um (the model's ps) and the b gaps between them; each piece of the body in
+  a gap, widened by w on both sides, is a bend; the body less its bends gives the segments.
+  The segment and bend counts; each segment's w x l and lower-left corner; each bend's
+  x-span and y-span; equal. Every segment and bend must be a box, and the body's width must be
+  b + 1 stripes at that pitch.
 - heads: the GatPoly shapes, merged, with the body cut away. The head count; each head's width
   x length beyond the body (w x 430 nm in the PCell); its x-span, its side (below or above
   the body) and the y of its edge nearer the body; equal.
 - contacts: the set of Cont sizes (in the PCell w - 140 nm by 160 nm: 360 x 160 nm at
   w = 0.5 um, 860 x 160 nm at w = 1 um); equal. The Cont count in each
   head and in all; equal.
-- SalBlock enclosure of the body: at least the PCell's on each side (bounding boxes, as for
-  ThickGateOx).
+- SalBlock (merged), aligned on the body: equal to the PCell's (the folded form's SalBlock is
+  not a box). Its bounding-box enclosure of the body is printed to read.
 - pSD and EXTBlock cover of body and heads: at least the PCell's. The PCell's layer, aligned
   on the body as above, must lie inside the project's layer, shape by shape (the PCell's
   EXTBlock is notched beside the heads, so a bounding-box enclosure would misjudge it). The
@@ -106,6 +112,7 @@ MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "cap_cmim": "cmim"
 PARAMS = {"nmosHV": ("w", "l", "ng"), "pmosHV": ("w", "l", "ng"), "cmim": ("w", "l"),
           "rppd": ("w", "l", "b")}
 FAR = 100000  # nm: half-size of the window that cuts the poly below the Activ
+PS_NM = 180   # nm: the rppd PCell's default ps, the model's ps (the project's PS)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -246,7 +253,7 @@ def _catalog_devices(run: Run) -> list[Device]:
     from cotmatchgen.catalog import listed
     from cotmatchgen.cells.cnci import Cnci
     from cotmatchgen.cells.logic import Gate
-    from cotmatchgen.cells.xor import strip_devices
+    from cotmatchgen.cells.outstage import OutputStage
     from cotmatchgen.primitives.caparray import CapArray
     from cotmatchgen.primitives.base import Primitive
     from cotmatchgen.primitives.mirror import CurrentMirror
@@ -259,11 +266,10 @@ def _catalog_devices(run: Run) -> list[Device]:
     # netlist devices drawn as fingers of one shared strip: (cell, model key, l nm, finger w nm)
     strip_fingers: set[tuple] = set()
 
-    def add_strip(prim, kind: str, wf_nm: int, l_nm: int, cell: str) -> None:
-        """A MatchedPair or CurrentMirror strip: its Activ, gates and S/D columns are those of
-        one HvMos of all its gates (draw_strip builds them from that template), so that device
-        is compared; the netlist's devices are fingers of it."""
-        cols = prim.col_nets() if callable(prim.col_nets) else prim.col_nets
+    def add_strip(cols: list[str], kind: str, wf_nm: int, l_nm: int, cell: str) -> None:
+        """A MatchedPair or CurrentMirror strip of these column nets: its Activ, gates and S/D
+        columns are those of one HvMos of all its gates (draw_strip builds them from that
+        template), so that device is compared; the netlist's devices are fingers of it."""
         n = len(cols) - 1
         add_mos(HvMos(kind, wf_nm * n / 1000, l_nm / 1000, fingers=n), cell)
         strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
@@ -311,15 +317,17 @@ def _catalog_devices(run: Run) -> list[Device]:
             found[key].used_by.append(cell)
         elif isinstance(prim, MatchedPair):
             d = prim.device()
-            add_strip(prim, prim.kind, d.wf, d.l_nm, cell)
+            add_strip(prim.col_nets(), prim.kind, d.wf, d.l_nm, cell)
         elif isinstance(prim, CurrentMirror):
             d = prim.ref_device()
-            add_strip(prim, "p", d.wf, d.l_nm, cell)
-        elif isinstance(prim, Gate) and prim.function == "xorsw":
-            # its strips, each built by draw_strip from the HvMos of all its gates
-            for kind, wf_nm, l_nm, n in strip_devices(prim):
-                add_mos(HvMos(kind, wf_nm * n / 1000, l_nm / 1000, fingers=n), cell)
-                strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
+            for cols in prim.strips():
+                add_strip(cols, "p", d.wf, d.l_nm, cell)
+        elif isinstance(prim, (Gate, OutputStage)):
+            # each gate's strips, each built by draw_strip from the HvMos of all its gates
+            for g in ([prim] if isinstance(prim, Gate) else prim.subckts()):
+                for kind, wf_nm, l_nm, n in g.strips():
+                    add_mos(HvMos(kind, wf_nm * n / 1000, l_nm / 1000, fingers=n), cell)
+                    strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
         elif isinstance(prim, Rppd):
             pass  # added above
         else:
@@ -405,6 +413,15 @@ def _all_boxes(region) -> bool:
 
 def _box_str(b) -> str:
     return f"({b.left},{b.bottom};{b.right},{b.top})"
+
+
+def _short_outline(region) -> str:
+    """_outline_str, or the count, area and bounding box of a polygon of many points."""
+    polys = list(region.merged().each())
+    if polys and sum(p.num_points_hull() for p in polys) > 16:
+        return (f"{len(polys)} polygon(s) of {region.merged().area()} nm2 in "
+                f"{_box_str(region.bbox())}")
+    return _outline_str(region)
 
 
 def _outline_str(region) -> str:
@@ -595,25 +612,28 @@ RPPD_LAYERS = ("PolyRes", "GatPoly", "Cont", "SalBlock", "pSD", "EXTBlock", "nSD
                "Metal1.pin", "HeatRes")
 
 
-def _slabs(region) -> tuple[list, list, bool]:
-    """The merged region cut into horizontal slabs: (segments, bends, every slab a box). A
-    slab that shares an edge (not only a corner) with two or more others is a bend."""
-    slabs = []
-    for p in region.merged().each():
-        slabs += [t for t in p.decompose_trapezoids(kdb.Polygon.TD_simple)]
-    boxes = [t.bbox() for t in slabs]
-    all_boxes = all(t.is_box() for t in slabs)
-
-    def joined(a, b) -> bool:
-        c = a & b
-        return not c.empty() and max(c.width(), c.height()) > 0
-
-    segs, bends = [], []
-    for i, b in enumerate(boxes):
-        n = sum(1 for j, o in enumerate(boxes) if j != i and joined(b, o))
-        (bends if n >= 2 else segs).append(b)
+def _stripes(body, w: int, ps: int) -> tuple[list, list, bool, str]:
+    """The merged body as b + 1 stripe columns w wide at pitch w + ps from its left edge:
+    (segments, bends, every piece a box, why not read). Each piece of the body in a gap
+    between two columns, widened by w on both sides, is a bend; the body less the bends gives
+    the segments."""
+    bb = body.bbox()
+    n = round((bb.width() + ps) / (w + ps))
+    if n < 1 or n * (w + ps) - ps != bb.width():
+        return [], [], False, (f"the body is {bb.width()} nm wide, not a whole number of "
+                               f"{w} nm stripes at {w + ps} nm pitch")
+    bends, boxes = [], True
+    for i in range(n - 1):
+        x = bb.left + i * (w + ps) + w
+        pieces = (body & kdb.Region(kdb.Box(x, bb.bottom, x + ps, bb.top))).merged()
+        for piece in pieces.each():
+            boxes = boxes and piece.is_box()
+            pb = piece.bbox()
+            bends.append(kdb.Box(x - w, pb.bottom, x + ps + w, pb.top))
+    segs = (body - kdb.Region(bends)).merged()
+    boxes = boxes and _all_boxes(segs)
     key = lambda b: (b.left, b.bottom)  # noqa: E731
-    return sorted(segs, key=key), sorted(bends, key=key), all_boxes
+    return sorted((p.bbox() for p in segs.each()), key=key), sorted(bends, key=key), boxes, ""
 
 
 def _heads(gatpoly, body) -> list:
@@ -662,10 +682,16 @@ def compare_rppd(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tu
     res.append(Result(area[0] == area[1], "PolyRes body (merged): polygons and area", *area))
     res.append(Result(bo.bbox() == bk.bbox(), "PolyRes body: bounding box",
                       _box_str(bo.bbox()), _box_str(bk.bbox())))
-    so, bend_o, box_o = _slabs(bo)
-    sk, bend_k, box_k = _slabs(bk)
-    res.append(Result(box_o and box_k, "PolyRes body: every slab a box",
-                      "yes" if box_o else "no", "yes" if box_k else "no"))
+    res.append(Result((bo ^ bk).is_empty(), "PolyRes body: outline (aligned on the body)",
+                      f"{(bo - bk).merged().area()} nm2 outside the PCell's",
+                      f"{(bk - bo).merged().area()} nm2 outside the project's"))
+    w = _length_nm(dev.params["w"], "w")
+    so, bend_o, box_o, why_o = _stripes(bo, w, PS_NM)
+    sk, bend_k, box_k, why_k = _stripes(bk, w, PS_NM)
+    res.append(Result(box_o and box_k, "PolyRes body: every segment and bend a box "
+                      f"(stripes {w} nm wide at {w + PS_NM} nm pitch)",
+                      "yes" if box_o else f"no {why_o}".rstrip(),
+                      "yes" if box_k else f"no {why_k}".rstrip()))
     res.append(Result(len(so) == len(sk) and len(bend_o) == len(bend_k),
                       "PolyRes body: segment and bend count", f"{len(so)} and {len(bend_o)}",
                       f"{len(sk)} and {len(bend_k)}"))
@@ -675,6 +701,16 @@ def compare_rppd(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tu
         wl = ["missing" if x is None else f"w {x.width()} x l {x.height()} nm" for x in (a, b)]
         res.append(Result(a is not None and b is not None and wl[0] == wl[1],
                           f"segment {i + 1}: w x l", *wl))
+        ll = [_ll(x) for x in (a, b)]
+        res.append(Result(a is not None and b is not None and ll[0] == ll[1],
+                          f"segment {i + 1}: lower-left from the body's", *ll))
+    for i in range(max(len(bend_o), len(bend_k))):
+        a = bend_o[i] if i < len(bend_o) else None
+        b = bend_k[i] if i < len(bend_k) else None
+        sp = ["missing" if x is None else f"x {x.left}..{x.right}, y {x.bottom}..{x.top} nm"
+              for x in (a, b)]
+        res.append(Result(a is not None and b is not None and sp[0] == sp[1],
+                          f"bend {i + 1}: place", *sp))
     ho, hk = _heads(o["GatPoly"], bo), _heads(k["GatPoly"], bk)
     res.append(Result(len(ho) == len(hk) and _all_boxes(o["GatPoly"].merged() - bo),
                       "heads (GatPoly beyond the body): count", str(len(ho)), str(len(hk))))
@@ -691,8 +727,13 @@ def compare_rppd(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tu
     res.append(Result(_same_sizes(zo, zk), "head contact size", zo, zk))
     co, ck = _per_head(o["Cont"], ho), _per_head(k["Cont"], hk)
     res.append(Result(co == ck, "contact count per head, left to right", co, ck))
-    res.append(_at_least("SalBlock enclosure of the body", bo.bbox(), bk.bbox(), o["SalBlock"],
-                         k["SalBlock"]))
+    so_, sk_ = o["SalBlock"].merged(), k["SalBlock"].merged()
+    res.append(Result(not sk_.is_empty() and (so_ ^ sk_).is_empty(),
+                      "SalBlock (merged, aligned on the body): equal",
+                      f"{_enc_str(_enclosure(bo.bbox(), so_))} (bounding box)",
+                      f"{_enc_str(_enclosure(bk.bbox(), sk_))} (bounding box)"
+                      + ("" if (so_ ^ sk_).is_empty() else
+                         f", {(so_ ^ sk_).merged().area()} nm2 differ")))
     dev_o = (bo + o["GatPoly"]).bbox()
     dev_k = (bk + k["GatPoly"]).bbox()
     for n in ("pSD", "EXTBlock"):
@@ -709,8 +750,8 @@ def compare_rppd(dev: Device, own_cell, kit_cell) -> tuple[list[Result], list[tu
         ("Metal1.pin (8/2)", f"project {_outline_str(o['Metal1.pin'])}, PCell "
          f"{_outline_str(k['Metal1.pin'])}: pin shapes; the project draws its pins on the top "
          f"cell only (Primitive.gds)"),
-        ("HeatRes (52/0)", f"project {_outline_str(o['HeatRes'])}, PCell "
-         f"{_outline_str(k['HeatRes'])}: a marker over the body; the kit's LVS deck derives "
+        ("HeatRes (52/0)", f"project {_short_outline(o['HeatRes'])}, PCell "
+         f"{_short_outline(k['HeatRes'])}: a marker over the body; the kit's LVS deck derives "
          f"rppd from PolyRes, pSD and SalBlock without it"),
         ("TEXT (63/0)", f"PCell label {_texts(kit_cell, 'TEXT')}, project "
          f"{_texts(own_cell, 'TEXT')}: a label of the PCell"),

@@ -32,12 +32,14 @@ EDGE_NS = 1.0
 # (phase name, length in ns, what sets the length)
 PHASES: tuple[tuple[str, float, str], ...] = (
     ("idle", 10.0, "A and B change at its start and settle through the XOR gates' first stage"),
-    ("autozero", 60.0, "GF = NOUT settles to V_INV from the previous search's restore level"),
+    ("autozero", 40.0, "GF = NOUT settles to V_INV from the previous search's restore level "
+                       "(17.9 ns at ss 85 C on the cnci bench's 288 fF; GF carries 413 fF here)"),
     ("hold", 10.0, "SW1 falls, CK falls HOLD_CK_NS later, SW2B only after SW1 is fully off"),
     ("bias", 15.0, "G0 rises to VDD through the pull-up and GF follows"),
     ("compare", 40.0, "SW3 rises; CK rises COMPARE_CK_NS later, once the G_i settle; a DH = 0 "
                       "search decides before the end"),
-    ("ramp", 640.0, "SW4B falls; the window holds t(8) at ss, 3.0 V, 85 C with margin"),
+    ("ramp", 380.0, "SW4B falls; the window holds t(8) at ss, 3.0 V, 85 C (254.6 ns on the "
+                    "schematic with the 10:1 mirror) with 1.49 times margin"),
     ("restore", 40.0, "SW4B rises; SW1 rises RESTORE_SW1_NS later and the inverter holds GF; "
                       "SW3 falls and SW2B rises only after"),
 )

@@ -49,6 +49,30 @@ to lie along x with its heads at the left, in its own p+ substrate ring without 
 (Rppd(ring=True)), 1.4 um Activ to Activ from the n-well ring (NW.f1: 0.62 um from the n-well
 edge, which lies 0.62 um outside the ring's Activ); REF runs on Metal2 from the left end of the
 REF line down to the PLUS head; MINUS is RB.
+
+Two rows (`rows=2`, issue 10): the same devices in two strips of one n+ n-well ring, so that
+the cell with a folded rppd is near square and fits under the capacitor array (design review
+finding 13). The upper strip A is the strip above with N // 2 REF fingers around the OUT
+finger: a dummy, N // 4 REF fingers, the OUT finger, the middle dummy, the rest of its REF
+fingers, a dummy. The lower strip B holds the other REF fingers between two dummies, one gate
+pitch in from strip A's ends, so that every gate of B stands under a gate of A and, for N // 2
+even, the REF fingers of both strips share one centroid in x (N // 2 odd: below). Both strips face up (gates above the Activ);
+strip A's source strap lies 0.18 um (M1.b) above strip B's dummy line. REF: strip A's REF line
+(Metal2) and a Metal2 trunk from its left via straight down, with a Via1 on strip B's REF bar,
+on through the ring to a jog between the two rings and down to the PLUS head. The rppd (bends
+odd, both heads on one side) stands below, mirrored so that its heads face the strips, centred
+under the n-well ring, in its own p+ substrate ring, 1.4 um Activ to Activ from the n-well ring
+as above. OUT is strip A's Via1 and Metal2 stub. For N // 2 even the OUT finger's centroid lies
+half a gate pitch left of the REF fingers' in x and, in y, half the strip pitch above it (A holds
+OUT and N // 2 of the REF fingers). For N // 2 odd strip A holds one REF finger more right of
+the middle dummy than left of the OUT finger: for N = 10 (the detector's mirror) strip A's REF
+centroid lies 0.2 gate pitch right of strip B's, and the OUT finger 1.1 gate pitch left of the
+REF fingers' common centroid.
+
+folded_rref(): Rppd(w=0.5, l=6.75, bends=29): 30 stripes, leff = 30 x 6.75 + 29 x (2 / 1.85 x
+0.506 + 0.18) = 223.58 um, R = 260 ohm x 223.58 / 0.506 + 140 ohm = 115.02 kohm (Rppd.ohms(),
+typical), the value of default_rref() within 0.03 %; its 30 stripes at 0.68 um pitch (20.22 um)
+fill the width of the two-row strip's ring.
 """
 
 from __future__ import annotations
@@ -70,6 +94,9 @@ VDD_NOM = 3.3           # V
 BODY_M1 = (640, 900)    # the dummies' Metal1 line above the Activ top (their contacts 690..850)
 RING_GAP = 1400         # n-well ring outer Activ to the rppd's substrate ring outer Activ
 OUT_STUB = 400          # the OUT Metal2 stub reaches this far below the source strap
+ROWS = (1, 2)           # strips of the drawn mirror
+ROW_PITCH = 2560        # two rows: strip B's Activ bottom to strip A's (B's dummy line top 1900,
+                        # M1.b 180, A's strap 480 below its Activ)
 
 
 def rref_for(ohms: float, w: float = 0.5, bends: int = 1) -> Rppd:
@@ -86,6 +113,12 @@ def default_rref() -> Rppd:
     return Rppd(w=0.5, l=111.4, bends=1, ring=True)
 
 
+def folded_rref() -> Rppd:
+    """The same resistor folded to 30 stripes, 115.02 kohm (docstring arithmetic), for the
+    two-row mirror."""
+    return Rppd(w=0.5, l=6.75, bends=29, ring=True)
+
+
 @dataclass(frozen=True)
 class CurrentMirror(Primitive):
     kind: str = "p"              # PMOS only
@@ -96,6 +129,7 @@ class CurrentMirror(Primitive):
     ring: bool = False           # n-well ring around the strip (VDD)
     rref: Rppd | None = None     # the reference resistor, REF to RB
     cascode: bool = False        # not drawn: True raises
+    rows: int = 1                # strips: 1, or 2 in one ring (docstring, two rows)
     kit: str = tech.KIT
     cell_name: str = ""
 
@@ -109,6 +143,16 @@ class CurrentMirror(Primitive):
                              f"only (True)")
         if self.cascode:
             raise ValueError("cascode: True is not drawn by this primitive (bound: False)")
+        check_int("rows", self.rows, ROWS[0], ROWS[-1])
+        if self.rows == 2:
+            # strip B needs a REF gate under strip A's OUT finger: N // 4 >= 1
+            check_int("ratio", self.ratio, 4, RATIO_MAX)
+            if not self.ring:
+                raise ValueError("ring: False with rows = 2; the two strips are drawn in one "
+                                 "n-well ring only (True)")
+            if self.rref is not None and self.rref.bends % 2 == 0:
+                raise ValueError(f"rref: bends {self.rref.bends} is even; the two-row mirror "
+                                 f"takes an rppd with both heads on one side (odd bends)")
         if self.rref is not None:
             if not isinstance(self.rref, Rppd):
                 raise ValueError(f"rref: {self.rref!r} is not an Rppd or None")
@@ -133,6 +177,8 @@ class CurrentMirror(Primitive):
             return self.cell_name
         d = self.out_device()
         s = f"mirrorp_w{d.w_nm / 1000:g}_l{d.l_nm / 1000:g}_r{self.ratio}".replace(".", "p")
+        if self.rows == 2:
+            s += "_rows2"
         if self.rref is not None:
             s += "_" + replace(self.rref, ring=False, cell_name="").name
         return s + ("_ring" if self.ring else "")
@@ -154,17 +200,36 @@ class CurrentMirror(Primitive):
 
     # the strip
     @property
+    def n_a(self) -> int:
+        """REF fingers in the strip that holds the OUT finger (strip A)."""
+        return self.ratio if self.rows == 1 else self.ratio // 2
+
+    @property
     def n_left(self) -> int:
-        return self.ratio // 2
+        return self.n_a // 2
 
     def gate_nets(self) -> list[str]:
-        """dummy, REF x N//2, OUT finger (gate REF), middle dummy, REF x (N - N//2), dummy."""
-        nl, nr = self.n_left, self.ratio - self.n_left
+        """dummy, REF x n_left, OUT finger (gate REF), middle dummy, REF x (n_a - n_left),
+        dummy (strip A; the one strip when rows = 1)."""
+        nl, nr = self.n_left, self.n_a - self.n_left
         return ["VDD"] + ["REF"] * (nl + 1) + ["VDD"] + ["REF"] * nr + ["VDD"]
 
+    def gate_nets_b(self) -> list[str]:
+        """Strip B (rows = 2): dummy, REF x (N - n_a), dummy."""
+        return ["VDD"] + ["REF"] * (self.ratio - self.n_a) + ["VDD"]
+
+    def col_nets_b(self) -> list[str]:
+        """Strip B's columns: VDD, then VDD and REF alternating under the REF fingers, VDD."""
+        nb = self.ratio - self.n_a
+        return ["VDD"] + ["VDD" if k % 2 == 0 else "REF" for k in range(nb + 1)] + ["VDD"]
+
+    def strips(self) -> list[list[str]]:
+        """Column nets of every drawn strip, top strip first."""
+        return [self.col_nets()] + ([self.col_nets_b()] if self.rows == 2 else [])
+
     def col_nets(self) -> list[str]:
-        """Net of each column (drain nets REF and OUT, source VDD)."""
-        nl, nr = self.n_left, self.ratio - self.n_left
+        """Net of each column of strip A (drain nets REF and OUT, source VDD)."""
+        nl, nr = self.n_left, self.n_a - self.n_left
         cols = ["VDD"]
         for k in range(1, nl + 3):   # left group: ends with VDD | OUT finger | OUT
             d = nl + 2 - k
@@ -187,6 +252,10 @@ class CurrentMirror(Primitive):
         ]
         # the middle dummy sits between OUT (column nl + 2) and VDD (column nl + 3)
         assert cols[nl + 2] == "OUT" and cols[nl + 3] == "VDD"
+        if self.rows == 2:
+            cb = self.col_nets_b()
+            lines += [out.device_line("MDLB", cb[1], "VDD", "VDD", "VDD"),
+                      out.device_line("MDRB", cb[-2], "VDD", "VDD", "VDD")]
         if self.rref is not None:
             r = self.rref
             lines.append(f"XRREF REF RB VSS rppd w={um(tech.nm(r.w))} l={um(tech.nm(r.l))} "
@@ -194,6 +263,8 @@ class CurrentMirror(Primitive):
         return lines
 
     def draw(self, cell: kdb.Cell) -> list[draw.Term]:
+        if self.rows == 2:
+            return self._draw_two_rows(cell)
         d = self.out_device()
         wf, l = d.wf, d.l_nm
         cols, gates = self.col_nets(), self.gate_nets()
@@ -272,6 +343,109 @@ class CurrentMirror(Primitive):
         draw.via1(cell, p.x, p.y)
         line = draw.wire(cell, "Metal2", [(ref_line.left + H, y_ref), (p.x, y_ref), (p.x, p.y)],
                          tech.VIA_PAD)
+        return [draw.Term("REF", "Metal2", ref_line),
+                draw.Term("RB", "Metal1", rt["MINUS"][0].box),
+                draw.Term("VSS", "Metal1", rt["VSS"][0].box)]
+
+    # two rows (docstring)
+    def _draw_two_rows(self, cell: kdb.Cell) -> list[draw.Term]:
+        d = self.out_device()
+        wf, l = d.wf, d.l_nm
+        c2 = tech.RULES["Cnt.a"] // 2
+        pitch = l + tech.SD_INNER
+        ly = cell.layout()
+        # strip A in its own cell, placed at y = ROW_PITCH; strip B at the origin, one pitch in
+        cols_a, gates_a = self.col_nets(), self.gate_nets()
+        cols_b, gates_b = self.col_nets_b(), self.gate_nets_b()
+        a_cell = ly.create_cell(f"{self.name}_stripa")
+        b_cell = ly.create_cell(f"{self.name}_stripb")
+        dum_a = tuple(i for i, g in enumerate(gates_a) if g == "VDD")
+        dum_b = tuple(i for i, g in enumerate(gates_b) if g == "VDD")
+        sa = draw_strip(a_cell, "p", wf, l, cols_a, "VDD", COL_AREA_LEN, high=dum_a)
+        sb_ = draw_strip(b_cell, "p", wf, l, cols_b, "VDD", COL_AREA_LEN, high=dum_b)
+        ta = kdb.Trans(0, ROW_PITCH)
+        tb = kdb.Trans(pitch, 0)
+        cell.insert(kdb.CellInstArray(a_cell.cell_index(), ta))
+        cell.insert(kdb.CellInstArray(b_cell.cell_index(), tb))
+        ya, dx = ROW_PITCH, pitch
+        # strip A: REF bars (with the diode columns), the REF line, OUT, the dummy line
+        nl = self.n_left
+        for a, b in [(1, nl + 1), (nl + 3, len(gates_a) - 2)]:
+            bar = gate_bar(a_cell, sa, a, b)
+            refs = [sa.cx[i] for i in range(a, b + 2) if cols_a[i] == "REF"]
+            for x in refs:
+                draw.box(a_cell, "Metal1", x - c2, -sa.ext, x + c2, wf + GATE_M1[1])
+            draw.box(a_cell, "Metal1", min([bar.left] + [x - c2 for x in refs]), bar.bottom,
+                     max([bar.right] + [x + c2 for x in refs]), bar.top)
+        xa, xb = sa.mid(nl + 1), sa.mid(nl + 3)
+        y_ref = ya + wf + LEVELS[0]
+        for x in (xa, xb):
+            draw.via1(cell, x, y_ref)
+        ref_line = draw.box(cell, "Metal2", xa - H, y_ref - H, xb + H, y_ref + H)
+        xo = sa.cx[nl + 2]
+        yo = ya + tech.snap((wf - sa.ext) / 2)
+        draw.via1(cell, xo, yo)
+        strap_a = (ya + STRAP[0] - sa.ext, ya + STRAP[1] - sa.ext)
+        out = draw.box(cell, "Metal2", xo - H, strap_a[0] - OUT_STUB, xo + H, yo + H)
+        body_a = draw.box(a_cell, "Metal1", sa.gx[0], wf + BODY_M1[0], sa.gx[-1] + l,
+                          wf + BODY_M1[1]).transformed(ta)
+        body_a = (body_a.bottom, body_a.top)
+        # strip B: one REF bar with its diode columns, the dummy line
+        bar = gate_bar(b_cell, sb_, 1, len(gates_b) - 2)
+        refs = [sb_.cx[i] for i, c in enumerate(cols_b) if c == "REF"]
+        for x in refs:
+            draw.box(b_cell, "Metal1", x - c2, -sb_.ext, x + c2, wf + GATE_M1[1])
+        draw.box(b_cell, "Metal1", min([bar.left] + [x - c2 for x in refs]), bar.bottom,
+                 max([bar.right] + [x + c2 for x in refs]), bar.top)
+        body_b = draw.box(b_cell, "Metal1", sb_.gx[0], wf + BODY_M1[0], sb_.gx[-1] + l,
+                          wf + BODY_M1[1]).transformed(tb)
+        body_b = (body_b.bottom, body_b.top)
+        strap_b = (STRAP[0] - sb_.ext, STRAP[1] - sb_.ext)
+        # the REF trunk lands on strip B's bar under strip A's OUT finger (a REF gate of B)
+        k = round((xa - dx - sb_.mid(0)) / pitch)
+        if not (1 <= k <= len(gates_b) - 2) or dx + sb_.mid(k) != xa:
+            raise ValueError(f"rows: strip B has no REF gate under strip A's OUT finger "
+                             f"(ratio {self.ratio})")
+        y_rb = wf + LEVELS[0]
+        draw.via1(cell, xa, y_rb)
+        if ROW_PITCH + STRAP[0] - sa.ext - (wf + BODY_M1[1]) < tech.RULES["M1.b"]:
+            raise ValueError("rows: strip A's strap is closer than M1.b to strip B's dummy line")
+        # the ring around both strips; straps and dummy lines reach it
+        bb = draw.drawn_bbox(cell, ("Activ", "GatPoly", "Metal1", "Metal2", "pSD"))
+        ring = GuardRing.around("nwell", bb, net="VDD")
+        rt = ring.place(cell, kdb.Trans(bb.left - tech.RING_CLEAR, bb.bottom - tech.RING_CLEAR))
+        reach = tech.RING_CLEAR + tech.RING_W // 2
+        for y0, y1 in (strap_a, body_a, strap_b, body_b):
+            draw.box(cell, "Metal1", bb.left - reach, y0, bb.right + reach, y1)
+        terms = [rt["VDD"][0], draw.Term("OUT", "Metal2", out)]
+        trunk_top = y_ref
+        if self.rref is None:
+            draw.box(cell, "Metal2", xa - H, y_rb - H, xa + H, trunk_top + H)
+            return terms + [draw.Term("REF", "Metal2", ref_line)]
+        return terms + self._rref_below(cell, bb, xa, trunk_top, ref_line)
+
+    def _rref_below(self, cell: kdb.Cell, bb: kdb.Box, x_trunk: int, y_top: int,
+                    ref_line: kdb.Box) -> list[draw.Term]:
+        """The rppd in its substrate ring below the n-well ring, mirrored so that its heads
+        face the strips, centred under it; REF on Metal2 from the trunk at x_trunk down to a
+        jog between the rings and down to PLUS."""
+        r = replace(self.rref, ring=True, cell_name="")
+        sly = draw.new_layout()  # the layout owns the scratch cell: keep it alive
+        scratch = sly.create_cell("r")
+        replace(r, ring=False).draw(scratch)
+        rb = draw.drawn_bbox(scratch, ("GatPoly", "PolyRes", "Metal1", "pSD", "SalBlock"))
+        e = tech.RING_CLEAR + tech.RING_W
+        flip = kdb.Trans(kdb.Trans.M0, 0, 0)
+        r_outer = rb.enlarged(e, e).transformed(flip)
+        m_outer = bb.enlarged(e, e)
+        dx = tech.snap((m_outer.left + m_outer.right - r_outer.left - r_outer.right) / 2)
+        t = kdb.Trans(kdb.Trans.M0, dx, m_outer.bottom - RING_GAP - r_outer.top)
+        rt = r.place(cell, t)
+        p = rt["PLUS"][0].box.center()
+        draw.via1(cell, p.x, p.y)
+        y_jog = tech.snap((m_outer.bottom + m_outer.bottom - RING_GAP) / 2)
+        draw.wire(cell, "Metal2", [(x_trunk, y_top), (x_trunk, y_jog), (p.x, y_jog), (p.x, p.y)],
+                  tech.VIA_PAD)
         return [draw.Term("REF", "Metal2", ref_line),
                 draw.Term("RB", "Metal1", rt["MINUS"][0].box),
                 draw.Term("VSS", "Metal1", rt["VSS"][0].box)]

@@ -3,7 +3,8 @@
 Run inside KLayout (it needs pya.LayoutView, which the klayout Python module lacks):
     KLAYOUT_PATH=... klayout -zz -rd gds=build/gds/cnci.gds -rd png=docs/img/cnci.png \
         -r cotmatchgen/views/picture.py
-The layer colours are the kit's layer properties (sg13g2.lyp).
+The layer colours are the kit's layer properties (sg13g2.lyp). The picture is 900 x 900 pixels,
+or as given by -rd size=WxH (such as 1800x450 for a long, low cell).
 """
 
 import os
@@ -13,6 +14,14 @@ import pya  # type: ignore[import-not-found]
 
 gds = globals().get("gds")
 png = globals().get("png")
+size = globals().get("size") or "900x900"
+try:
+    px_w, px_h = (int(v) for v in size.lower().split("x"))
+    if not (16 <= px_w <= 8000 and 16 <= px_h <= 8000):
+        raise ValueError
+except ValueError:
+    sys.stderr.write(f"picture: size {size!r} is not WxH in pixels, each 16 to 8000\n")
+    sys.exit(2)
 if not gds or not png or not os.path.isfile(gds):
     sys.stderr.write(f"picture: need -rd gds=FILE (an existing GDS) and -rd png=FILE; got {gds!r}, {png!r}\n")
     sys.exit(2)
@@ -25,4 +34,4 @@ view.load_layout(gds, 0)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 900)
+view.save_image(png, px_w, px_h)

@@ -13,10 +13,24 @@ A bench that outgrows its budget is made shorter, never its corners or samples.
 | `cnci` (`benches/cnci.sp`: 225 ns transient and a 3,301-point DC sweep) | 0.90 (largest of 18; median 0.53) | 7 (the locked corners) | 6.3 | commit `8d979c8` |
 | `caparray` (`benches/caparray.sp`: each input of `caparray9` stepped alone) | 0.55 (largest seen, `docs/caparray.md`) | 47 (7 corners, 40 samples of the stretch row) | 25.9 | issue 3 landing |
 | `mirror` (`benches/mirror.sp`: a 1,501-point DC sweep of V(OUT), 0 V to 1.50 V) | 1.04 (largest of 24; median 0.59 and 0.63 in two sets of 12) | 8 (the locked corners; ss_85 again at 3.0 V for `mirror_i_min_3v0`) | 8.3 | issue 4 landing (measured at commit `6bd62fd`) |
-| `search` (`benches/search.sp`: 25 searches of 815 ns, 20.4 us; on the schematic, no layout yet) | 96.1 (one run, tt; 25,589 points, 111,996 Newton iterations) | 48 (7 corners, ss_85 at 3.0 V for `t8`, 40 samples) | 4,613 | step 4(a) landing |
+| `mirror_folded` (`benches/mirror_folded.sp`: the `mirror` deck on the detector's 10:1 two-row mirror with the folded rppd) | 0.79 (largest of 12; median 0.48) | 8 (the rows `mirror_folded_i_min` and `mirror_folded_i_min_3v0`) | 6.3 | issue 10 (`docs/mirror.md`, "The folded mirror") |
+| `search` (`benches/search.sp` run by `python3 -m cotmatchgen.benches.search_run`: 25 searches of 535 ns, 13.4 us; on the schematic, no layout yet) | 98.9 mean over 48 runs with their retries (80.0 to 121.9 for runs that finished at once; 4 runs stopped and ran again) | 48 (7 corners, ss_85 at 3.0 V for `t8`, 40 samples) | 4,747 | issue 10 (step 4(a): 96.1 s per run of 815 ns searches, 4,613 s) |
+| `charge` (`python3 -m cotmatchgen.benches.charge`: DH = 0..8 on the cell and its held-on copy, and the conventional copy on a corner run) | 69.9 mean over 43 runs (89.9 to 117.0 on the corner runs with three cells) | 43 (tt, tt_m40, tt_85; 40 samples) | 3,008 | issue 10 |
 | `xor` (`benches/xor.sp`: 15 states of 20 ns on the extracted `xorsw`) | 5.71 (largest of 2: tt 5.48, ss_85 5.71) | 7 | 40.0 | issue 9 |
 | `cnci_trip` (`benches/cnci_trip.sp`: a DC sweep of GF, 16,501 points, on the extracted `cnci`) | 1.30 (largest of 2: tt 1.30, ss_85 1.27) | 0 (no row uses it: `signoff run` does not run it; `signoff sim` does) | 0 | issue 9 |
-| **total** | | 117 | **4,693.5 of 3,000: over** | |
+| **total** | | 168 | **7,841.8 of 3,000: over** | |
+
+How the `search` and `charge` figures of issue 10 were measured: each command prints the user
+and system time of its ngspice children (`cpu_s`, `cpu_total_s`), stopped attempts included; the
+sums are over the runs of `signoff run signoff/cotmatch.toml` on the work tree of the issue 10
+landing, on the 8-core host with a load average of about 8.5 (all signoff jobs at once, plus a
+mismatch study of 4 parallel runs): CPU seconds on a loaded host read higher than on an idle
+one. Shortening in issue 10: the search from 815 to 535 ns (ramp window 640 to 380 ns with
+twice the ramp current, auto-zero 60 to 40 ns, each from its measured settling). The search
+bench's CPU did not fall with its length: its time goes to the control edges and the decisions
+(about 40 to 70 time points per edge, 222 per search in restore alone, read from a run of
+Section 7 of `docs/cotmatch8.md`), not to the ramp's length. Over budget: listed as
+`miss:own:ci_budget` in `signoff/pending`.
 
 How the `cnci` figure was measured: `ngspice -b run.sp` on the deck that
 `signoff sim -j 1 --out build/signoff/cnci_sim_tt signoff/cotmatch.toml cnci --corner tt` wrote

@@ -37,9 +37,9 @@ MPCKb).
 | capacitor array (`caparray9`, issue 3) | nine 3.215 um cap_cmim units C0..C8, 16 dummy-ring units on VSS | C = 16.02 fF each; the ring is C_P, 256.3 fF at typical |
 | XOR array, 8 x `xorsw` | 7 NMOS 0.5/0.6 um, 7 PMOS 0.5/0.5 um each | G_i = NOT (SW3 . (A_i XOR B_i)): NOR2, AOI21, NAND2 |
 | bias step | transmission gate 1/0.6 um with half-size dummies (`swtg_w1_l0p6_dummy`), pull-up MPG0 1/0.5 um, two inverters | G0 = GF while SW2B is high, VDD after |
-| ramp | 20:1 rppd-biased PMOS mirror (`mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring`, issue 4), MPSW4b 1/0.5 um, MNREF 2/0.6 um, NOR2 and inverter | ramp current into GF and reference on while RAMP = NOT (SW4B + QD) |
-| clock gate | NOR2, inverter | CKG = NOT (CKB + QD) on MNCK, CKBG = NOT CKG on MPCKb |
-| output stage | DEC inverter (NMOS 2/0.6, PMOS 0.3/2 um), CKD delay (two inverters 0.3/4 um), AOI31 + NOR2 latch, three inverters | set by DEC . SW3 . CKD, cleared by SW1 (reset wins); OUT = Q buffered; QD = Q delayed |
+| ramp | 10:1 rppd-biased PMOS mirror with the 115 kohm rppd (20:1 in issue 9; Section 8), MPSW4b 1/0.5 um, MNREF 2/0.6 um, NOR2 and inverter | ramp current into GF and reference on while RAMP = NOT (SW4B + QD) |
+| clock gate | NOR2, NAND2 | CKG = NOT (CKB + QD) on MNCK, CKBG = NOT (CK . QN) on MPCKb: MPCKb off one gate before MNCK (Section 8; issue 9: CKBG = NOT CKG) |
+| output stage | DEC inverter (NMOS 0.5/1.2, PMOS 0.3/1.0 um; issue 9: 2/0.6 and 0.3/2), CKD delay (two inverters 0.3/4 um), AOI31 + NOR2 latch, three inverters | set by DEC . SW3 . CKD, cleared by SW1 (reset wins); OUT = Q buffered; QD = Q delayed |
 
 The XOR gate is laid out (`cotmatchgen/cells/xor.py`; picture `docs/img/xorsw_n0p5x0p6_p0p5x0p5.png`,
 made by `make pictures`): 12.23 x 8.18 um = 100.0 um2 in its own rings, 40.7 um2 without (signoff
@@ -66,14 +66,14 @@ The timing table is `PHASES` in `cotmatchgen/model/phases.py`; every control edg
 | phase | start (ns) | length (ns) | what sets the length |
 |---|---|---|---|
 | 0 idle | 0 | 10 | A and B change at its start |
-| 1 auto-zero | 10 | 60 | GF = NOUT settles to V_INV (9.6 to 17.9 ns on 288 fF, `docs/cnci.md`) |
-| 2 hold | 70 | 10 | SW1 falls; CK falls 4 ns later; SW2B only after SW1 is off |
-| 3 bias step | 80 | 15 | G0 rises to VDD, GF follows |
-| 4 compare | 95 | 40 | SW3 rises; CK rises 12 ns later (G_i settled); a DH = 0 search decides |
-| 5 ramp | 135 | 640 | SW4B falls; holds t(8) at ss, 3.0 V, 85 C (488 ns on the schematic) |
-| 6 restore | 775 | 40 | SW4B rises; SW1 at +2 ns; SW3 falls at +25 ns, SW2B rises at +30 ns, CK falls at +35 ns |
+| 1 auto-zero | 10 | 40 | GF = NOUT settles to V_INV (9.6 to 17.9 ns on 288 fF, `docs/cnci.md`; within 1 mV 18.0 ns after its start at ss 85 C in the search bench, Section 8) |
+| 2 hold | 50 | 10 | SW1 falls; CK falls 4 ns later; SW2B only after SW1 is off |
+| 3 bias step | 60 | 15 | G0 rises to VDD, GF follows |
+| 4 compare | 75 | 40 | SW3 rises; CK rises 12 ns later (G_i settled); a DH = 0 search decides |
+| 5 ramp | 115 | 380 | SW4B falls; holds t(8) at ss, 3.0 V, 85 C (254.6 ns on the schematic with the 10:1 mirror, 1.49 times; issue 9: 640 ns for 488 ns) |
+| 6 restore | 495 | 40 | SW4B rises; SW1 at +2 ns; SW3 falls at +25 ns, SW2B rises at +30 ns, CK falls at +35 ns |
 
-A search lasts 815 ns. Reading points: V(GF) "open" 10 ns into compare (G_i settled, clock
+A search lasts 535 ns (815 ns in issue 9). Reading points: V(GF) "open" 10 ns into compare (G_i settled, clock
 still off: `fg_step`), V(GF) "settled" 38 ns into compare (clock on, before the ramp: `offset`).
 OUT is counted in phase 6 from 10 ns after SW1 starts rising (`false_flags` was 0 in every run
 of Section 6, so OUT was low from then on; how soon after SW1 it falls was not measured).
@@ -157,12 +157,16 @@ the test: over 10 % and over 5 % of a step). The search bench prints the same co
 `model_t3_err_pct`); away from tt the mirror's formula at typical does not hold the corner's
 rppd, and t(3) is off by -9.3 % (ff) to +13.7 % (ss): those figures are printed, not judged.
 
-## 6. Results on the schematic
+## 6. Results on the schematic (issue 9 sizing)
+
+These are the figures of the issue 9 sizing (DEC 2/0.6 / 0.3/2 um, 20:1 mirror, 815 ns search);
+the sizing of issue 10 and its figures are in Section 7.
 
 Run: `signoff run signoff/cotmatch.toml` (signoff 1.6c, ngspice-45) on the code of commit
 `dca6f17`, schematic netlist (no layout, so no extraction: signoff notes "not laid out, so not
 checked: cotmatch8"), 3.3 V unless named. Verdict of that run: `SIGNOFF FAIL` only because
-`offset/schematic` was not yet in `signoff/pending`; it is now (Section 7). Every one of the 48
+`offset/schematic` was not yet in `signoff/pending`; it was listed there until issue 10
+met the row (Section 7). Every one of the 48
 runs finished; `missing_decisions` was 0 in each.
 
 | corner | step_lo | step_hi | mean step (ns) | t(1) (ns) | t(8) (ns) | fg_step (%) | offset (mV) | V_INV (V) | V_trip (V) | set level (V) | gf margin (V) | false flags |
@@ -257,18 +261,199 @@ other kind of project row there. `tests/test_model_ngspice.py` plants a factor o
 C_TOT and in the current, the bias step's sign swapped, and t(3) read from the ramp's closing
 edge; each fails one of the two rows at its limit.
 
-## 7. Not run, and open
+## 7. Sizing for margin (issue 10)
+
+Aim (issue 10, item 3): each row's worst value over corners and samples at least 30 % inside
+its limit: step ratios within 0.82 to 1.18, offset within +-35 mV, t8 at most 700 ns, charge
+ratio at most 0.42, fg_step error at most 10.5 %, GF at least 0.3 V from either rail. The
+starting point is the sizing of Section 2 (issue 9): offset -25.0 to -64.5 mV over the seven
+corners, every other row inside the aim.
+
+**What sets the offset.** Section 6a splits it into a static part, the GF overdrive that
+takes NOUT from V_INV down to the output stage's set level (the trip bench, `offset_dc_mv`),
+and a dynamic part, the ramp's rise during the inverter's delay to the set level (about 8 to
+13 mV at 1.07 uA). The static part falls as the set level rises towards V_INV (1.44 to
+1.56 V). DC trip sweeps on the extracted `cnci` with candidate DEC inverters (the trip bench's
+deck with the DEC lines changed, `build/size/sweep.sh`, issue 10):
+
+| DEC, NMOS / PMOS (um) | set level (V), 7 corners | static offset `offset_dc_mv`, 7 corners |
+|---|---|---|
+| 2/0.6 / 0.3/2 (issue 9) | 0.712 to 0.845 | -16.5 to -51.8 |
+| 1.5/0.6 / 0.3/1 | 0.846 to 0.945 | -12.7 to -34.3 |
+| 1.5/0.6 / 0.8/0.5 | 1.147 to 1.221 | -5.9 to -12.4 |
+| 1/0.6 / 0.6/0.5 | 1.190 to 1.258 | -5.0 to -10.7 |
+| 0.5/1.2 / 0.3/1.0 | 1.223 to 1.255 | -4.3 to -10.8 |
+| 0.5/1.0 / 0.3/0.8 | 1.239 to 1.271 | -4.0 to -10.1 |
+| 1/0.6 / 1/0.5 | 1.308 to 1.383 | -2.6 to -5.8 |
+| 0.5/0.6 / 1/0.5 | 1.518 to 1.585 | +0.9 to +1.6 (above V_INV: decides at DH = 0 in hold) |
+
+**Attempts on the search bench** (schematic; `build/size/exp.py`, a scratch driver that writes
+the detector with the named changes and the search deck with the changed timing, runs ngspice
+with the kit's corner libraries and the post-processor; 3.3 V unless named; issue 10):
+
+| # | change against the row above | corners run | offset (mV) | t8 (ns, ss 85 C 3.0 V) | stops | note |
+|---|---|---|---|---|---|---|
+| 0 | issue 9 sizing (signoff run of issue 9) | 8 | -25.0 to -64.5 | 487.6 | 0 | offset over the limit at ff 85 C |
+| 1 | DEC 1/0.6 / 0.6/0.5 | 4 (tt, ff 85, ss -40, ss 85 at 3.0 V) | -11.7 to -20.1 | 477.8 | 0 | |
+| 2 | mirror 10:1 (ramp current about 2.1 uA), ramp window 640 to 380 ns, auto-zero 60 to 40 ns | 8 | -14.6 to -24.4 | 254.6 | 1 (tt -40 C) | search 815 to 535 ns |
+| 3 | as 2, ngspice trtol = 20 and KLU | 8 | -14.5 to -23.9 | 254.4 | 4 | 21 % less CPU, but stops |
+| 4 | as 2, itl4 = 50 (with and without trtol = 20) | 4 + 4 | as 2 | as 2 | 1 and 2 | the stop at the same instant: not an iteration limit |
+| 5 | as 2, largest step 1 ns | 8 | -15.0 to -24.4 | 254.6 | 1 (tt -40 C) | 20 % more CPU |
+| 6 | as 2, vntol 10 uV, abstol 100 pA | 8 | -14.9 to -24.4 | 254.6 | 0 | figures within 0.4 mV of attempt 2 |
+| 7 | as 6, 40 mismatch samples (`signoff sim ... search --schematic`) | 48 | -14.9 to -24.4 (corners) | 254.6 | 7 of 40 samples | every stop "trouble with node out", as DEC begins to rise in the ramp |
+| 8 | DEC 0.5/1.2 / 0.3/1.0 (same trip, a quarter of the current) | the 7 stopped samples of 7 | | | 0 of 7 | the phase-model test (tt, up0 to up3) stopped once |
+| 9 | as 8 with ngspice's default tolerances | the 7 samples | | | 1 of 7 | |
+| 10 | as 8 with rshunt 1e13 ohm | the 7 samples and the model test | | | 2 of 7, model test 0 | |
+| 11 | DEC 0.5/2 / 0.3/1.6 | the 7 samples and the model test | | | 3 of 7 | |
+| 12 | DEC of issue 9 (2/0.6 / 0.3/2) with the 10:1 mirror | the 7 samples | | | 0 of 7 | set level 0.75 V: offset over the aim |
+
+The stops ("timestep too small", trouble reported at node OUT, step cut to 2.5e-21 s) come at
+the start of a decision in the ramp, while NOUT falls through about 1.4 V and DEC starts to
+rise; OUT is still at 0 V there and the latch has not moved. A run that differs in any
+setting passes the same instant and may stop at another one; no setting tried removes them
+for certain. A stop voids the run in signoff, so it fails the row; it is never read as a pass.
+
+**The clock gate's order** (attempt 13). A passing run at tt with tmax 1.3 ns showed what
+happens at a decision with the issue 9 clock gate (CKBG = NOT CKG): CKG falls first, MNCK turns
+off while MPCKb is still on, and MPneu with MPCKb lift NOUT from 0.97 V to 2.59 V within
+0.25 ns; DEC falls again while the latch regenerates, OUT dips to -33 mV, and NOUT then floats
+at 2.6 V (DEC's input mid-rail: the charge bench saw DEC draw about 11.5 uA for the rest of the
+search with the 1/0.6 / 0.6/0.5 DEC). The clock gate now turns MPCKb off first: CKBG =
+NOT (CK . QN), from QN, one gate before CKG = NOT (CKB + QD) falls. NOUT then stays near 1.1 V
+after the decision (tt, up2: 0.92 to 1.14 V within 2 ns of OUT's rise), DEC stays high, no
+dip at OUT. With this change and the 0.5/1.2 / 0.3/1.0 DEC, 4 of the 48 runs of the signoff
+sim below stopped once and one of those twice; each finished with a smaller largest step
+(`cotmatchgen/benches/ngrun.py`), so no run failed. The stops stay open as
+`miss:own:ngspice_stops`.
+
+**Chosen sizing** (issue 10): DEC NMOS 0.5/1.2 um, PMOS 0.3/1.0 um (set level 1.01 to 1.12 V
+in the ramp); the 10:1 mirror with the 115 kohm rppd (about 2.1 uA); auto-zero 40 ns (GF within
+1 mV of its final value 18.0 ns after the start of auto-zero at ss 85 C, tt 10.0 ns: 2.2 times
+the worst); ramp window 380 ns (t(8) 255.2 ns at ss, 85 C, 3.0 V: 1.49 times); the clock gate
+above; ngspice with vntol 10 uV and abstol 100 pA.
+
+Run: `signoff sim -j 6 --out build/signoff/s11 signoff/cotmatch.toml search --schematic`
+(signoff 1.6c, ngspice-45; work tree of the issue 10 landing), all seven corners, ss 85 C at
+3.0 V and 40 mismatch samples at tt:
+
+| corner | step_lo | step_hi | mean step (ns) | t(1) (ns) | t(8) (ns) | fg_step (%) | offset (mV) | offset, t(DH) intercept (mV) | V_INV (V) | V_trip (V) | set level (V) | gf margin (V) | false flags |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 0.9794 | 1.0048 | 25.91 | 19.27 | 200.6 | 1.23 | -19.89 | -34.34 | 1.5092 | 1.5272 | 1.108 | 0.548 | 0 |
+| tt -40 C | 0.9693 | 1.0058 | 25.83 | 18.07 | 198.9 | 1.08 | -16.64 | -29.64 | 1.4562 | 1.4709 | 1.112 | 0.498 | 0 |
+| tt 85 C | 0.9855 | 1.0029 | 25.95 | 20.52 | 202.1 | 1.10 | -23.04 | -39.45 | 1.5474 | 1.5685 | 1.100 | 0.584 | 0 |
+| ss -40 C | 0.9719 | 1.0076 | 31.81 | 21.07 | 243.7 | 1.06 | -15.05 | -25.81 | 1.4422 | 1.4555 | 1.125 | 0.481 | 0 |
+| ss 85 C | 0.9849 | 1.0033 | 31.84 | 23.68 | 246.6 | 1.01 | -20.27 | -34.09 | 1.5305 | 1.5495 | 1.108 | 0.565 | 0 |
+| ff -40 C | 0.9683 | 1.0062 | 20.60 | 15.40 | 159.6 | 1.32 | -19.71 | -35.26 | 1.4633 | 1.4798 | 1.097 | 0.508 | 0 |
+| ff 85 C | 0.9856 | 1.0039 | 20.76 | 17.61 | 162.9 | 1.16 | **-26.61** | -46.41 | 1.5562 | 1.5799 | 1.089 | 0.596 | 0 |
+| ss 85 C, 3.0 V | 0.9825 | 1.0041 | 32.92 | 24.69 | **255.2** (t8 row) | 0.95 | -18.14 | -31.22 | 1.4014 | 1.4188 | 1.010 | 0.522 | 0 |
+
+40 samples at tt: step_lo 0.9727 (sample 26) to 0.9861, step_hi 1.0050 to 1.0114 (sample 26),
+offset -21.27 (sample 37) to -19.33 mV, mean +- 3 sigma -21.80 to -18.61 mV (stretch row
+`offset_3sigma`), fg_step 0.94 to 2.06 % (sample 33), gf margin 0.537 V (sample 29) to
+0.562 V, false flags 0. Phase model at tt: V(GF) in compare +0.06 % of a step, t(3) +8.27 %
+(rows `model_vgf`, `model_t3`; the mirror's formula takes |VGS| from the 20:1 design, so t(3)
+reads 8 % slow at tt and 20 % at ss).
+
+Against the aim: every row of the search bench is at least 30 % inside its limit at every
+corner and sample: offset 26.6 mV worst (aim 35 mV), step ratios 0.968 to 1.011 (aim 0.82 to
+1.18), t8 255.2 ns (aim 700 ns), fg_step 2.06 % (aim 10.5 %), GF 0.481 V from a rail (aim
+0.3 V). The charge row: Section 8.
+
+
+### Mismatch: the worst samples and what sets them (issue 10, item 2)
+
+Each worst sample of the 40-sample rows of the sizing run above (`build/signoff/s11`) was run
+again with the kit's mismatch switched off (`mm_ok=0` on their device lines) for one group of
+devices at a time, everything else equal (same seed; ngspice draws every device's mismatch in
+the same order whether its switch is on or off, so the others keep theirs). Groups: `cnci`
+(MNneu, MPneu, MNCK, MPCKb, MNSW1), `mirror` (its ten REF fingers, OUT, dummies and the rppd),
+`xor` (the eight XOR gates), `dec` (the output stage's inverter), `logic` (the other gates),
+`switches` (the G0 transmission gate, MPG0, MPSW4b, MNREF), and `all` (every MOS and rppd).
+Scratch driver `build/size/mm.py` (not product code; issue 10). "All off" does not give the
+nominal tt figures exactly: the MIM capacitors' mismatch is not switched by it.
+
+| row | worst sample, figure | nominal tt | all off | cnci off | mirror off | xor off | dec off | logic off | switches off | set by |
+|---|---|---|---|---|---|---|---|---|---|---|
+| offset_mc | 37, -21.27 mV | -19.89 | -19.42 | **-18.90** | -21.10 | -20.59 | -20.74 | -21.56 | -20.80 | the CNCI (MNneu and MPneu: V_INV and the gain) |
+| step_lo_mc, step_hi_mc | 26, 0.9727 / 1.0114 | 0.9794 / 1.0048 | 0.9787 / 1.008 | **0.9777 / 1.009** | 0.9718 / 1.012 | 0.9700 / 1.012 | 0.9729 / 1.012 | 0.9713 / 1.011 | 0.9717 / 1.011 | the CNCI by a small part; the rest stays with every MOS group off (the capacitors) |
+| fg_step_mc | 33, 2.06 % | 1.23 % | 1.90 % | 1.89 % | 1.77 % | 1.77 % | 1.85 % | 1.87 % | 1.77 % | not a MOS group: 1.90 % with all off; the capacitor array's own mismatch |
+| gf_range_mc | 29, 0.537 V | 0.548 V | 0.548 V | **0.5485 V** | 0.5365 V | 0.5363 V | 0.5369 V | 0.5368 V | 0.5366 V | the CNCI (V_INV sets where GF starts) |
+| false_match_mc | none (0 in every sample) | | | | | | | | | |
+
+The runs whose ngspice stopped were run again with the next largest step (`ngrun.py`), as the
+bench does (6 of the 24 runs of the second pass needed a second attempt, one of them a third; four
+results were read from the waveforms of a first pass that had finished).
+
+## 8. Charge, energy and floorplan (issue 10)
+
+Run: `signoff run signoff/cotmatch.toml` on the work tree of the issue 10 landing (the same
+netlist as the sizing run of Section 7; signoff 1.6c, ngspice-45). The charge bench
+(`python3 -m cotmatchgen.benches.charge`, `docs/charge.md`) runs the up order DH = 0..8 on the
+cell and on its held-on copy (and, on a corner run, the conventional copy: held on, ramp
+running to SW4B); Q is the charge out of VDDI from the start of auto-zero to the end of restore.
+
+| corner | q_ratio (row `charge`, limit 0.6; aim 0.42) | at DH | ratio at DH = 0 / 1 / 4 / 8 | Q clocked, DH 0 / 8 (pC) | Q held on, DH 1 / 8 (pC) | clocked / conventional (greatest) | energy per search, clocked, DH 0 / 1 / 8 (pJ) | held on, DH 1 (pJ) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 0.4314 | 8 | 0.162 / 0.236 / 0.331 / 0.431 | 4.62 / 8.92 | 29.69 / 20.68 | 0.585 | 20.9 / 38.3 / 54.6 | 106.0 |
+| tt -40 C | 0.4183 | 8 | 0.161 / 0.233 / 0.323 / 0.418 | 5.43 / 10.14 | 35.30 / 24.23 | 0.573 | 23.5 / 47.3 / 61.5 | 125.0 |
+| tt 85 C | **0.4435** | 8 | 0.162 / 0.239 / 0.337 / 0.444 | 4.13 / 8.22 | 26.22 / 18.53 | 0.593 | 19.8 / 33.7 / 51.1 | 94.4 |
+
+40 samples at tt (row `charge_mc`): q_ratio 0.4044 to 0.4483 (sample 26). One of the 129
+simulations of the charge bench stopped once and finished with the next largest step.
+
+**Against the aim.** The row holds with 0.156 of margin (26 % of the limit) at tt 85 C and
+0.152 (25 %) on samples; the aim of 0.42 (30 %) is met at tt -40 C only. The ratio is greatest
+at DH = 8: of the clocked cell's 8.92 pC at tt, auto-zero takes 2.28 pC, the ramp 4.65 pC
+(the inverter conducts while GF rises towards V_INV, 200 ns at DH = 8) and restore 1.71 pC
+(clock on with SW1 for 33 ns); the held-on cell adds 14.8 pC in the ramp after the decision
+(per-phase charges printed by `python3 -m cotmatchgen.views.charge_plot
+build/signoff/cotmatch/spec/charge/tt`). What changed it: the sizing of Section 7 (the 10:1 mirror,
+twice the ramp current, with the ramp window and auto-zero shortened to what they settle) took
+it from 0.486 (issue 9 sizing, `docs/charge.md`, run A) to 0.431 at tt; the steps were not run
+apart, so the share of each is not known. Levers not run:
+the restore phase holds the clock on for 33 ns, while SW3 and SW2B need it about 15 ns by the
+estimate of the auto-zero settling (18 ns at ss 85 C); a restore 15 ns shorter would take about
+0.87 pC from both cells (58 uA x 15 ns) and put tt 85 C near 0.42. A phase is shortened only
+from a measured settling, and that settling was not measured in this landing.
+
+**Energy per search.** At tt: 20.9 pJ at DH = 0, 38.3 pJ at DH = 1 and 54.6 pJ at DH = 8,
+against 98.0 to 106.0 pJ with the clock held on (energy from the VDD and VDDI pins; the
+control inputs' drivers are not counted). What sets the floor: the inverter's short-circuit
+current in auto-zero and restore (57.9 uA x 73 ns x 3.3 V = 14.0 pJ, every search), the
+reference branch (about 20 uA at 3.3 V while the ramp runs: 66 uW, 13.2 pJ for t(8) = 200 ns)
+and the inverter in the ramp. Pictures (from the tt run above, `python3 -m
+cotmatchgen.views.charge_plot build/signoff/cotmatch/spec/charge/tt --out docs/img`):
+
+![energy per search against DH, tt](img/charge_energy.png)
+
+![V(GF), V(NOUT) and V(OUT) against time in the search, DH = 0..8, tt](img/charge_waves.png)
+
+**Floorplan.** `docs/floorplan.md` (issue 10): the measured parts with the 10:1 mirror and its
+folded rppd under `caparray9` predict 33.69 x 43.10 um = 1451.9 um2, 48.1 um2 inside the
+1500 um2 row with 0.86 um between blocks; with 2.0 um routing channels the same plan gives
+1523.5 um2, 23.5 um2 over. The routing is not drawn; the area row stays pending until the
+layout (step 5).
+
+
+## 9. Not run, and open
 
 - No layout of `cotmatch8`: no DRC, LVS, extraction or extracted figures; every row stays in
-  `signoff/pending` under its ROW key. The area row is not measured.
-- The charge bench and its rows, the Monte Carlo sizing and the floorplan: step 4(b).
-- Offset missed on the schematic at ff 85 C: `cotmatch:spec:offset/schematic` in
-  `signoff/pending` (Section 6).
-- The search bench costs 96 s of CPU per run on the schematic, 4,600 s per CI: over the plan's
-  budget (`docs/budget.md`).
-- The cause of the simulator's stops (Section 4) is not found; the deck's settings are the ones
-  under which no run stopped: 54 runs, the six mismatch runs that had stopped at 5 ns and the 48
-  of the signoff run of Section 6.
+  `signoff/pending` under its ROW key. The area row is not measured; the floorplan predicts it
+  (Section 8).
+- The charge aim of 0.42 is missed at tt 27 C (0.431), tt 85 C (0.444) and on samples (0.448);
+  the row's limit 0.6 holds (Section 8). The restore phase's settling, which would allow a
+  shorter clock-on time there, was not measured.
+- The simulator's stops (Section 7) are not understood: with the sizing of issue 10, about 1
+  in 12 runs stops at a decision and runs again with a smaller largest step
+  (`miss:own:ngspice_stops`). The figures of a run that needed a retry come from a different
+  largest step than the others (2 ns against 1.7 or 1.3 ns); at tt the figures of a 1 ns run
+  were within 0.2 mV of offset and 0.15 % of fg_step of the 2 ns run (Section 7, attempt 5).
+- The search and charge benches cost 7,755 s of CPU per CI, over the plan's 3,000 s
+  (`docs/budget.md`, `miss:own:ci_budget`).
+- The phase model's t(3) is 8.3 % slow at tt (row `model_t3`, limit 10 %): the mirror's formula
+  takes an estimated |VGS|; no corner other than tt is judged.
 - The fault entries (half-size capacitor, clocks on, GF short): step 5. The trip bench
-  `cnci_trip` is run by `signoff sim`, not by `signoff run` (no row uses it).
-- The glue gates other than the XOR gate have no layout yet (`Gate.draw` raises): step 5.
+  `cnci_trip` is run by `signoff sim`, not by `signoff run` (no row uses it); it was not rerun
+  with the DEC of issue 10 (its sweeps in Section 7 were run by hand on its deck).
+- Supplies other than 3.3 V except the t8 row's 3.0 V; the mismatch study of Section 7 ran at tt
+  only, on the worst sample of each row.

@@ -197,3 +197,138 @@ budget uses the largest of the 24 runs, 1.04 s. The entry is in `docs/budget.md`
 listed in `signoff/cotmatch.toml`, extracted with `rc`): `mirror_i_min` passed with 0.958 uA
 (ss_m40) to 1.227 uA (ff_85) over the seven corners; `mirror_i_min_3v0` passed with 0.856 uA
 at ss_85, 3.0 V. The same figures as the scratch runs above.
+
+## The folded mirror (issue 10)
+
+The cell `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring`
+(`CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref())`) is the detector's ramp mirror
+(the `mirror` field of `Detector`, `cotmatchgen/cells/detector.py`). It is 10:1: about 2.1 uA
+out of the same reference of about 21 uA, twice the ramp current of the 20:1 cell above. Its two
+strips and the folded rppd make it near square, so that it fits under `caparray9` (*cotmatchgen —
+design review of the plan*, finding 13; *floorplan: cotmatch8 from measured parts, against the
+area row*). Its bench is `benches/mirror_folded.sp`, the deck above with only the instanced
+cell changed; its rows are the project's own `mirror_folded_i_min` and
+`mirror_folded_i_min_3v0`, with the limits of `mirror_i_min` and `mirror_i_min_3v0`. The
+one-strip 20:1 cell above stays listed: the `mirror` bench and its rows use it.
+
+### Circuit
+
+| device | kind | W / L | fingers | gate | drain | source, body |
+|---|---|---|---|---|---|---|
+| MREF | sg13_hv_pmos | 10 um / 1 um (1 um per finger) | 10 | REF | REF | VDD |
+| MOUT | sg13_hv_pmos | 1 um / 1 um | 1 | REF | OUT | VDD |
+| MDL, MDM, MDR | sg13_hv_pmos | 1 um / 1 um | 1 each | VDD | VDD, OUT, REF | VDD (dummies of strip A) |
+| MDLB, MDRB | sg13_hv_pmos | 1 um / 1 um | 1 each | VDD | VDD, REF | VDD (dummies of strip B) |
+| XRREF | rppd | w 0.5 um, l 6.75 um per stripe, 29 bends | | | REF to RB | body VSS |
+
+The reference resistor is `folded_rref()` = `Rppd(w=0.5, l=6.75, bends=29)`: 30 stripes,
+leff = 30 x 6.75 um + 29 x (2 / 1.85 x 0.506 um + 0.18 um) = 223.58 um.
+
+| res corner | sheet resistance | `Rppd.ohms` | the kit PCell's label |
+|---|---|---|---|
+| typ | 260 ohm/sq | 115.025 kohm | `rppd r=115024.948` |
+| wcs | 286 ohm/sq | 126.51 kohm | |
+| bcs | 234 ohm/sq | 103.54 kohm | |
+
+The one-bend rppd above is 115.00 kohm: the folded one is 0.02 % higher. Each REF finger carries
+I_REF / 10, about 2 uA, twice the current per finger of the 20:1 cell.
+
+### Layout
+
+Drawn by `CurrentMirror._draw_two_rows` (klayout.db). Two strips in one n+ n-well ring on VDD:
+strip A above (a dummy, 2 REF fingers, the OUT finger, the middle dummy, 3 REF fingers, a dummy:
+9 gates) and strip B below it (a dummy, 5 REF fingers, a dummy: 7 gates), each gate of B under a
+gate of A. REF runs on a Metal2 trunk from strip A's REF line down through a Via1 on strip B's REF
+bar, out of the ring, along a jog between the rings and down to the PLUS head. Below, the folded
+rppd in its p+ ring on VSS, both heads facing the strips, 1.4 um Activ to Activ from the n-well
+ring, drawn as the kit's SG13_dev PCell draws b >= 2 (*cotmatchgen primitives*, Rppd).
+
+N / 2 = 5 is odd, so strip A holds one REF finger more right of the middle dummy than left of
+the OUT finger. Strip A's REF centroid lies 0.2 gate pitch (0.276 um) right of strip B's, and the
+OUT finger 1.1 gate pitch (1.518 um) left of the common centroid of the ten REF fingers; in the
+20:1 cell it is half a pitch. `tests/test_pair_mirror.py` holds these figures. No bench measures
+the effect of a gradient on the ratio.
+
+![the folded mirror](img/mirror_folded.png)
+
+*Drawn by `klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring.gds
+-rd png=docs/img/mirror_folded.png -r cotmatchgen/views/picture.py`.*
+
+Size 22.40 um x 19.26 um, 431.42 um2 (signoff figure `area_um2`). The folded rppd's ring sets
+the width: the n-well ring of the two strips is 16.04 um wide (NWell x from 3.18 um to
+19.22 um), and the corners beside it, 3.18 um x 8.67 um each, hold nothing. The 20:1 cell of the
+same form was 22.94 um x 19.26 um (441.82 um2, below).
+
+### Checks
+
+Run on the working tree of issue 10 on commit `e7f8a8f`, after `python3 -m cotmatchgen build
+build` and the views renewed from `build/` (as `make views` does):
+
+| check | command | result |
+|---|---|---|
+| drc, lvs, pex, lef, rebuilt | `signoff run signoff/cotmatch.toml --only drc,lvs,pex,lef,rebuilt -j 3 --out build/signoff/mir10` | this cell: "no violation" (drc); "8 devices and 5 ports match" (lvs); "28.44 fF and 158 resistors of wiring" (pex); "22.4 by 19.26 um", "5 pins", "0 pieces of metal under no PIN or OBS" (lef); both views equal the built ones (rebuilt). Verdict lines: `PASS lef 84 of 84`, `PASS rebuilt 59 of 59`, `PASS lvs 28 of 28`, `PASS pex 28 of 28`, `PASS drc 28 of 28`, `SIGNOFF PARTIAL cotmatch (not signed off): 5 passed; not run: lock, spec, goals, faults` |
+| `check rings` | `python3 -m cotmatchgen check rings` | 16 PMOS gates in the closed n-well ring, 0.980 um to 1.420 um from its inner edge (hole's shorter side 5.960 um); the rppd body (20.220 x 8.000 um) in its p+ ring, 0.700 um from the inner edge (hole's shorter side 9.810 um). Verdict: `rings: PASS: 28 GDS, 161 MOS gates, 5 rppd bodies, each in its ring` |
+| `check cuts` | `python3 -m cotmatchgen check cuts` | 276 Cont, 2 ContBar (0.160 x 0.360 um). Verdict: `cuts: PASS: 28 GDS, 3610 cuts: 3436 Cont, 10 ContBar, 164 Vmim, each of its rule's size` |
+| `check pcells` | `python3 -m cotmatchgen check pcells` | `rppd w=0.5u l=6.75u b=29`: 105 features, 0 failures; strips `pmosHV w=9u l=1u ng=9`: 26 features and `w=7u l=1u ng=7`: 22 features, 0 failures. Verdict: `pcell_compare: PASS: 31 devices, 580 features compared, 0 failures` |
+
+### Results
+
+`signoff sim -j 3 --out build/signoff/mir10sim signoff/cotmatch.toml mirror_folded` (signoff
+1.6c, ngspice-45, extracted netlist, `rc`), the seven locked corners at 3.3 V and ss_85 at 3.0 V;
+each run's deck and log in `build/signoff/mir10sim/spec/mirror_folded/`. No log holds an error
+or a warning.
+
+| corner | VDD | `i_ramp_ua` (uA) | `i_lin_pct` (%) | `i_ref_ua` (uA) | `i_ratio` | 20:1 folded cell's `i_ramp_ua` (uA) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 3.3 V | 2.0606 | 1.1176 | 20.329 | 9.8657 | 1.0805 |
+| tt, -40 C | 3.3 V | 2.0607 | 1.2242 | 20.316 | 9.8588 | 1.0752 |
+| tt, 85 C | 3.3 V | 2.0622 | 1.0411 | 20.351 | 9.8687 | 1.0861 |
+| ss, -40 C, res/cap wcs | 3.3 V | 1.8367 | 1.2478 | 18.115 | 9.8624 | 0.95807 |
+| ss, 85 C, res/cap wcs | 3.3 V | 1.8430 | 1.0585 | 18.195 | 9.8725 | 0.9702 |
+| ff, -40 C, res/cap bcs | 3.3 V | 2.3322 | 1.1970 | 22.985 | 9.8557 | 1.2175 |
+| ff, 85 C, res/cap bcs | 3.3 V | 2.3276 | 1.0216 | 22.962 | 9.8650 | 1.2267 |
+| ss, 85 C, res/cap wcs | 3.0 V | 1.6204 | 1.1078 | 16.021 | 9.8875 | 0.85556 |
+
+signoff printed "row mirror_folded_i_min, met: 1.836734 uA (at least 0.4) at ss_m40; 7 values
+from 1.8367 to 2.3322" and "row mirror_folded_i_min_3v0, met: 1.620351 uA (at least 0.4) at
+ss_85 vdd=3.0". Over the seven corners the ramp current is 1.837 uA (ss, -40 C) to 2.332 uA
+(ff, -40 C), 4.6 to 5.8 times the 0.4 uA limit; at ss, 85 C, 3.0 V it is 1.620 uA.
+
+Against the 20:1 cell the ramp current is 1.897 to 1.917 times as large at the seven corners
+(tt, 27 C: 2.0606 uA against 1.0805 uA, 1.907), not 2: the reference current is 4.3 % lower at
+tt (20.329 uA against 21.248 uA), because each REF finger now carries about 2 uA and |VGS| is
+larger. With R = `Rppd.ohms("typ")` = 115.025 kohm, I_REF = 20.329 uA implies |VGS| =
+3.3 V - 2.338 V = 0.962 V, against the 0.88 V (`VGS_EST`, 1 uA per finger) of the hand formula;
+the rppd model's own value lies about 1.2 % below `Rppd.ohms` ("Hand calculation" above), which
+would put |VGS| near 0.99 V. `CurrentMirror.i_out()` gives 2.1039 uA at tt, 3.3 V; the bench
+2.0606 uA, 2.1 % below. The ratio is 9.856 to 9.888 (drawn 10): the output conductance of MOUT
+at V(OUT) = 0.75 V, as in the 20:1 cell (19.64 to 19.72).
+
+Bench CPU: 0.43 s to 0.79 s of user + system time, median 0.48 s, over 12 runs one after another
+of `ngspice -b run.sp` on the tt deck above with signoff's start-up file
+(`SPICE_USERINIT_DIR=build/signoff/mir10sim/spice`), under `/usr/bin/time`, on an 8-core AMD
+EPYC host shared with other jobs (load average 7.8). Eight runs per CI: 6.3 s at the largest
+(`docs/budget.md`).
+
+### The 20:1 folded cell (drawn first, no longer listed)
+
+Before the detector moved to 10:1, the same generator drew
+`mirrorp_w1_l1_r20_rows2_rppd_w0p5_l6p75_b29_ring` (`CurrentMirror(ratio=20, ring=True, rows=2,
+rref=folded_rref())`): strip A of 14 gates and strip B of 12, 22.94 um x 19.26 um (441.82 um2).
+On the working tree of issue 10 on commit `e7f8a8f` it passed drc, lvs ("8 devices and 5 ports
+match"), pex (35.78 fF and 158 resistors of wiring), lef, `check rings`, `check cuts` and
+`check pcells` (`signoff run signoff/cotmatch.toml --only drc,lvs,pex,lef,rebuilt -v -j 3 --out
+build/signoff/fold_lib`), and `signoff sim signoff/cotmatch.toml mirror_folded -j 3 --out
+build/signoff/mirror_folded_sim` gave the ramp currents of the last column above, equal to the
+one-strip 20:1 cell's to the digits printed. No cell and no bench uses it now, so it left the
+list (`cotmatchgen/catalog.py` and the `[library]` of `signoff/cotmatch.toml`);
+`tests/test_pair_mirror.py` still draws it in memory.
+
+### Not run
+
+- `signoff run` whole (spec rows, faults, lock), `make test` and `.ci/run`: not run for this
+  note; the spec rows of the folded mirror ran through `signoff sim` only.
+- The folded mirror under `caparray9` with wiring: not run. The placement DRC of the floorplan
+  (*floorplan: cotmatch8 from measured parts, against the area row*, Results) has it under the
+  array without wiring.
+- Mismatch samples, gradients and transients: not run, as for the one-strip cell.

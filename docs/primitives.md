@@ -18,7 +18,7 @@ equal the rebuilt ones (issue 4, item 7).
 | `MosSwitch` | `switch.py` | an NMOS, PMOS or transmission-gate switch, optional half-size dummy | 4 |
 | `GuardRing` | `ring.py` | a p+ substrate ring or an n+ n-well ring | none of its own; in 16 of the 18 listed cells |
 | `CapArray` | `caparray.py` | unit cap_cmim capacitors in common centroid with a dummy ring | 2 |
-| `Rppd` | `rppd.py` | the kit's rppd, straight or bent once | 2 |
+| `Rppd` | `rppd.py` | the kit's rppd, straight, bent once or folded (bends >= 2, issue 10) | 2 |
 | `MatchedPair` | `pair.py` | two MOS devices interdigitated in one strip, a dummy at each end | 3 |
 | `CurrentMirror` | `mirror.py` | the PMOS N:1 mirror, optionally with its rppd reference | 2 |
 
@@ -167,8 +167,8 @@ sample 22 (limit 2 %, 40 samples). The bench on `caparray4`: not run (the reader
 
 ## Rppd
 
-The kit's p+ poly resistor rppd, straight (`bends = 0`) or bent once (`bends = 1`), with the
-geometry of the kit's SG13_dev rppd PCell: PolyRes and HeatRes body, GatPoly heads with one
+The kit's p+ poly resistor rppd, straight (`bends = 0`), bent once (`bends = 1`) or folded
+(`bends >= 2`, issue 10), with the geometry of the kit's SG13_dev rppd PCell: PolyRes and HeatRes body, GatPoly heads with one
 contact each, SalBlock, pSD and EXTBlock. With `ring=True` it stands in a p+ substrate ring
 without thick oxide, whose net VSS is the body.
 
@@ -176,7 +176,8 @@ without thick oxide, whose net VSS is the body.
 |---|---|---|---|---|
 | `w` | um | 0.5 | 10.0 | lower: the code names no rule; it equals the kit's Rppd.a, GatPoly width at least 0.50 um (the extra-rules table of the kit's KLayout DRC documentation). Upper: the code names no rule |
 | `l` (each segment) | um | 0.5 | 200.0 | the code names no rule |
-| `bends` | 1 | 0 | 1 | the two forms whose geometry was read from the kit's PCell; the PCell moves the bottom bends of b >= 2 inside the body |
+| `bends` | 1 | 0 | 49 | upper: the code names no rule (50 stripes, 33.8 um of body at w = 0.5 um, inside one ring) |
+| `l` with `bends >= 2` | um | the PCell's cut rs plus w (0.97 um at w = 0.5 um, b = 2) | | each inner stripe, l - rs, at least w long |
 | `ring` | - | | | `True`: p+ substrate ring, `tgo=False` |
 
 Value (`Rppd.ohms`, the kit's formula): R = rsh x leff / weff + 2 x 35e-6 ohm m / w, with
@@ -185,13 +186,41 @@ typical, 234 ohm/sq at bcs and 286 ohm/sq at wcs (the kit's `cornerRES.lib`), at
 
 Ports: `PLUS MINUS BN`, the kit's subcircuit terminals 1, 2 and bn; `BN` is `VSS` with `ring`.
 
+Folded form (`bends >= 2`), drawn as the PCell's code draws it (the kit's SG13_dev rppd PCell,
+Python code, its branch for ps = 0.18 um, below Sal.c + Sal.d = 0.4 um, and more than two
+stripes): the heads are pushed cp = w + 0.2 um into the body; each of the n = b + 1 stripes is
+cut by rs = 2 cp / n, rounded down to the 5 nm grid, plus 5 nm; the first stripe starts at its
+head (y = 0), the inner stripes at cp, and the last runs cp + lcor further at its free end,
+lcor = n rs - 2 cp, so that the stripes add up to n l. The top bends lie above the stripes, the bottom bends
+between y = cp - w and cp, inside the first stripe's reach. An odd b puts both heads on the same
+side. SalBlock starts at y = 0 (not 0.2 um beyond the bottom bends), and pSD and EXTBlock are
+the PCell's boxes. At w = 0.5 um, b = 2: cp = 0.70 um, rs = 0.47 um, lcor = 0.01 um; at b = 29:
+rs = 0.05 um, lcor = 0.10 um. `Rppd.fold()` gives (cp, rs, lcor).
+
+Segments in series joined by metal were not drawn: the folded form extracts as the intended
+value. Magic (signoff's lvs and pex) measures the folded body's centre line, (b + 1) l +
+b (2 w + 0.18 um), and signoff writes the device back with the drawn l and b: `rppd l=10u w=0.5u
+b=2 ps=0.18u` for `rppd_w0p5_l10_b2_ring` (Magic's l = 32.36 um) and `l=6.75u ... b=29` for the
+folded mirror's rppd (236.72 um), in the scratch run `signoff run build/scratch_fold/fold.toml
+--only drc,lvs,pex,lef` (the folded rppd cells `rppd_w0p5_l10_b2_ring`, `rppd_w0p5_l10_b3_ring`
+and `rppd_w0p5_l6p75_b29_ring` alone: drc, lvs, pex and lef pass; areas 56.318, 63.508 and
+237.22 um2; the scratch configuration is not committed) and again in `signoff run signoff/cotmatch.toml --only
+drc,lvs,pex,lef,rebuilt` (issue 10). The simulated value is therefore the model's, the value of
+`Rppd.ohms`.
+
 | cell | parameters | R typ / bcs / wcs (kohm), `Rppd.ohms` | area (um2) | wiring (fF) | LEF size (um) |
 |---|---|---|---|---|---|
 | `rppd_w0p5_l10_b0_ring` | w 0.5, l 10, 0 bends | 5.278 / 4.765 / 5.792 | 34.840 | 1.875 | 2.68 x 13.00 |
 | `rppd_w0p5_l20_b1_ring` | w 0.5, l 20, 1 bend | 21.067 / 18.974 / 23.160 | 77.582 | 4.987 | 3.36 x 23.09 |
+| `rppd_w0p5_l10_b2_ring` (issue 10) | w 0.5, l 10, 2 bends | 16.302 / 14.686 / 17.918 | 56.318 | 3.545 | 4.04 x 13.94 |
 
 The typical values equal the value label that the kit's PCell writes for the same parameters
-(`rppd r=5278.340`, `rppd r=21066.931`; `check pcells` run at `6bd62fd`). No bench measures an
+(`rppd r=5278.340`, `rppd r=21066.931`; `check pcells` run at `6bd62fd`; folded, read for
+issue 10: `rppd r=16302.162` at l = 10 um, b = 2, `rppd r=21814.073` at b = 3,
+`rppd r=115024.948` at l = 6.75 um, b = 29, `rppd r=7841.640` at w = 1 um, l = 5 um, b = 4;
+`tests/test_rppd.py`). The issue 10 figures of the new cell are from
+`signoff run signoff/cotmatch.toml --only drc,lvs,pex,lef,rebuilt` on the working tree of issue
+10 (commit `e7f8a8f`). No bench measures an
 `Rppd` cell on its own; the mirror bench measures the one in the mirror (below).
 
 ## MatchedPair
@@ -234,7 +263,8 @@ off between searches belongs to the level above, in series with RB.
 | `kind` | - | `"p"` only | | PMOS mirror |
 | `w_unit` (one finger) | um | 0.30 | 10.0 | `HvMos` of one finger |
 | `l` | um | 0.5 | 10.0 | `HvMos`, PMOS (rating, SG13G2 Process Specification, Sections 2.4 and 2.5) |
-| `ratio` (N) | 1 | 1 | 28 | the strip of N + 4 gates within `HvMos`'s 32 fingers (`RATIO_MAX`) |
+| `ratio` (N) | 1 | 1 (4 with `rows = 2`) | 28 | the strip of N + 4 gates within `HvMos`'s 32 fingers (`RATIO_MAX`); with two rows strip B needs a REF gate under the OUT finger (N // 4 >= 1) |
+| `rows` | 1 | 1 | 2 | one strip, or two strips in one ring (issue 10); two rows need `ring=True` and, with `rref`, an odd bends count (both heads on the side of the strips) |
 | `dummies` | - | `True` only | | the strip is drawn with its three dummies only |
 | `ring` | - | | | `True`: n+ n-well ring on VDD; required with `rref` |
 | `rref` | - | `None` or an `Rppd` of the same kit | | with `rref`, `ring` must be `True` |
@@ -250,12 +280,23 @@ finger, a dummy beside it, 10 REF fingers, a dummy. The OUT finger lies half a g
 the centroid of the REF fingers. With `rref` the rppd lies below the strip, turned along x, in
 its own p+ substrate ring 1.4 um (Activ to Activ) from the n-well ring.
 
+Two rows (`rows=2`, issue 10): strip A (a dummy, N / 4 REF fingers, the OUT finger, the middle
+dummy, N / 4 REF fingers, a dummy) above strip B (a dummy, N / 2 REF fingers, a dummy), one gate
+pitch in, in one n-well ring; REF on a Metal2 trunk from strip A's REF line through a Via1 on
+strip B's bar down to the rppd, which lies below, mirrored so that its heads face the strips.
+For N / 2 even both strips' REF fingers share one centroid in x; the OUT finger is half a gate
+pitch left of it and half the strip pitch (1.28 um) above it. For N = 10 (N / 2 odd, the
+detector's mirror) strip A's REF centroid lies 0.2 gate pitch right of strip B's and the OUT
+finger 1.1 gate pitch left of the common one. `folded_rref()` = `Rppd(w=0.5, l=6.75,
+bends=29)`, 115.02 kohm at typical. Notes and bench: `docs/mirror.md`, "The folded mirror".
 Ports: `VDD OUT REF`, and `RB VSS` with `rref`.
 
 | cell | parameters | area (um2) | wiring (fF) | LEF size (um) |
 |---|---|---|---|---|
 | `mirrorp_w1_l1_r20_ring` | w_unit 1.0, l 1.0, 20:1 | 211.622 | 17.405 | 36.74 x 5.76 |
 | `mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring` | the same with `default_rref()` | 1135.840 | 44.687 | 115.08 x 9.87 |
+| `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring` (issue 10, the detector's) | 10:1, two rows with `folded_rref()` | 431.424 | 28.441 | 22.4 x 19.26 |
+| `mirrorp_w1_l1_r20_rows2_rppd_w0p5_l6p75_b29_ring` (issue 10; no longer listed) | 20:1, two rows with `folded_rref()` | 441.82 | 35.778 | 22.94 x 19.26 |
 
 Runs. The mirror bench (`benches/mirror.sp`) on the extracted mirror with its rppd: figures in
 `docs/mirror.md`, "Results", "Hand calculation" and "Sign-off run". Its run: commit `6bd62fd`,
@@ -300,9 +341,8 @@ What the code at `6bd62fd` (the same at `2007f2c`) refuses, or does not draw. Ea
 below was tried once against the code for this note and raised `ValueError`; the other items
 are read from the code and from the signoff report.
 
-- **Rppd: bends > 1.** `bends = 2` raises ("bends: 2 is above the bound 1"). The largest
-  one-bend rppd at w = 0.5 um, l = 200 um per segment, is 206.0 kohm at typical
-  (`Rppd.ohms`).
+- **Rppd: bends > 1.** `bends = 2` raised ("bends: 2 is above the bound 1") up to issue 9. Issue
+  10 draws the folded form up to `bends = 49`; `bends = 50` raises.
 - **CapArray: the core must be full.** Columns x rows must equal the unit count: 10 one-unit
   weights raise with the default columns (4 x 3 sites, 2 empty), and pass with `cols=5`
   (5 x 2). The docstring's core dummies are never drawn.

@@ -9,18 +9,18 @@ One row per finding of *cotmatchgen — design review of the plan* (findings 1 t
 | 3 | A false match at the start of compare. | The clock rises 12 ns after SW3; the latch is set only by DEC . SW3 . CKD (finding 11). Search bench figure `false_flags` at every corner and on 40 samples (rows `false_match`, `false_match_mc`). | Built on the schematic; figures in `docs/cotmatch8.md`. |
 | 4 | The offset is measured where it does not act. | Search bench figure `offset_mv` (rows `offset`, `offset_mc`), read as finding 12 (a) and finding 15 amend it; the `cnci` bench's `dv_sw1_mv` and `dv_ck_mv` (`docs/cnci.md`). | Built on the schematic. Cross-checks (issue 9): the trip bench `cnci_trip` (a DC sweep of GF on the extracted `cnci` with the DEC inverter on NOUT, `offset_dc_mv`) and the intercept of the fitted t(DH) (`offset_fit_up_mv`, `offset_fit_down_mv`), the first printed by `signoff sim ... cnci_trip` at every corner (no row uses it, so `signoff run` does not run it), the second by every signoff run of the search bench; `docs/cotmatch8.md`, Section 6a. |
 | 5 | Blanket pending rows let a met row regress unseen. | `signoff/pending` names every open row, fault and cell; `signoff lock` runs in every CI run. | Built; narrowed again in this landing (`unbuilt:model:phases`, `unbuilt:bench:search`, `unbuilt:cell:xor` and the misses of the second review's cases 1 to 3 dropped). |
-| 6 | The charge row has no margin with the clock on through the whole ramp. | Clock gate in the cell: CKG = NOT (CKB + QD), CKBG = NOT CKG, off from the decision until SW1 clears the latch; the gate nets are named for the held-on copy. Charge bench (rows `charge`, `charge_mc`); fault entry `clocks_on`. | Clock gate built on the schematic. Charge bench not built yet (step 4(b)); fault in step 5. |
+| 6 | The charge row has no margin with the clock on through the whole ramp. | Clock gate in the cell: CKG = NOT (CKB + QD), CKBG = NOT CKG, off from the decision until SW1 clears the latch; the gate nets are named for the held-on copy. Charge bench (rows `charge`, `charge_mc`); fault entry `clocks_on`. | Clock gate built on the schematic; since issue 10 MPCKb turns off one gate before MNCK (CKBG = NOT (CK . QN)). Charge bench built (issue 10, `docs/charge.md`): rows `charge` and `charge_mc` judged on the schematic (`docs/cotmatch8.md`, Section 8). Fault `clocks_on` in step 5. |
 | 7 | The replica's omitted bias step comes back. | Sense bench figure `flag_errors` at k = 1 and k = 6. | Not built yet: step 7. |
 | 8 | A 1:1 rppd-biased mirror does not fit. | 20:1 mirror with a 115 kohm rppd (issue 4, `docs/mirror.md`); in `cotmatch8` its reference runs only in the ramp (MNREF, RAMP). Rows `step_lo`, `step_hi` on the search bench; row `area`. | Step rows built on the schematic. Area in step 5. |
-| 9 | The CI time does not add up. | `docs/budget.md`, with the search bench's CPU per run. | Search bench measured on the schematic in this landing; it is over the plan's 1.0 s per search (`docs/budget.md`). |
+| 9 | The CI time does not add up. | `docs/budget.md`, with the search bench's CPU per run. | Search bench shortened in issue 10 (815 to 535 ns per search) and the charge bench measured; the total is still over 3,000 s (`docs/budget.md`; `miss:own:ci_budget`). |
 | 10 | The first step of the order of work is several issues. | The issue list; step 4 is cut into 4(a) and 4(b). | As planned. |
 | 11 | A latch set with the clock latches a false match. | Set enable CKD, CK through two long-channel inverters; the search bench starts compare from the floated NOUT of the same search. | Built on the schematic; `false_flags` in `docs/cotmatch8.md`. |
 | 12 | Finding 4's reading point and finding 5's "only when clean" need amending. | (a) `offset_mv` from the DH = 1 search of each order; (b) `cotmatch8` listed with its schematic only (`[[cell]]` with `layout = ""`), its rows judged as ROW/schematic. | Built. |
-| 13 | The drawn parts are over the area row before the XOR gates. | The XOR gate drawn at 40.7 um2 without rings (100.0 um2 in its own rings); floorplan in step 4(b). | XOR gate built; floorplan not built yet. |
+| 13 | The drawn parts are over the area row before the XOR gates. | The XOR gate drawn at 40.7 um2 without rings (100.0 um2 in its own rings). Issue 10: the rppd folded as the kit's PCell folds it (`Rppd`, bends >= 2, compared with the PCell by `check pcells`), the mirror in two rows with it, 441.82 um2 (was 1135.84 um2), near square, under `caparray9` in the floorplan; the floorplan from measured parts (`cotmatchgen/views/floorplan.py`, `docs/floorplan.md`). | XOR gate, glue gates, output stage (`docs/gates.md`) and the folded rppd with its mirror (`docs/mirror.md`) drawn and clean in signoff; floorplan from measured parts in `docs/floorplan.md` (issue 10), with its predicted area against the 1500 um2 row. |
 | 14 | The floating-gate step from DH = 0 to 1 holds the DH = 0 decision. | Every V(GF) for `fg_step` is read 10 ns into compare, before the clock rises; a post-processor test plants a -10 mV kick after the clock's rise and `fg_step_err_pct` stays unchanged (`tests/test_search_post.py`). | Built. |
 | 15 | The offset subtracts the wrong trip point. | V_trip is V(GF) where NOUT falls through the set level, the set level being V(NOUT) when DEC rises through VDD/2, read in the DH = 1 ramp; the bench prints the set level. | Built on the schematic; the DC-sweep cross-check on the extracted `cnci` (bench `cnci_trip`, run by `signoff sim` at the seven corners in issue 9; `signoff run` does not run it, no row uses it) (`docs/cotmatch8.md`, Section 6a). |
 | 16 | Device capacitance probes void every extracted search run. | No `@m` probe: the device part of C_TOT comes from W, L and the kit's oxide and junction parameters (`gfcap.py`), with its bound (2.5 to 12.4 fF at tt on the schematic). | Built; `tests/test_gfcap.py` renames every instance of the `cotmatch8` netlist and reads the same capacitances; the search bench's tt run repeated on a netlist with all 89 instances renamed printed the same 55 figures (`docs/cotmatch8.md`, Section 6a). Runs on the extracted netlist in step 5. |
-| 17 | The charge row has no held-on reference on the extracted netlist. | The gate nets CKG and CKBG are named in the schematic; the `command` bench that writes the held-on copy comes with the charge bench. | Not built yet (step 4(b)). |
+| 17 | The charge row has no held-on reference on the extracted netlist. | The gate nets CKG and CKBG are named in the schematic; the `command` bench that writes the held-on copy comes with the charge bench. | Built (issue 10): the charge bench writes the held-on copy from `$SIGNOFF_NETLIST` by connectivity; `tests/test_charge.py` shows that it differs from the original only at the two gate terminals, on the schematic and on a flat renumbered netlist with nets in pieces. |
 | 18 | The search bench's CPU cap counted only the search rows. | `docs/budget.md`. | Measured on the schematic: over the plan's figure (`docs/budget.md`); the extracted-to-schematic slowdown measured on the drawn `cnci` with its bench: 1.27 (issue 9; `docs/budget.md`). |
 
 "Built" means that the part and its test or run exist and run in CI (pytest, or `signoff run`). No row of the locked specification is met by a schematic: every row stays in `signoff/pending` under its ROW key until the layout exists. The four cases of the second review of the plan (issue 6) are in `doc/design_review.rst`.

@@ -24,3 +24,14 @@ def built(prim) -> tuple[kdb.Layout, kdb.Cell]:
 def region(cell: kdb.Cell, name: str) -> kdb.Region:
     """Every shape of one layer in the cell and its children, flat."""
     return kdb.Region(cell.begin_shapes_rec(draw.layer(cell.layout(), name)))
+
+
+def write_listed_gds(root: Path) -> Path:
+    """Every listed cell written to ROOT/build/gds/NAME.gds; returns ROOT (the own GDS checks'
+    tests run their default paths from there)."""
+    from cotmatchgen.catalog import listed
+    (root / "build" / "gds").mkdir(parents=True)
+    for prim in listed():
+        ly, _ = built(prim)
+        ly.write(str(root / "build" / "gds" / f"{prim.name}.gds"))
+    return root

@@ -10,7 +10,7 @@ from __future__ import annotations
 import klayout.db as kdb
 import pytest
 
-from conftest import built
+from conftest import built, write_listed_gds
 from cotmatchgen import __main__ as cli
 from cotmatchgen import draw
 from cotmatchgen.catalog import listed
@@ -24,12 +24,7 @@ CAP = "caparray4"                 # Vmim only
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     """Every listed cell written to build/gds/NAME.gds under a fresh folder."""
-    root = tmp_path_factory.mktemp("cuts")
-    (root / "build" / "gds").mkdir(parents=True)
-    for prim in listed():
-        ly, _ = built(prim)
-        ly.write(str(root / "build" / "gds" / f"{prim.name}.gds"))
-    return root
+    return write_listed_gds(tmp_path_factory.mktemp("cuts"))
 
 
 def edited(gds, cell, dst, layer, size, new):

@@ -12,7 +12,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import built
+from conftest import built, write_listed_gds
 from cotmatchgen import draw, tech
 from cotmatchgen.catalog import listed
 from cotmatchgen.checks import rings
@@ -32,12 +32,7 @@ BODY_AT = r"rppd body at \(\d+\.\d{3}, \d+\.\d{3}\) um \(\d+\.\d{3} x \d+\.\d{3}
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     """Every listed cell written to build/gds/NAME.gds under a fresh folder."""
-    root = tmp_path_factory.mktemp("rings")
-    (root / "build" / "gds").mkdir(parents=True)
-    for prim in listed():
-        ly, _ = built(prim)
-        ly.write(str(root / "build" / "gds" / f"{prim.name}.gds"))
-    return root
+    return write_listed_gds(tmp_path_factory.mktemp("rings"))
 
 
 def edited(src, dst, edit):

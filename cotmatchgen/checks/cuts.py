@@ -44,12 +44,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import tech
+from .gdsfile import listed_gds, read_gds
 
 CNT_A_UM = 0.16     # Cnt.a: Cont width, min. and max.
 CNTB_A_UM = 0.16    # CntB.a: ContBar width, min. and max.
 CNTB_A1_UM = 0.34   # CntB.a1: ContBar length, min.
 TV1_A_UM = 0.42     # TV1.a: TopVia1 width, min. and max., held for Vmim
-GDS_HEADER = b"\x00\x06\x00\x02"  # a GDSII stream opens with a 6-byte HEADER record
 
 
 def _um(v: int, dbu: float) -> str:
@@ -99,22 +99,9 @@ def _check(path: Path) -> tuple[list[str], list[str], dict[str, int]]:
         lines.append(f"FAIL {msg}")
         return lines, problems, seen
 
-    path = Path(path)
-    if not path.is_file():
-        return fail(f"{path}: missing: no such file")
-    with path.open("rb") as f:
-        head = f.read(4)
-    if head != GDS_HEADER:
-        return fail(f"{path}: cannot be read: not a GDSII stream "
-                    f"(first bytes {head.hex() or 'none'})")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as e:
-        return fail(f"{path}: cannot be read: {e}")
-    tops = list(ly.top_cells())
-    if not tops:
-        return fail(f"{path}: no top cell")
+    ly, tops, why = read_gds(Path(path))
+    if ly is None:
+        return fail(why)
     dbu = ly.dbu
     vmim = _dbu(TV1_A_UM, dbu)
     for top in tops:
@@ -168,10 +155,6 @@ def check_gds(path: str | Path) -> list[str]:
     """Problems found in one GDS (empty when every cut has its size)."""
     return _check(Path(path))[1]
 
-
-def listed_gds(folder: Path = Path("build/gds")) -> list[Path]:
-    from ..catalog import listed
-    return [folder / f"{p.name}.gds" for p in listed()]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -74,11 +74,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import tech
+from .gdsfile import listed_gds, read_gds
 
 NEAR_MAX_UM = 3.0
 BODY_NEAR_MAX_UM = 3.0
 HOLE_SIDE_MAX_UM = 40.0
-GDS_HEADER = b"\x00\x06\x00\x02"  # a GDSII stream opens with a 6-byte HEADER record
 
 RING_NAME = {"p": "p+ substrate ring", "n": "n+ n-well ring"}
 NEEDS = {"NMOS": "p", "PMOS": "n"}
@@ -244,21 +244,9 @@ def _check(path: Path) -> tuple[list[str], list[str]]:
         lines.append(f"FAIL {msg}")
         return lines, problems
 
-    path = Path(path)
-    if not path.is_file():
-        return fail(f"{path}: missing: no such file")
-    with path.open("rb") as f:
-        head = f.read(4)
-    if head != GDS_HEADER:
-        return fail(f"{path}: cannot be read: not a GDSII stream (first bytes {head.hex() or 'none'})")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as e:
-        return fail(f"{path}: cannot be read: {e}")
-    tops = list(ly.top_cells())
-    if not tops:
-        return fail(f"{path}: no top cell")
+    ly, tops, why = read_gds(Path(path))
+    if ly is None:
+        return fail(why)
     dbu = ly.dbu
     for top in tops:
         if top.bbox().empty():
@@ -315,10 +303,6 @@ def check_gds(path: str | Path) -> list[str]:
     """Problems found in one GDS (empty when every gate and rppd body has its ring)."""
     return _check(Path(path))[1]
 
-
-def listed_gds(folder: Path = Path("build/gds")) -> list[Path]:
-    from ..catalog import listed
-    return [folder / f"{p.name}.gds" for p in listed()]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -135,7 +135,7 @@ The runs:
 | A | `signoff sim -j 3 --out build/signoff/charge_sim signoff/cotmatch.toml charge --schematic --samples 0` (signoff 1.6c, ngspice-45), on the work tree of this landing | commit `e7f8a8f`: 20:1 mirror, DEC 2/0.6 and 0.3/2 um, 815 ns search (auto-zero 60 ns, ramp 640 ns) |
 | B | `signoff sim -j 3 --out build/signoff/charge_mc2 signoff/cotmatch.toml charge --schematic --corner tt --samples 2`, same code | as A |
 | C | scratch runs under `build/scratch/charge` | as A |
-| D | `python3 -m cotmatchgen.benches.charge` by hand, on `Detector().spice()` of the work tree, with the tt and tt_85 headers and start-up file of run A | the lead's uncommitted resizing of issue 10, as it stood during this landing: 10:1 mirror, DEC 1/0.6 and 0.6/0.5 um, 535 ns search (auto-zero 40 ns, ramp 380 ns), options `vntol=1e-5 abstol=1e-10` added |
+| D | `python3 -m cotmatchgen.benches.charge` run directly (outside signoff), on `Detector().spice()` of the work tree, with the tt and tt_85 headers and start-up file of run A | the lead's uncommitted resizing of issue 10, as it stood during this landing: 10:1 mirror, DEC 1/0.6 and 0.6/0.5 um, 535 ns search (auto-zero 40 ns, ramp 380 ns), options `vntol=1e-5 abstol=1e-10` added |
 
 Run D shows that the bench followed the new sizes and timing without a change to its code. Its
 figures are of a work tree that was still changing; they are not the landing's figures.
@@ -255,7 +255,7 @@ jobs ran at the same time (load average 4 to 16), so the figures are upper value
 
 **One run against separate runs** (run C). Try 1 compares the separate runs of a first
 `signoff sim ... charge --schematic --corner tt --samples 0` (`build/signoff/charge_try`) with
-`--one-run` by hand right after it. Try 2 runs the bench by hand on run A's tt netlist and
+`--one-run` run directly right after it. Try 2 runs the bench directly on run A's tt netlist and
 header, first separate and then `--one-run`, one after the other.
 
 | try | separate runs (3), CPU s | one run (3 cells), CPU s | one run's points |
@@ -312,7 +312,7 @@ import it, so the module draws lines and a 5 x 7 pixel font into a PNG itself.
 - Of the 40 samples of `charge_mc`, 2 were run (run B). The conventional copy was not run on a
   sample (by design).
 - Runs A and B are on the committed design of `e7f8a8f`. The lead's resizing was run only at tt
-  and tt 85 C (run D), by hand, on a work tree that was still changing. tt -40 C and samples of
+  and tt 85 C (run D), run directly, on a work tree that was still changing. tt -40 C and samples of
   it were not run.
 - `signoff/pending` still lists `cotmatch:spec:charge`, `cotmatch:spec:charge_mc` and
   `unbuilt:bench:charge`. This landing does not edit that file.

@@ -247,7 +247,7 @@ from RAMP's edge and the first nanoseconds carry less than I (not measured apart
 differs from another by a factor of 2 or in sign. The offset row stays judged on `offset_mv`.
 
 **Device names** (design review of the plan, finding 16). The search bench's tt run of the
-issue 9 landing (`signoff sim ... search --schematic --corner tt`) was repeated by hand on a
+issue 9 landing (`signoff sim ... search --schematic --corner tt`) was repeated outside signoff on a
 copy of its netlist in which all 89 instance names were changed (each `X...` to `XQn_...`),
 with the same deck, start-up file and post-processor (`ngspice -b run.sp`, 83.1 s of CPU): the
 55 printed figures were equal to the last digit. `tests/test_gfcap.py` keeps the same renaming
@@ -454,6 +454,6 @@ layout (step 5).
   takes an estimated |VGS|; no corner other than tt is judged.
 - The fault entries (half-size capacitor, clocks on, GF short): step 5. The trip bench
   `cnci_trip` is run by `signoff sim`, not by `signoff run` (no row uses it); it was not rerun
-  with the DEC of issue 10 (its sweeps in Section 7 were run by hand on its deck).
+  with the DEC of issue 10 (its sweeps in Section 7 ran on copies of its deck outside signoff).
 - Supplies other than 3.3 V except the t8 row's 3.0 V; the mismatch study of Section 7 ran at tt
   only, on the worst sample of each row.

@@ -20,6 +20,13 @@ A bench that outgrows its budget is made shorter, never its corners or samples.
 | `cnci_trip` (`benches/cnci_trip.sp`: a DC sweep of GF, 16,501 points, on the extracted `cnci`) | 1.30 (largest of 2: tt 1.30, ss_85 1.27) | 0 (no row uses it: `signoff run` does not run it; `signoff sim` does) | 0 | issue 9 |
 | **total** | | 168 | **7,841.8 of 3,000: over** | |
 
+Projection with the fault reruns of step 5 (not run yet; from the per-run figures above): the
+half-capacitor faults rerun the search bench for `step_lo` and `fg_step` at the 7 corners
+(14 runs, about 1,385 s), `clocks_on` reruns the charge bench for `charge` at 3 corners (about
+300 s), `gf_short` reruns LVS only: about 9,530 s of bench CPU per CI on the schematic, before
+the extracted netlist's slowdown (1.27 on the `cnci`). On a 2-core machine that is about
+80 minutes of bench time alone, over the 60 minutes of the plan.
+
 How the `search` and `charge` figures of issue 10 were measured: each command prints the user
 and system time of its ngspice children (`cpu_s`, `cpu_total_s`), stopped attempts included; the
 sums are over the runs of `signoff run signoff/cotmatch.toml` on the work tree of the issue 10

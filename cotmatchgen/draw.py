@@ -116,3 +116,12 @@ def wire(cell: kdb.Cell, metal: str, points: list[tuple[int, int]], width: int) 
             raise ValueError(f"{metal} wire segment ({x1},{y1})-({x2},{y2}) is not Manhattan")
         out.append(box(cell, metal, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h))
     return out
+
+
+def in_klayout() -> bool:
+    """True when running inside KLayout (`klayout -zz -r`), whose pya has an Application."""
+    try:
+        import pya  # type: ignore[import-not-found]
+    except ImportError:
+        return False
+    return hasattr(pya, "Application")

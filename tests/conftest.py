@@ -35,3 +35,20 @@ def write_listed_gds(root: Path) -> Path:
         ly, _ = built(prim)
         ly.write(str(root / "build" / "gds" / f"{prim.name}.gds"))
     return root
+
+
+def bad_gds(tmp_path: Path, good: Path) -> dict[str, Path]:
+    """The inputs every own GDS check must fail on: missing, garbled, truncated (half of a good
+    GDS), zero bytes, no top cell, and an empty top cell."""
+    out = {"missing": tmp_path / "none.gds", "garbled": tmp_path / "garbled.gds",
+           "cut": tmp_path / "cut.gds", "zero": tmp_path / "zero.gds",
+           "empty": tmp_path / "empty.gds", "blank": tmp_path / "blank.gds"}
+    out["garbled"].write_text("this is not a layout\n")
+    whole = good.read_bytes()
+    out["cut"].write_bytes(whole[: len(whole) // 2])
+    out["zero"].write_bytes(b"")
+    draw.new_layout().write(str(out["empty"]))
+    ly = draw.new_layout()
+    ly.create_cell("blank")
+    ly.write(str(out["blank"]))
+    return out

@@ -10,7 +10,7 @@ from __future__ import annotations
 import klayout.db as kdb
 import pytest
 
-from conftest import built, write_listed_gds
+from conftest import bad_gds, built, write_listed_gds
 from cotmatchgen import __main__ as cli
 from cotmatchgen import draw
 from cotmatchgen.catalog import listed
@@ -111,21 +111,10 @@ def test_overlapping_contacts_are_no_rectangle(gds, tmp_path):
 
 
 def test_bad_inputs_fail(gds, tmp_path, capsys):
-    missing = tmp_path / "none.gds"
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_text("this is not a layout\n")
     good = gds / "build" / "gds" / f"{NMOS}.gds"
-    whole = good.read_bytes()
-    cut = tmp_path / "cut.gds"
-    cut.write_bytes(whole[: len(whole) // 2])
-    zero = tmp_path / "zero.gds"
-    zero.write_bytes(b"")
-    empty = tmp_path / "empty.gds"
-    draw.new_layout().write(str(empty))
-    blank = tmp_path / "blank.gds"
-    ly = draw.new_layout()
-    ly.create_cell("blank")
-    ly.write(str(blank))
+    b = bad_gds(tmp_path, good)
+    missing, garbled, cut, zero, empty, blank = (b[k] for k in
+                                                 ("missing", "garbled", "cut", "zero", "empty", "blank"))
     assert cuts.check_gds(missing) == [f"{missing}: missing: no such file"]
     assert "cannot be read: not a GDSII stream" in cuts.check_gds(garbled)[0]
     assert "cannot be read" in cuts.check_gds(cut)[0]

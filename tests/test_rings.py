@@ -12,7 +12,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import built, write_listed_gds
+from conftest import bad_gds, built, write_listed_gds
 from cotmatchgen import draw, tech
 from cotmatchgen.catalog import listed
 from cotmatchgen.checks import rings
@@ -286,21 +286,13 @@ def test_gate_of_no_kind_fails(tmp_path, layer, says):
 
 
 def test_bad_inputs_fail(gds, tmp_path, capsys):
-    missing = tmp_path / "none.gds"
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_text("this is not a layout\n")
-    whole = (gds / "build" / "gds" / f"{NMOS}.gds").read_bytes()
-    cut = tmp_path / "cut.gds"
-    cut.write_bytes(whole[: len(whole) // 2])
-    empty = tmp_path / "empty.gds"
-    draw.new_layout().write(str(empty))
-    blank = tmp_path / "blank.gds"
-    ly = draw.new_layout()
-    ly.create_cell("blank")
-    ly.write(str(blank))
+    b = bad_gds(tmp_path, gds / "build" / "gds" / f"{NMOS}.gds")
+    missing, garbled, cut, empty, blank = (b[k] for k in ("missing", "garbled", "cut", "empty", "blank"))
     assert rings.check_gds(missing) == [f"{missing}: missing: no such file"]
     assert "cannot be read: not a GDSII stream" in rings.check_gds(garbled)[0]
     assert "cannot be read" in rings.check_gds(cut)[0]
+    assert rings.check_gds(b["zero"]) == [
+        f"{b['zero']}: cannot be read: not a GDSII stream (first bytes none)"]
     assert rings.check_gds(empty) == [f"{empty}: no top cell"]
     assert rings.check_gds(blank) == [f"{blank}: top cell blank holds no shapes"]
     good = gds / "build" / "gds" / f"{NMOS}.gds"

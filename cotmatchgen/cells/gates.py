@@ -62,7 +62,8 @@ from .. import draw, tech
 from ..primitives.mos import STRAP
 from ..primitives.pair import draw_strip, gate_bar, gate_groups
 from ..primitives.ring import GuardRing
-from .xor import GATE_VIA, H, LH, M1E, SLOT, _Metal2, _NoRoom, _pad, _pad_box, _vline, trail
+from .xor import (GATE_VIA, H, LH, M1E, SLOT, _Metal2, _NoRoom, _pad, _pad_box, _vline,
+                  place_sub_ring, trail)
 
 if TYPE_CHECKING:  # pragma: no cover
     from .logic import Gate
@@ -230,15 +231,9 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
         for x, y in vias:                       # the via pads below the slot
             if y < y_rb:
                 nbox += _pad_box(x, y)
-        f1 = tech.RULES["NW.f1"]
-        sl = min(well.left - f1, nbox.left - M1E)
-        sr = max(well.right + f1, nbox.right + M1E)
-        sbot, stop = n_strap.bottom - M1E, well.top + f1
-        ring_n = GuardRing("sub", (sr - sl) / 1000, (stop - sbot) / 1000, net="VSS")
-        rn = ring_n.place(cell, kdb.Trans(sl, sbot))
-        draw.box(cell, "Metal1", n_strap.left, sbot, n_strap.right, n_strap.bottom)
+        vss = place_sub_ring(cell, well, nbox, n_strap)
         rw = tech.RING_W
-        terms += [rp["VDD"][0], rn["VSS"][0],
+        terms += [rp["VDD"][0], vss,
                   draw.Term("VDD", "Metal1", kdb.Box(il - rw, it, ir + rw, it + rw))]
     else:
         terms += [draw.Term("VDD", "Metal1", p_strap), draw.Term("VSS", "Metal1", n_strap)]

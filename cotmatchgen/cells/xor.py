@@ -187,6 +187,21 @@ def _clamp(v: int, lo: int, hi: int) -> int:
     return max(lo, min(hi, v))
 
 
+def place_sub_ring(cell: kdb.Cell, well: kdb.Box, nbox: kdb.Box, n_strap: kdb.Box) -> draw.Term:
+    """The p+ substrate ring around the NMOS row and below the n-well (`well`, the n-well
+    ring's well): NW.f1 clear of the well at the sides and the top, M1E clear of the NMOS
+    row's drawn box `nbox` and of the VSS strap, which a Metal1 bar joins to the ring. Used by
+    xorsw and by the gates of gates.py. Returns the ring's VSS terminal."""
+    f1 = tech.RULES["NW.f1"]
+    sl = min(well.left - f1, nbox.left - M1E)
+    sr = max(well.right + f1, nbox.right + M1E)
+    sbot, stop = n_strap.bottom - M1E, well.top + f1
+    ring_n = GuardRing("sub", (sr - sl) / 1000, (stop - sbot) / 1000, net="VSS")
+    rn = ring_n.place(cell, kdb.Trans(sl, sbot))
+    draw.box(cell, "Metal1", n_strap.left, sbot, n_strap.right, n_strap.bottom)
+    return rn["VSS"][0]
+
+
 def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
     """Draw the gate into `cell`; returns its terminals (ports A B SW3 G VDD VSS)."""
     if gate.function != FUNCTION:
@@ -442,15 +457,8 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
         for y, xs in plan["rows"].items():       # the via pads below the slot
             if y < y_rb:
                 nbox += kdb.Box(min(xs) - H, y - H, max(xs) + H, y + H)
-        f1 = tech.RULES["NW.f1"]
-        sl = min(well.left - f1, nbox.left - M1E)
-        sr = max(well.right + f1, nbox.right + M1E)
-        sbot, stop = n_strap.bottom - M1E, well.top + f1
-        ring_n = GuardRing("sub", (sr - sl) / 1000, (stop - sbot) / 1000, net="VSS")
-        rn = ring_n.place(cell, kdb.Trans(sl, sbot))
-        draw.box(cell, "Metal1", n_strap.left, sbot, n_strap.right, n_strap.bottom)
         terms["VDD"] = rp["VDD"][0]
-        terms["VSS"] = rn["VSS"][0]
+        terms["VSS"] = place_sub_ring(cell, well, nbox, n_strap)
     # one thick-oxide region over the whole cell
     draw.add(cell, "ThickGateOx", cell.bbox_per_layer(draw.layer(ly, "ThickGateOx")))
 

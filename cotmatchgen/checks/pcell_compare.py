@@ -885,15 +885,10 @@ def main_in_klayout(g: dict) -> int:
     return 0 if run.failures == 0 else 1
 
 
-def _in_klayout() -> bool:
-    try:
-        import pya
-    except ImportError:
-        return False
-    return hasattr(pya, "Application")
-
-
 if __name__ == "__main__":
-    if _in_klayout():
+    if str(ROOT) not in sys.path:       # run as a file inside KLayout
+        sys.path.insert(0, str(ROOT))
+    from cotmatchgen import draw
+    if draw.in_klayout():
         sys.exit(main_in_klayout(globals()))
     sys.exit(launch(sys.argv[1:]))

@@ -323,16 +323,21 @@ class CurrentMirror(Primitive):
             terms.append(draw.Term("REF", "Metal2", ref_line))
         return terms
 
-    def _rref(self, cell: kdb.Cell, bb: kdb.Box, ring: GuardRing, y_ref: int,
-              ref_line: kdb.Box) -> list[draw.Term]:
-        """The rppd in its substrate ring below the n-well ring, turned to lie along x with its
-        heads at the left; REF on Metal2 from the left end of the REF line down to PLUS."""
+    def _rref_outline(self) -> tuple[Rppd, kdb.Box, int]:
+        """The reference rppd (with its ring), the drawn box of its body without the ring
+        (drawn once in a scratch layout) and the ring's reach beyond that box, dbu."""
         r = replace(self.rref, ring=True, cell_name="")
         sly = draw.new_layout()  # the layout owns the scratch cell: keep it alive
         scratch = sly.create_cell("r")
         replace(r, ring=False).draw(scratch)
         rb = draw.drawn_bbox(scratch, ("GatPoly", "PolyRes", "Metal1", "pSD", "SalBlock"))
-        e = tech.RING_CLEAR + tech.RING_W
+        return r, rb, tech.RING_CLEAR + tech.RING_W
+
+    def _rref(self, cell: kdb.Cell, bb: kdb.Box, ring: GuardRing, y_ref: int,
+              ref_line: kdb.Box) -> list[draw.Term]:
+        """The rppd in its substrate ring below the n-well ring, turned to lie along x with its
+        heads at the left; REF on Metal2 from the left end of the REF line down to PLUS."""
+        r, rb, e = self._rref_outline()
         rot = kdb.Trans(kdb.Trans.R270, 0, 0)
         r_outer = rb.enlarged(e, e).transformed(rot)
         m_outer = bb.enlarged(e, e)
@@ -429,12 +434,7 @@ class CurrentMirror(Primitive):
         """The rppd in its substrate ring below the n-well ring, mirrored so that its heads
         face the strips, centred under it; REF on Metal2 from the trunk at x_trunk down to a
         jog between the rings and down to PLUS."""
-        r = replace(self.rref, ring=True, cell_name="")
-        sly = draw.new_layout()  # the layout owns the scratch cell: keep it alive
-        scratch = sly.create_cell("r")
-        replace(r, ring=False).draw(scratch)
-        rb = draw.drawn_bbox(scratch, ("GatPoly", "PolyRes", "Metal1", "pSD", "SalBlock"))
-        e = tech.RING_CLEAR + tech.RING_W
+        r, rb, e = self._rref_outline()
         flip = kdb.Trans(kdb.Trans.M0, 0, 0)
         r_outer = rb.enlarged(e, e).transformed(flip)
         m_outer = bb.enlarged(e, e)

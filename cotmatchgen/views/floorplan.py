@@ -447,16 +447,8 @@ def main(argv: list[str]) -> int:
     return 0
 
 
-def _in_klayout() -> bool:
-    try:
-        import pya  # type: ignore[import-not-found]
-    except ImportError:
-        return False
-    return hasattr(pya, "Application")
-
-
 if __name__ == "__main__":
-    if _in_klayout():
+    if draw.in_klayout():
         g = globals()
         png = g.get("png")
         build = Path(g.get("build") or ROOT / "build")

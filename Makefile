@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 DEPS := build/.deps-stamp
 
-.PHONY: all build views test pytest pcells rings cuts signoff pending clean pictures charge-pictures deps
+.PHONY: all build layout views test pytest pcells rings cuts signoff pending clean pictures charge-pictures deps
 
 all: views
 
@@ -18,7 +18,21 @@ $(DEPS): pyproject.toml scripts/deps.py
 
 deps: $(DEPS)
 
-build: $(DEPS)
+# The detector's netlist for its benches: Magic's resistance extraction (signoff extract), with
+# the supplies made one node each and the couplings under 0.3 fF between signal nets grounded
+# (cotmatchgen/benches/reduce.py; docs/cotmatch8.md, Section 10). signoff checks that it matches
+# the schematic and holds Magic's capacitance (the cell's `extracted` key).
+EXTRACTED := build/extracted/cotmatch8.reduced.spice
+
+build: layout
+	rm -f $(EXTRACTED)
+	signoff extract -D extracted8= $(CONFIG) cotmatch8
+	$(PYTHON) -m cotmatchgen.benches.reduce build/extracted/cotmatch8.spice $(EXTRACTED)
+
+# The GDS, netlists, LEF and decks alone (the faults whose layout does not match its schematic
+# or that only drc or an own check judges build this: gf_short, cap_spacing, ring_deleted; an
+# extraction would stop at the mismatch).
+layout: $(DEPS)
 	$(PYTHON) -m cotmatchgen build build
 
 views: build
@@ -56,7 +70,7 @@ clean:
 	rm -rf build
 
 # Layout pictures for the design notes (generated; committed with this generator).
-PICTURES := docs/img/cnci.png docs/img/xorsw_n0p5x0p6_p0p5x0p5.png
+PICTURES := docs/img/cnci.png docs/img/xorsw_n0p5x0p6_p0p5x0p5.png docs/img/cotmatch8.png
 pictures: build
 	mkdir -p docs/img
 	for p in $(PICTURES); do c=$$(basename $$p .png); \
@@ -66,6 +80,8 @@ pictures: build
 	klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring.gds \
 	  -rd png=docs/img/mirror_folded.png -r cotmatchgen/views/picture.py
 	klayout -zz -r cotmatchgen/views/floorplan.py -rd png=docs/img/floorplan_cotmatch8.png
+	klayout -zz -rd gds=build/gds/cotmatch8.gds -rd png=docs/img/cotmatch8_wiring.png -rd size=900x1150 \
+	  -rd layers=Metal2,Metal3,Metal4,Via2,Via3,TopMetal1 -r cotmatchgen/views/picture.py
 
 # The charge bench's pictures, from the tt run of the last `signoff run` (generated; committed
 # with this generator).

@@ -46,6 +46,7 @@ def listed() -> list[Primitive]:
         CurrentMirror(ratio=20, ring=True),
         CurrentMirror(ratio=20, ring=True, rref=default_rref()),
         CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref()),
+        Detector(m=8),
     ]
 
 
@@ -60,4 +61,4 @@ def detector_gates() -> list[Gate]:
 
 
 def schematic_only() -> list[Primitive]:
-    return [Detector(m=8)]
+    return []

@@ -43,6 +43,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),

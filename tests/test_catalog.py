@@ -50,7 +50,8 @@ def test_views_say_generated_and_by_what(out):
 
 def test_toml_cells_equal_catalog():
     cfg = tomllib.loads((ROOT / "signoff" / "cotmatch.toml").read_text())
-    assert cfg["library"]["cells"] == [p.name for p in listed()]
+    own = [c["name"] for c in cfg.get("cell", [])]   # cells with their own [[cell]] entry
+    assert cfg["library"]["cells"] + own == [p.name for p in listed()]
 
 
 def test_schematic_only_cells_have_a_netlist_and_no_layout(out):

@@ -185,6 +185,28 @@ def test_top_block_is_the_renamed_top_alone(schematic):
         charge.top_block(c.text, TOP)
 
 
+def test_clock_devices_held_on_already_move_nothing(schematic, tmp_path):
+    """MNCK and MPCKb gated by VDD and VSS in the cell itself (the fault clocks_on): no move."""
+    text = schematic.read_text()
+    line = next(ln for ln in text.split("\n") if ln.startswith("XCNCI "))
+    assert " CKG CKBG " in line
+    p = tmp_path / "held.spice"
+    p.write_text(text.replace(line, line.replace(" CKG CKBG ", " VDD VSS ")))
+    c = charge.held_on(p, TOP)
+    assert c.moves == ()
+    assert differences(p, c.text, c.top, tmp_path) == {}
+
+
+def test_clock_device_held_by_the_wrong_rail_fails(schematic, tmp_path):
+    """MNCK's gate on VSS (off, not on) is not taken for a held-on device: MNCK not found."""
+    text = schematic.read_text()
+    line = next(ln for ln in text.split("\n") if ln.startswith("XCNCI "))
+    p = tmp_path / "wrong.spice"
+    p.write_text(text.replace(line, line.replace(" CKG CKBG ", " VSS VSS ")))
+    with pytest.raises(ValueError, match="MNCK not found"):
+        charge.held_on(p, TOP)
+
+
 # ---------------------------------------------------------------- copies that must fail
 def test_no_ckg_terminal_fails(schematic, tmp_path):
     p = tmp_path / "noclk.spice"

@@ -26,6 +26,8 @@ RPPD = "rppd_w0p5_l10_b0_ring"
 RPPDS = [RPPD, "rppd_w0p5_l20_b1_ring", "mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring",
          # issue 10: the folded forms (bends >= 2)
          "rppd_w0p5_l10_b2_ring", "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"]
+# issue 11: the detector laid out whole (cotmatch8) holds one more rppd body, its mirror's
+RPPD_BODIES = len(RPPDS) + 1
 BODY_AT = r"rppd body at \(\d+\.\d{3}, \d+\.\d{3}\) um \(\d+\.\d{3} x \d+\.\d{3} um\)"
 
 
@@ -58,7 +60,7 @@ def test_every_listed_cell_passes(gds, monkeypatch, capsys):
     for cell in RPPDS:
         assert re.search(rf"^PASS {cell}: {BODY_AT}: closed p\+ substrate ring, 0\.700 um ", out,
                          re.M), cell
-    assert re.fullmatch(rf"rings: PASS: {len(listed())} GDS, \d+ MOS gates, {len(RPPDS)} rppd "
+    assert re.fullmatch(rf"rings: PASS: {len(listed())} GDS, \d+ MOS gates, {RPPD_BODIES} rppd "
                         "bodies, each in its ring", out.splitlines()[-1])
 
 

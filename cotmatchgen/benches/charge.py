@@ -170,7 +170,7 @@ def _analyse(net: gfcap.Netlist, top: str) -> _Cell:
     for p in placed:
         for n in p.nets:
             nets.find(n)
-        if p.kind == "r":
+        if p.kind == "r" and p.value < gfcap.OPEN_OHM:
             nets.join(*p.nets)
     for p in placed:
         if p.kind == "mos" or p.kind == "rppd":
@@ -188,7 +188,9 @@ def _known(cell: _Cell, name: str) -> None:
 
 
 def clock_devices(cell: _Cell) -> dict[str, list[str]]:
-    """The gates to move for the held-on copy: {rail: [device path, ..]}."""
+    """The gates to move for the held-on copy: {rail: [device path, ..]}. A clock device that
+    is found gated by its on-rail already, in the channel group of NOUT, is not moved (the cell
+    is held on there: the fault clocks_on), so the copy equals the cell for that device."""
     for name in (INVERTER_OUT, CLOCK_N, CLOCK_P):
         _known(cell, name)
     anchor = cell.group.find(cell.net.find(INVERTER_OUT))
@@ -196,6 +198,13 @@ def clock_devices(cell: _Cell) -> dict[str, list[str]]:
     for gate, want, rail, role in ((CLOCK_N, "n", "VDD", "MNCK"), (CLOCK_P, "p", "VSS", "MPCKb")):
         found = [d for d in cell.mos if cell.is_net(d.nets[1], gate) and cell.group_of(d) == anchor]
         if not found:
+            # a clock device whose gate is on its on-rail already (the cell held on): nothing to
+            # move for it, and the held-on copy equals the cell for that device
+            held = [d for d in cell.mos if cell.is_net(d.nets[1], rail) and _polarity(d) == want
+                    and cell.group_of(d) == anchor]
+            if held:
+                out.setdefault(rail, [])
+                continue
             raise ValueError(f"{cell.path}: no device gated by {gate} in the channel group of "
                              f"{INVERTER_OUT}: {role} not found")
         wrong = [d.name for d in found if _polarity(d) != want]

@@ -12,9 +12,10 @@ each ('+' continues a line; '*' starts a comment line; ';' and '$ ' start an end
   result and not followed (a subcircuit or model they would bring is then unknown and fails);
 - inside a subcircuit:
   `X.. D G S B sg13_hv_nmos|sg13_hv_pmos w= l= [ng=] [m=] [as= ad= ps= pd=] [pre_layout=0|1]`,
-  `X.. PLUS MINUS cap_cmim w= l= [m=]`, `X.. 1 2 BN rppd w= l= [b=] [m=]`,
+  `X.. PLUS MINUS cap_cmim w= l= [m=]`, `X.. 1 2 BN rppd w= l= [b=] [m=] [ps=] [postsim=]`,
   `X.. NODE.. SUBCKT` for a subcircuit of the same file (no parameters),
-  `C.. N1 N2 VALUE` and `R.. N1 N2 VALUE` (positive values).
+  `C.. N1 N2 VALUE` and `R.. N1 N2 VALUE` (positive values; a resistor of OPEN_OHM, 1e12 ohm,
+  or more joins nothing: the tie of a floating piece to the substrate that signoff adds).
 Every line of the file is read, whether the top cell uses it or not. Anything else fails with a
 ValueError naming the file and the line (FileNotFoundError for a missing file): another
 element letter or dot card (.param, .model, .global ...), an element outside a subcircuit, a
@@ -108,8 +109,11 @@ KIT_DEVICES = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "cap_cmim": 2, "rppd": 3}  
 DEVICE_PARAMS = {"sg13_hv_nmos": {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "pre_layout"},
                  "sg13_hv_pmos": {"w", "l", "ng", "m", "as", "ad", "ps", "pd", "pre_layout"},
                  "cap_cmim": {"w", "l", "m"},
-                 "rppd": {"w", "l", "b", "m"}}
+                 "rppd": {"w", "l", "b", "m", "ps", "postsim"}}   # ps, postsim: as Magic writes them
 SEP = "/"
+# A resistor of at least this value joins nothing: signoff ties a floating piece of an
+# extracted netlist (such as an rppd body's own node) to the substrate by 1e15 ohm ("Rfloat").
+OPEN_OHM = 1e12
 
 
 # ---------------------------------------------------------------- the kit's MOS parameters
@@ -676,7 +680,7 @@ def read_gf(path: str | Path, top: str = "cotmatch8", corner: str = "tt", gf: st
     for p in placed:
         where = f"{path}:{p.line}"
         if p.kind == "r":
-            if p.nets[0] != p.nets[1]:
+            if p.nets[0] != p.nets[1] and p.value < OPEN_OHM:
                 raise ValueError(f"{where}: the resistor {p.name} joins net {p.nets[0]} to net "
                                  f"{p.nets[1]} (a short)")
         elif p.kind == "c":

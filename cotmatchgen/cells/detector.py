@@ -163,4 +163,5 @@ class Detector(Primitive):
         return lines
 
     def draw(self, cell: kdb.Cell) -> list[draw.Term]:
-        raise NotImplementedError(f"{self.name}: no layout yet (architecture, Section 8, step 5)")
+        from .detector_layout import draw_detector
+        return draw_detector(self, cell)

@@ -254,6 +254,7 @@ def _catalog_devices(run: Run) -> list[Device]:
     from cotmatchgen.cells.cnci import Cnci
     from cotmatchgen.cells.logic import Gate
     from cotmatchgen.cells.outstage import OutputStage
+    from cotmatchgen.cells.detector import Detector
     from cotmatchgen.primitives.caparray import CapArray
     from cotmatchgen.primitives.base import Primitive
     from cotmatchgen.primitives.mirror import CurrentMirror
@@ -296,11 +297,7 @@ def _catalog_devices(run: Run) -> list[Device]:
         if cell not in found[key].used_by:
             found[key].used_by.append(cell)
 
-    for prim in listed():
-        cell = prim.name
-        for r in _held(prim, Primitive):
-            if isinstance(r, Rppd):
-                add_rppd(r, cell)
+    def add_prim(prim, cell: str) -> None:
         if isinstance(prim, HvMos):
             add_mos(prim, cell)
         elif isinstance(prim, MosSwitch):
@@ -330,9 +327,22 @@ def _catalog_devices(run: Run) -> list[Device]:
                     strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
         elif isinstance(prim, Rppd):
             pass  # added above
+        elif isinstance(prim, Detector):
+            # a composition: the devices of its subcircuits and its own single devices
+            for sub in prim.subckts():
+                add_prim(sub, cell)
+            for d in (prim.g0_pullup, prim.ramp_switch, prim.ref_switch):
+                add_mos(d, cell)
         else:
             run.fail(f"listed cell {cell} ({type(prim).__name__}): this check does not know its "
                      f"devices; none of them is compared, other than an Rppd held in its fields")
+
+    for prim in listed():
+        cell = prim.name
+        for r in _held(prim, Primitive):
+            if isinstance(r, Rppd):
+                add_rppd(r, cell)
+        add_prim(prim, cell)
         # every kit device of the cell's netlist must be among the compared devices
         for line in prim.spice().splitlines():
             toks = line.split()

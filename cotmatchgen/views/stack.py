@@ -171,6 +171,8 @@ class Stack:
     boxes: list[tuple[str, kdb.Box]]      # each item's drawn extent in the stack's frame
     rows: list[list[Item]]
     row_y: list[int]                      # each row's slot inner edge, stack frame
+    trans: dict[str, kdb.Trans] = field(default_factory=dict)   # each item's placement, by label
+    rings: dict[str, list[kdb.Box]] = field(default_factory=dict)  # Metal1 of the rings by net
 
     @property
     def bbox(self) -> kdb.Box:
@@ -196,6 +198,8 @@ def draw_stack(rows: list[list[Item]], ly: kdb.Layout, name: str = "stack") -> S
     top = ly.create_cell(name)
     boxes: list[tuple[str, kdb.Box]] = []
     row_y: list[int] = []
+    trans: dict[str, kdb.Trans] = {}
+    rings: dict[str, list[kdb.Box]] = {"VDD": [], "VSS": []}
     f1, enc = tech.RULES["NW.f1"], tech.NWELL_TIE_ENC
     y = 0                      # the p+ ring's inner edge below the current pair
     sub_l, sub_r = [], []
@@ -231,6 +235,7 @@ def draw_stack(rows: list[list[Item]], ly: kdb.Layout, name: str = "stack") -> S
                 ci = ly.cell(it.cell).cell_index()
                 top.insert(kdb.CellInstArray(ci, t))
                 boxes.append((it.label, kdb.Box(it.x0, it.sbot, it.x1, it.ptop).transformed(t)))
+                trans[it.label] = t
                 if it.pl is not None:
                     pl.append(it.pl + dx)
                     pr.append(it.pr + dx)
@@ -253,7 +258,7 @@ def draw_stack(rows: list[list[Item]], ly: kdb.Layout, name: str = "stack") -> S
             raise ValueError(f"rows {k + 1}, {k + 2}: no PMOS in the pair, no n-well ring drawn")
         il, ir = min(pl), max(pr)
         ring = GuardRing("nwell", (ir - il) / 1000, hin / 1000, net="VDD")
-        ring.place(top, kdb.Trans(il, ya))
+        rings["VDD"] += [tm.box for tm in ring.place(top, kdb.Trans(il, ya))["VDD"]]
         if len(pair) == 2:
             draw.box(top, "Metal1", il, ya + up_a, ir, ya + up_a + RAIL)
         wells.append((il - RW - enc, ir + RW + enc, k, top_in))
@@ -264,16 +269,20 @@ def draw_stack(rows: list[list[Item]], ly: kdb.Layout, name: str = "stack") -> S
     sl = min(sub_l + [w[0] - f1 for w in wells])
     sr = max(sub_r + [w[1] + f1 for w in wells])
     ring = GuardRing("sub", (sr - sl) / 1000, y / 1000, net="VSS")
-    ring.place(top, kdb.Trans(sl, 0))
+    rings["VSS"] += [tm.box for tm in ring.place(top, kdb.Trans(sl, 0))["VSS"]]
     for _, _, k, pair_top in wells:
         if k + 2 < len(rows):   # the bar between this pair and the next, RW high
             _bar(top, sl, pair_top, sr, pair_top + RW)
+            rings["VSS"].append(kdb.Box(sl, pair_top, sr, pair_top + RW))
     # one thick-oxide region over the whole stack (its devices are 3.3 V)
     e = tech.RULES["TGO.a"]
     draw.add(top, "ThickGateOx", kdb.Box(sl - RW - e, -RW - e, sr + RW + e, y + RW + e))
     bb = top.bbox()
     top.transform(kdb.Trans(-bb.left, -bb.bottom))
-    boxes = [(n, b.moved(kdb.Vector(-bb.left, -bb.bottom))) for n, b in boxes]
+    shift = kdb.Trans(-bb.left, -bb.bottom)
+    boxes = [(n, b.transformed(shift)) for n, b in boxes]
     row_y = [v - bb.bottom for v in row_y]
-    return Stack(ly, top, boxes, rows, row_y)
+    trans = {n: shift * t for n, t in trans.items()}
+    rings = {n: [b.transformed(shift) for b in bs] for n, bs in rings.items()}
+    return Stack(ly, top, boxes, rows, row_y, trans, rings)
 

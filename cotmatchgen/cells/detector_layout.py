@@ -1,0 +1,252 @@
+"""The layout of the detector cotmatch8, laid out whole from the floorplan (docs/floorplan.md):
+placement of the drawn parts, the floating gate's TopMetal1 strap, the wiring (route.py) and the
+ports. Detector.draw() calls draw_detector().
+
+Placement (nm; the floorplan's, with two changes named below):
+- bottom band: the folded ramp mirror at the left; CHANNEL to its right the CNCI (with its
+  own rings) and above the CNCI the reference switch MNREF and the G0 pull-up MPG0, each in its
+  own rings (HvMos(..., ring=True));
+- top band, CHANNEL above: the stack of ring-less gates in shared rings (views/stack.py), rows
+  ROWS bottom first. Changed from the floorplan: the ramp switch MPSW4b stands at the right
+  end of row 1 and the bias-step switch SWG0 at the right end of row 3, both out from under the
+  array, so that the floating gate GF reaches them from its strap beside the array;
+- the capacitor array over the mirror and row 1, mirrored in y so that its inputs C0..C8 face
+  the stack.
+
+The floating gate: the array's TopMetal1 plate is GF. A TopMetal1 strap runs from the plate's
+right edge over the CNCI, and a stack TopVia1 - Metal5 - Via4 - Metal4 comes down beside the
+array (outside its Metal5); from there GF is routed as a guarded net (route.py): no other net
+but the supplies comes within GUARD of it on its metal or crosses it on the metal above or
+below. The dummy ring's Metal5 (DUM) drops to VSS through a Via4 - Metal4 - Via3 stack at the
+array's edge, outside the Metal4 lines of the inputs.
+
+Wiring: Metal2 to Metal4 by the grid router, Metal4 kept out of the array's footprint (the
+array's own Metal4 lines run there); the supplies are nets like the others. Ports are labelled
+on the metal of one of their terminals (inside the cell; the LEF lists them there).
+"""
+
+from __future__ import annotations
+
+import klayout.db as kdb
+
+from .. import draw, tech
+from ..primitives.mos import HvMos
+from ..route import Router
+from ..views import stack as st
+
+CHANNEL = 860          # nm between blocks: TGO.e (docs/floorplan.md)
+NW_SPACE = 1800        # nm between two blocks' n-wells: NW.b1
+ROWS: tuple[tuple[str, ...], ...] = (
+    ("XOR1", "XOR2", "XOR3", "MPSW4b"),
+    ("XOR4", "XOR5", "XOR6", "NORRAMP"),
+    ("XOR7", "XOR8", "INVSW2", "INVSW2D", "INVRAMP", "DEC", "SWG0"),
+    ("NORCK", "NANDCK", "RST", "SET", "DLY1", "DLY2", "BUF1", "BUF2", "BUFD"),
+)
+OWN_RING = ("MNREF", "MPG0")
+ROTATED = ("MPSW4b",)
+TM1_W = tech.RULES.get("TM1.a", 1640)
+TV1 = 420              # TopVia1 (TV1.a)
+TV1_M5 = 100           # Metal5 enclosure of TopVia1 (TV1.c)
+TV1_TM1 = 420          # TopMetal1 enclosure of TopVia1 (TV1.d)
+GF_DROP_DX = 1000      # the GF stack's Metal5 pad this far right of the array's Metal5
+LABELLED = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG")   # inner nets the benches probe or find
+
+
+def _ports(line: str, ports: list[str]) -> tuple[str, dict[str, str]]:
+    toks = line.split()
+    name = toks[0]
+    if "=" in line:                       # a device: X.. D G S B model w= l= ...
+        nets = toks[1:5]
+        return name, dict(zip(("D", "G", "S", "B"), nets))
+    nets = toks[1:-1]
+    if len(nets) != len(ports):
+        raise ValueError(f"{name}: {len(nets)} nets for the ports {ports}")
+    return name, dict(zip(ports, nets))
+
+
+def _moved(terms, t: kdb.Trans):
+    return [tm.moved(t) for tm in terms]
+
+
+def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
+    ly = cell.layout()
+    lines = [ln for ln in det.spice_body() if not ln.startswith("*")]
+    by_name = {ln.split()[0]: ln for ln in lines}
+    terms: dict[str, list[draw.Term]] = {}
+
+    def add(net: str, ts) -> None:
+        terms.setdefault(net, []).extend(ts)
+
+    def place(prim, x: int, y: int, mirror_y: bool = False) -> kdb.Trans:
+        c = prim.gds(ly, pins=False)
+        bb = c.bbox()
+        if mirror_y:
+            t = kdb.Trans(kdb.Trans.M0, x - bb.left, y + bb.top)
+        else:
+            t = kdb.Trans(x - bb.left, y - bb.bottom)
+        cell.insert(kdb.CellInstArray(c.cell_index(), t))
+        return t
+
+    def connect(inst: str, prim, t: kdb.Trans, skip=()) -> None:
+        _, pmap = _ports(by_name[inst], prim.ports)
+        for tm in prim.terms():
+            if tm.net in skip:
+                continue
+            net = pmap.get(tm.net)
+            if net is None:
+                raise ValueError(f"{inst}: terminal {tm.net} is not a port of {prim.name}")
+            add(net, [tm.moved(t)])
+
+    # ---- the bottom band -------------------------------------------------------------
+    mir = det.mirror
+    tm_ = place(mir, 0, 0)
+    mbb = mir.gds(ly, pins=False).bbox().transformed(tm_)
+    connect("XMIR", mir, tm_)
+    cx = mbb.right + CHANNEL
+    tc = place(det.cnci, cx, 0)
+    cbb = det.cnci.gds(ly, pins=False).bbox().transformed(tc)
+    connect("XCNCI", det.cnci, tc)
+    singles = {"MNREF": det.ref_switch, "MPG0": det.g0_pullup}
+    x = cx
+    band_top = cbb.top
+    for name in OWN_RING:
+        d = singles[name]
+        ringed = HvMos(d.kind, d.w, d.l, fingers=d.fingers, ring=True, kit=d.kit)
+        y = cbb.top + (NW_SPACE if d.kind == "p" else CHANNEL)
+        t = place(ringed, x, y)
+        b = ringed.gds(ly, pins=False).bbox().transformed(t)
+        connect("X" + name, ringed, t)
+        x = b.right + CHANNEL
+        band_top = max(band_top, b.top)
+    band_top = max(band_top, mbb.top)
+
+    # ---- the stack -------------------------------------------------------------------
+    from ..views.floorplan import swtg_parts
+    gates = {g.name: g for g in [*det.gates().values(), det.xor, det.dec, det.delay]}
+    items: dict[str, st.Item] = {}
+    item_terms: dict[str, list[tuple[object, kdb.Trans]]] = {}
+    for line in lines:
+        name = line.split()[0]
+        cellname = line.split()[-1]
+        if "=" in line or cellname not in gates:
+            continue
+        g = gates[cellname]
+        it = st.gate_item(name[1:], g, ly)
+        items[name[1:]] = it
+        item_terms[name[1:]] = [(it.prim, kdb.Trans())]
+    it = st.device_item("MPSW4b", det.ramp_switch, ly, 90)
+    items["MPSW4b"] = it
+    item_terms["MPSW4b"] = [(det.ramp_switch, kdb.Trans(1, False, 0, 0))]
+    n, p = swtg_parts(det.g0_switch)
+    ni, pi = st.device_item("SWG0 n", n, ly), st.device_item("SWG0 p", p, ly)
+    items["SWG0"] = st.column_item("SWG0", ni, pi, ly)
+    item_terms["SWG0"] = [(n, kdb.Trans(-ni.x0, -ni.y_rt)), (p, kdb.Trans(-pi.x0, -pi.y_rt))]
+    named = [nm for row in ROWS for nm in row]
+    want = {ln.split()[0][1:] for ln in lines} - {"CNCI", "CAP", "MIR", *OWN_RING}
+    twice = sorted({nm for nm in named if named.count(nm) > 1})
+    if twice:
+        raise ValueError(f"ROWS: {', '.join(twice)} placed more than once")
+    if sorted(named) != sorted(want):
+        raise ValueError(f"ROWS: {sorted(set(want) - set(named))} not placed, "
+                         f"{sorted(set(named) - set(want))} not in the netlist")
+    stk = st.draw_stack([[items[nm] for nm in row] for row in ROWS], ly, f"{det.name}_stack")
+    ts = kdb.Trans(0, band_top + CHANNEL)
+    cell.insert(kdb.CellInstArray(stk.cell.cell_index(), ts))
+    sbb = stk.bbox.transformed(ts)
+    g0 = det.g0_switch
+    for label, parts in item_terms.items():
+        inst = "X" + label
+        line = by_name[inst]
+        base = ts * stk.trans[label]
+        for prim, tin in parts:
+            ports = g0.ports if label == "SWG0" else prim.ports
+            _, pmap = _ports(line, ports)
+            for tm in prim.terms():
+                if tm.net in ("VDD", "VSS"):
+                    continue          # the source straps reach the stack's rings
+                net = pmap.get(tm.net)
+                if net is None:
+                    raise ValueError(f"{inst}: terminal {tm.net} is not a port")
+                add(net, [tm.moved(base * tin)])
+    for net, boxes in stk.rings.items():
+        add(net, [draw.Term(net, "Metal1", b.transformed(ts)) for b in boxes])
+
+    # ---- the array, mirrored over the mirror and row 1 -------------------------------------
+    cap = det.caparray()
+    ta = place(cap, 0, 0, mirror_y=True)
+    abb = cap.gds(ly, pins=False).bbox().transformed(ta)
+    _, cmap = _ports(by_name["XCAP"], cap.ports)
+    plate = None
+    dum = None
+    for tm in cap.terms():
+        m = tm.moved(ta)
+        if tm.net == "GF":
+            plate = m.box
+        elif tm.net == "DUM":
+            dum = m.box
+        else:
+            add(cmap[tm.net], [m])
+    if plate is None or dum is None:
+        raise ValueError(f"{cap.name}: no GF plate or DUM terminal")
+    m5 = kdb.Region(cap.gds(ly, pins=False).begin_shapes_rec(draw.layer(ly, "Metal5"))).bbox().transformed(ta)
+    m4 = kdb.Region(cap.gds(ly, pins=False).begin_shapes_rec(draw.layer(ly, "Metal4"))).bbox().transformed(ta)
+
+    # GF: the TopMetal1 strap from the plate and its drop beside the array
+    gx = m5.right + GF_DROP_DX + TV1 // 2 + TV1_M5
+    gx = (gx // 250 + 1) * 250
+    cterm = [tm for tm in terms["GF"] if tm.metal == "Metal2"]
+    gy = (cterm[0].box.center().y // 250 + 4) * 250 if cterm else plate.bottom + TM1_W
+    h = TV1 // 2
+    strap = kdb.Box(plate.right - TM1_W, gy - TM1_W // 2, gx + h + TV1_TM1, gy + TM1_W // 2)
+    draw.add(cell, "TopMetal1", strap)
+    draw.box(cell, "TopVia1", gx - h, gy - h, gx + h, gy + h)
+    e = h + TV1_M5
+    draw.box(cell, "Metal5", gx - e, gy - e, gx + e, gy + e)
+    v = 95
+    draw.box(cell, "Via4", gx - v, gy - v, gx + v, gy + v)
+    m4pad = kdb.Box(gx - e, gy - e, gx + e, gy + e)
+    draw.add(cell, "Metal4", m4pad)
+    add("GF", [draw.Term("GF", "Metal4", m4pad)])
+    # DUM: a Via4 on the dummy ring's Metal5 outside the input lines' Metal4, down to Metal4
+    dx = m4.left - 2000
+    dy = tech.snap((dum.bottom + dum.top) / 2) if dum.height() < 1000 else dum.top - 300
+    mim = kdb.Region(cap.gds(ly, pins=False).begin_shapes_rec(draw.layer(ly, "MIM"))).transformed(ta)
+    # the Via4 in the dummy ring's Metal5 strip outside every MIM (the array's edge)
+    edge = (kdb.Region(dum) - mim.sized(600)).bbox()
+    dy = tech.snap((edge.bottom + edge.top) / 2)
+    draw.box(cell, "Via4", dx - v, dy - v, dx + v, dy + v)
+    dpad = kdb.Box(dx - 145, dy - 250, dx + 145, dy + 250)
+    draw.add(cell, "Metal4", dpad)
+    add("VSS", [draw.Term("VSS", "Metal4", dpad)])
+
+    # ---- wiring ------------------------------------------------------------------------
+    bb = kdb.Box()
+    for b in (mbb, cbb, sbb, abb, strap):
+        bb += b
+    r = Router(cell, bb.enlarged(0, 0), keepout={"Metal4": [abb.enlarged(300, 300)]})
+    order = ["GF"] + sorted((n for n in terms if n not in ("GF", "VDD", "VSS")),
+                            key=lambda n: _hpwl(terms[n])) + ["VSS", "VDD"]
+    multi = [n for n in order if len(terms[n]) > 1]
+    for n in multi:
+        r.add_net(n, terms[n], guard=(n == "GF"))
+    r.route(multi)
+    # ---- ports and labels ----------------------------------------------------------------
+    out = []
+    for port in det.ports:
+        ts_ = terms.get(port)
+        if not ts_:
+            raise ValueError(f"port {port}: no terminal in the layout")
+        t = min(ts_, key=lambda tm: ({"Metal2": 0, "Metal1": 1}.get(tm.metal, 2), tm.box.area()))
+        out.append(draw.Term(port, t.metal, t.box))
+    for net in LABELLED:
+        t = next((tm for tm in terms[net] if tm.metal != "Metal4"), terms[net][0])
+        x, y = tech.snap((t.box.left + t.box.right) / 2), tech.snap((t.box.bottom + t.box.top) / 2)
+        cell.shapes(draw.layer(ly, t.metal + ".text")).insert(kdb.Text(net, kdb.Trans(x, y)))
+    return out
+
+
+def _hpwl(ts) -> int:
+    b = kdb.Box()
+    for t in ts:
+        b += t.box
+    return b.width() + b.height()

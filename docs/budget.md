@@ -96,3 +96,17 @@ file (`SPICE_USERINIT_DIR`, one thread), under `/usr/bin/time`, 24 runs one afte
 8-core AMD EPYC host shared with other jobs: user + system time 0.53 s to 1.04 s. The total uses
 the largest run. The bench runs 8 times per CI: the rows `mirror_i_min` (`mirror.i_ramp_ua` >=
 0.4 uA at the 7 locked corners) and `mirror_i_min_3v0` (the same at ss_85, 3.0 V) use it.
+
+## Issue 11: the extracted netlist
+
+Measured in run `full2` (`signoff run signoff/cotmatch.toml`, the working tree of issue 11, 8
+cores): the whole run took 23.7 min of wall time and 158.7 min of CPU (`time`: user 158 m 42 s).
+The search bench on the reduced extracted netlist: 99.7 to 110.8 s of CPU per run (ff_85
+103.2 s, ss_85 99.7 s, tt 105.8 s, tt_85 101.6 s, tt sample 1 110.8 s), no run stopped (48 of 48
+at the first step). On Magic's own netlist the same bench took 1,338 to 1,411 s per run (run
+`full1`: ss_85, tt_85, tt sample 1), which is why the benches run on the reduced netlist
+(docs/cotmatch8.md, Section 10). The fault reruns (run `faults1`): half_cap_steps 954 s and
+half_cap_fg 1,083 s of wall time for their seven corners each, clocks_on 394 s for its three.
+Projection for the plan's 2-core machine: 158.7 min of CPU over 2 cores is about 80 min, over
+the 60 minutes of the plan: `miss:own:ci_budget` stays. The wall time of this landing's clean-
+clone `.ci/run` is in the closing note of issue 11.

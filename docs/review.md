@@ -23,4 +23,12 @@ One row per finding of *cotmatchgen — design review of the plan* (findings 1 t
 | 17 | The charge row has no held-on reference on the extracted netlist. | The gate nets CKG and CKBG are named in the schematic; the `command` bench that writes the held-on copy comes with the charge bench. | Built (issue 10): the charge bench writes the held-on copy from `$SIGNOFF_NETLIST` by connectivity; `tests/test_charge.py` shows that it differs from the original only at the two gate terminals, on the schematic and on a flat renumbered netlist with nets in pieces. |
 | 18 | The search bench's CPU cap counted only the search rows. | `docs/budget.md`. | Measured on the schematic: over the plan's figure (`docs/budget.md`); the extracted-to-schematic slowdown measured on the drawn `cnci` with its bench: 1.27 (issue 9; `docs/budget.md`). |
 
+Issue 11 (step 5(a), `cotmatch8` laid out whole; *cotmatch8*, Section 10): findings 1 (rows
+`gf_range`, `gf_range_mc`), 3 and 11 (`false_match`, `false_match_mc`), 6 (`charge`,
+`charge_mc`; fault entry `clocks_on`), 8 (`step_lo`, `step_hi` and the `area` row, 1451.9 um2),
+13 (`area`), 16 (`fg_step` with C and C_TOT read from the extracted netlist the bench ran on) and
+17 (the charge bench's held-on copy written from the extracted netlist) are judged on the
+extracted netlist in run `full2` and in CI; finding 2 by the fault entries `half_cap_fg` and
+`half_cap_steps` (run `faults1`: fg_step 43.58 %, step_lo 0.556).
+
 "Built" means that the part and its test or run exist and run in CI (pytest, or `signoff run`). No row of the locked specification is met by a schematic: every row stays in `signoff/pending` under its ROW key until the layout exists. The four cases of the second review of the plan (issue 6) are in `doc/design_review.rst`.

@@ -4,8 +4,7 @@ benches find (GF, NOUT, G0, DEC, CKG, CKBG) are labelled, the bounding box stays
 1500 um2, every block lies inside it and the transistor blocks keep the 0.86 um channel
 (TGO.e) apart, the written GDS passes the own ring and cut checks, the routed metals pass
 width, space and least area, and the ROWS table places every instance of the netlist once: a
-table with a name left out, doubled or unknown fails. A fault found (the doubled name is not
-named in the error) is marked xfail with its reason."""
+table with a name left out, doubled or unknown fails, and a doubled name is named."""
 
 from __future__ import annotations
 

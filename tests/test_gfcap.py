@@ -517,3 +517,17 @@ def test_detector_with_every_device_renamed(tmp_path):
     assert r1.c_tot_ff == r0.c_tot_ff
     assert r1.device_bound_ff == r0.device_bound_ff
     assert len(r1.devices) == len(r0.devices)
+
+
+@pytest.mark.parametrize("ohm,ok", [("1e12", True), ("9.99e11", False)])
+def test_floating_tie_of_1e12_ohm_joins_nothing(tmp_path, ohm, ok):
+    """signoff's tie of a floating piece to the substrate (Rfloat, 1e15 ohm) is read as open from
+    OPEN_OHM (1e12 ohm) up; just under it the resistor is a short between two nets."""
+    line = "CW2 GF VSS 1.5f"
+    r_line = f"{line}\nRfloat0 NETF 0 {ohm}\nCW9 NETF VSS 1f"
+    p = edited(tmp_path, HIER, line, r_line)
+    if ok:
+        assert hier(p).c_tot_ff == pytest.approx(H_CTOT, rel=1e-6)
+    else:
+        with pytest.raises(ValueError, match="a short"):
+            hier(p)

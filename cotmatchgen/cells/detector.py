@@ -33,8 +33,8 @@ Blocks:
   inverters, so the latch can be set only once NOUT has settled after the clock turns on in
   compare (design review, finding 11). OUT = Q through two inverters.
 
-No layout in this landing: the cell is listed with its schematic only (rows judged on the
-schematic), architecture Section 8, step 4.
+Layout: cells/detector_layout.py (issue 11, architecture Section 8, step 5 (a)); its benches
+run on the reduced extraction (benches/reduce.py, docs/cotmatch8.md, Section 10).
 """
 
 from __future__ import annotations

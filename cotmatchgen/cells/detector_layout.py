@@ -87,11 +87,9 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
         cell.insert(kdb.CellInstArray(c.cell_index(), t))
         return t
 
-    def connect(inst: str, prim, t: kdb.Trans, skip=()) -> None:
+    def connect(inst: str, prim, t: kdb.Trans) -> None:
         _, pmap = _ports(by_name[inst], prim.ports)
         for tm in prim.terms():
-            if tm.net in skip:
-                continue
             net = pmap.get(tm.net)
             if net is None:
                 raise ValueError(f"{inst}: terminal {tm.net} is not a port of {prim.name}")

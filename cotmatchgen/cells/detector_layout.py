@@ -30,20 +30,17 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from .. import draw, tech
-from ..primitives.mos import HvMos
 from ..route import Router
 from ..views import stack as st
 
-CHANNEL = 860          # nm between blocks: TGO.e (docs/floorplan.md)
-NW_SPACE = 1800        # nm between two blocks' n-wells: NW.b1
+# the floorplan's spaces and single devices (docs/floorplan.md), not written again here
+from ..views.floorplan import CHANNEL, NW_SPACE, OWN_RING, own_ring_devices, swtg_parts  # noqa: E402
 ROWS: tuple[tuple[str, ...], ...] = (
     ("XOR1", "XOR2", "XOR3", "MPSW4b"),
     ("XOR4", "XOR5", "XOR6", "NORRAMP"),
     ("XOR7", "XOR8", "INVSW2", "INVSW2D", "INVRAMP", "DEC", "SWG0"),
     ("NORCK", "NANDCK", "RST", "SET", "DLY1", "DLY2", "BUF1", "BUF2", "BUFD"),
 )
-OWN_RING = ("MNREF", "MPG0")
-ROTATED = ("MPSW4b",)
 TM1_W = tech.RULES.get("TM1.a", 1640)
 TV1 = 420              # TopVia1 (TV1.a)
 TV1_M5 = 100           # Metal5 enclosure of TopVia1 (TV1.c)
@@ -104,13 +101,12 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
     tc = place(det.cnci, cx, 0)
     cbb = det.cnci.gds(ly, pins=False).bbox().transformed(tc)
     connect("XCNCI", det.cnci, tc)
-    singles = {"MNREF": det.ref_switch, "MPG0": det.g0_pullup}
+    singles = own_ring_devices()
     x = cx
     band_top = cbb.top
     for name in OWN_RING:
-        d = singles[name]
-        ringed = HvMos(d.kind, d.w, d.l, fingers=d.fingers, ring=True, kit=d.kit)
-        y = cbb.top + (NW_SPACE if d.kind == "p" else CHANNEL)
+        ringed = singles[name]
+        y = cbb.top + (NW_SPACE if ringed.kind == "p" else CHANNEL)
         t = place(ringed, x, y)
         b = ringed.gds(ly, pins=False).bbox().transformed(t)
         connect("X" + name, ringed, t)
@@ -119,7 +115,6 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
     band_top = max(band_top, mbb.top)
 
     # ---- the stack -------------------------------------------------------------------
-    from ..views.floorplan import swtg_parts
     gates = {g.name: g for g in [*det.gates().values(), det.xor, det.dec, det.delay]}
     items: dict[str, st.Item] = {}
     item_terms: dict[str, list[tuple[object, kdb.Trans]]] = {}
@@ -207,7 +202,6 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
     add("GF", [draw.Term("GF", "Metal4", m4pad)])
     # DUM: a Via4 on the dummy ring's Metal5 outside the input lines' Metal4, down to Metal4
     dx = m4.left - 2000
-    dy = tech.snap((dum.bottom + dum.top) / 2) if dum.height() < 1000 else dum.top - 300
     mim = kdb.Region(cap.gds(ly, pins=False).begin_shapes_rec(draw.layer(ly, "MIM"))).transformed(ta)
     # the Via4 in the dummy ring's Metal5 strip outside every MIM (the array's edge)
     edge = (kdb.Region(dum) - mim.sized(600)).bbox()

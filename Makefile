@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 DEPS := build/.deps-stamp
 
-.PHONY: all build layout views test pytest pcells rings cuts signoff pending clean pictures charge-pictures deps
+.PHONY: all build layout views test pytest pcells rings cuts signoff pending clean pictures charge-pictures deps floorplan
 
 all: views
 
@@ -59,6 +59,12 @@ pending:
 rings: build
 	$(PYTHON) -m cotmatchgen check rings
 
+# The floorplan's tables and its two GDS under build/floorplan (cotmatchgen/views/floorplan.py,
+# docs/floorplan.md), then the ring check on the stack's GDS: the floorplan module runs no check.
+floorplan: layout
+	$(PYTHON) -m cotmatchgen.views.floorplan build
+	$(PYTHON) -m cotmatchgen check rings build/floorplan/floorplan_stack.gds
+
 # Every contact 0.16 x 0.16 um or a contact bar, every Vmim 0.42 x 0.42 um (stands in for the
 # cut-size rules that the kit's DRC deck does not apply).
 cuts: build
@@ -80,6 +86,7 @@ pictures: build
 	klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring.gds \
 	  -rd png=docs/img/mirror_folded.png -r cotmatchgen/views/picture.py
 	klayout -zz -r cotmatchgen/views/floorplan.py -rd png=docs/img/floorplan_cotmatch8.png
+	$(PYTHON) -m cotmatchgen check rings build/floorplan/floorplan_stack.gds
 	klayout -zz -rd gds=build/gds/cotmatch8.gds -rd png=docs/img/cotmatch8_wiring.png -rd size=900x1150 \
 	  -rd layers=Metal2,Metal3,Metal4,Via2,Via3,TopMetal1 -r cotmatchgen/views/picture.py
 

@@ -1,8 +1,10 @@
-"""The floorplan of cotmatch8 (cotmatchgen/views/floorplan.py) and its ring-shared stack
-(cotmatchgen/views/stack.py): the plan reads the built parts, places every instance of the
-detector's netlist once and keeps parts apart, the stack's rings pass the ring check and a
-stack with a bar taken out fails it, and the plan fails on a missing or garbled GDS and on a
-mirror that does not fit under the array."""
+"""The floorplan of cotmatch8 (the plan cotmatchgen/cells/detector_plan.py, its command line
+cotmatchgen/views/floorplan.py) and its ring-shared stack (cotmatchgen/views/stack.py): the
+plan reads the built parts, places every instance of the detector's netlist once and keeps
+parts apart, the stack's rings pass the ring check and a stack with a bar taken out fails it,
+and the plan fails on a missing or garbled GDS and on a mirror that does not fit under the
+array. The ring check on the GDS that the command writes runs here (and in `make floorplan`),
+not in the command."""
 
 from __future__ import annotations
 
@@ -15,11 +17,15 @@ import pytest
 
 from conftest import ROOT
 from cotmatchgen import draw
+from cotmatchgen.cells import detector_plan as dp
+from cotmatchgen.cells.detector import Detector
 from cotmatchgen.cells.logic import Gate
 from cotmatchgen.checks import rings
 from cotmatchgen.primitives.mos import HvMos
 from cotmatchgen.views import floorplan as fp
 from cotmatchgen.views import stack as st
+
+DET = Detector()
 
 
 @pytest.fixture(scope="module")
@@ -33,16 +39,16 @@ def out(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def pl(out):
-    return fp.plan(out)
+    return dp.plan(DET, out)
 
 
 def test_plan_reads_the_built_parts(out, pl):
     by_cell = {p.cell: p for p in pl.parts}
-    for cell in (fp.ARRAY, fp.mirror_cell(), fp.CNCI):
-        b = fp.gds_bbox(out, cell)
+    for cell in (dp.ARRAY, dp.mirror_cell(DET), dp.CNCI):
+        b = dp.gds_bbox(out, cell)
         assert (by_cell[cell].w, by_cell[cell].h) == (b.width(), b.height())
     # the detector's mirror is the folded one, and it is listed
-    assert fp.mirror_cell() == "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"
+    assert dp.mirror_cell(DET) == "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"
 
 
 def test_bounding_box_arithmetic(pl):
@@ -51,7 +57,7 @@ def test_bounding_box_arithmetic(pl):
         by_kind.setdefault(p.kind, []).append(p.box)
     band = max(b.top for k in ("mirror", "block", "single") for b in by_kind[k])
     stack = by_kind["stack"][0]
-    assert stack.bottom == band + fp.CHANNEL
+    assert stack.bottom == band + dp.CHANNEL
     assert pl.bbox.height() == stack.top and pl.bbox.width() == max(
         stack.width(), max(b.right for k in ("mirror", "block", "single") for b in by_kind[k]))
     assert pl.area_um2 == pytest.approx(pl.bbox.width() * pl.bbox.height() / 1e6)
@@ -61,8 +67,8 @@ def test_bounding_box_arithmetic(pl):
 
 
 def test_every_instance_placed_once(pl):
-    insts = fp.detector_instances()
-    blocks = {fp.ARRAY, fp.CNCI, fp.mirror_cell()}
+    insts = dp.detector_instances(DET)
+    blocks = {dp.ARRAY, dp.CNCI, dp.mirror_cell(DET)}
     expect = sorted(n[1:] for k, v in insts.items() if k not in blocks for n in v)
     gates = [p.label for p in pl.placed if p.kind == "gate"]
     singles = [p.label for p in pl.placed if p.kind == "single"]
@@ -79,7 +85,7 @@ def test_parts_apart_and_the_mirror_under_the_array(pl):
             assert not a.box.overlaps(b.box), (a.label, b.label)
             gap = max(b.box.left - a.box.right, a.box.left - b.box.right,
                       b.box.bottom - a.box.top, a.box.bottom - b.box.top)
-            assert gap >= fp.CHANNEL, (a.label, b.label, gap)
+            assert gap >= dp.CHANNEL, (a.label, b.label, gap)
     array = next(p.box for p in pl.placed if p.kind == "array")
     mirror = next(p.box for p in pl.placed if p.kind == "mirror")
     assert array.contains(mirror.p1) and array.contains(mirror.p2)
@@ -93,12 +99,12 @@ def test_parts_apart_and_the_mirror_under_the_array(pl):
 
 
 def test_written_stack_and_plan_pass_the_ring_check(out, pl):
-    stack_gds, plan_gds = fp.write_gds(pl, out)
+    stack_gds, plan_gds = dp.write_gds(DET, pl, out)
     assert rings.check_gds(stack_gds) == []
     assert rings.check_gds(plan_gds) == []
     ly = kdb.Layout()
     ly.read(str(plan_gds))
-    assert [c.name for c in ly.top_cells()] == [fp.PLAN_CELL]
+    assert [c.name for c in ly.top_cells()] == [dp.PLAN_CELL]
     assert ly.top_cell().bbox() == pl.bbox
 
 
@@ -147,19 +153,19 @@ def test_stack_rows_and_items():
 
 def test_arrange_places_what_rows_do_not_name(monkeypatch):
     ly = draw.new_layout()
-    items = fp.stack_items(ly)
-    rows, notes = fp.arrange(items)
+    items = dp.stack_items(DET, ly)
+    rows, notes = dp.arrange(DET, items)
     assert notes == []
     every = sorted(it.label for r in rows for it in r)
-    first = fp.ROWS[0][0]
-    monkeypatch.setattr(fp, "ROWS", (fp.ROWS[0][1:],) + fp.ROWS[1:] + (("NOSUCH",),))
-    rows, notes = fp.arrange(items)
+    first = dp.ROWS[0][0]
+    monkeypatch.setattr(dp, "ROWS", (dp.ROWS[0][1:],) + dp.ROWS[1:] + (("NOSUCH",),))
+    rows, notes = dp.arrange(DET, items)
     assert any(n.startswith(f"{first}: not named in ROWS") for n in notes)
     assert any(n.startswith("NOSUCH: named in ROWS") for n in notes)
     assert sorted(it.label for r in rows for it in r) == every
-    monkeypatch.setattr(fp, "ROWS", (("XOR1", "XOR1"),))
+    monkeypatch.setattr(dp, "ROWS", (("XOR1", "XOR1"),))
     with pytest.raises(ValueError, match="more than once"):
-        fp.arrange(items)
+        dp.arrange(DET, items)
 
 
 def copy_build(out, tmp_path):
@@ -178,13 +184,13 @@ def write_box_cell(path, name: str, w: int, h: int) -> None:
 
 def test_mirror_as_large_as_the_array_fits_and_past_it_fails(out, tmp_path):
     d = copy_build(out, tmp_path)
-    a = fp.gds_bbox(out, fp.ARRAY)
-    m = fp.mirror_cell()
+    a = dp.gds_bbox(out, dp.ARRAY)
+    m = dp.mirror_cell(DET)
     write_box_cell(d / "gds" / f"{m}.gds", m, a.width(), a.height())
-    assert fp.plan(d).parts[1].w == a.width()
+    assert dp.plan(DET, d).parts[1].w == a.width()
     write_box_cell(d / "gds" / f"{m}.gds", m, a.width() + 5, a.height())
     with pytest.raises(ValueError, match="does not fit under the array"):
-        fp.plan(d)
+        dp.plan(DET, d)
 
 
 def test_missing_gds_fails(out, tmp_path):
@@ -195,7 +201,7 @@ def test_missing_gds_fails(out, tmp_path):
 
 def test_garbled_gds_fails(out, tmp_path, capsys):
     d = copy_build(out, tmp_path)
-    (d / "gds" / f"{fp.ARRAY}.gds").write_bytes(b"not a GDS file")
+    (d / "gds" / f"{dp.ARRAY}.gds").write_bytes(b"not a GDS file")
     assert fp.main([str(d)]) == 1
     assert "floorplan: FAIL" in capsys.readouterr().err
 
@@ -206,9 +212,11 @@ def test_wrong_top_cell_fails(out, tmp_path):
     assert fp.main([str(d)]) == 1
 
 
-def test_prints_the_prediction(out, capsys):
+def test_prints_the_prediction_and_its_stack_passes_the_ring_check(out, capsys):
     assert fp.main([str(out)]) == 0
     text = capsys.readouterr().out
     assert "predicted bounding box:" in text and "margin" in text
     assert "um2" in text
-    assert "stack ring check: PASS" in text
+    # the command writes the stack's GDS and runs no check: the ring check runs here, on it
+    assert "stack ring check: not run by this command" in text
+    assert rings.check_gds(out / "floorplan" / f"{dp.STACK_CELL}.gds") == []

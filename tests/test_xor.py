@@ -10,7 +10,8 @@ import klayout.db as kdb
 import pytest
 
 from cotmatchgen.cells.logic import FUNCTIONS, Gate, truth
-from cotmatchgen.cells.xor import NMOS_PATH, strip_devices, strips, trail
+from cotmatchgen.cells.strip import trail
+from cotmatchgen.cells.xor import FUNCTION, NMOS_PATH, strip_devices, strips
 
 from conftest import built, region
 
@@ -84,9 +85,9 @@ def test_strips_follow_the_table():
 def test_trail_refuses_a_broken_path():
     devices = FUNCTIONS["xorsw"][2]
     with pytest.raises(ValueError, match="does not continue"):
-        trail(devices, NMOS_PATH[0], ("MN6", "MN1"))      # N2 to MN1 (N, VSS): no
+        trail(devices, NMOS_PATH[0], ("MN6", "MN1"), FUNCTION)   # N2 to MN1 (N, VSS): no
     with pytest.raises(ValueError, match="not in the device table"):
-        trail(devices, "G", ("MN9",))
+        trail(devices, "G", ("MN9",), FUNCTION)
 
 
 @pytest.mark.parametrize("kw, word", [

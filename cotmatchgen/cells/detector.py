@@ -51,6 +51,7 @@ from ..primitives.mos import HvMos
 from ..primitives.switch import MosSwitch
 from .cnci import Cnci
 from .logic import Gate
+from .sizes import DEC, DELAY, LOGIC, glue_gates
 
 M_SUPPORTED = (8,)   # m = 16 (cotmatch16) comes with its own capacitor array, step 8
 
@@ -71,9 +72,9 @@ class Detector(Primitive):
     g0_pullup: HvMos = field(default_factory=lambda: HvMos("p", 1.0, 0.5))
     ramp_switch: HvMos = field(default_factory=lambda: HvMos("p", 1.0, 0.5))
     ref_switch: HvMos = field(default_factory=lambda: HvMos("n", 2.0, 0.6))
-    logic: Gate = field(default_factory=lambda: Gate("inv"))
-    dec: Gate = field(default_factory=lambda: Gate("inv", wn=0.5, ln=1.2, wp=0.3, lp=1.0))
-    delay: Gate = field(default_factory=lambda: Gate("inv", wn=0.3, ln=4.0, wp=0.3, lp=4.0))
+    logic: Gate = LOGIC           # the defaults of these three: cells/sizes.py
+    dec: Gate = DEC
+    delay: Gate = DELAY
     kit: str = tech.KIT
     cell_name: str = ""
 
@@ -111,8 +112,7 @@ class Detector(Primitive):
 
     def gates(self) -> dict[str, Gate]:
         """The glue gates, each an inverter's sizes applied to its function."""
-        g = self.logic
-        return {f: Gate(f, g.wn, g.ln, g.wp, g.lp) for f in ("inv", "nor2", "nand2", "aoi31")}
+        return glue_gates(self.logic)
 
     def subckts(self) -> list[Primitive]:
         gs = self.gates()

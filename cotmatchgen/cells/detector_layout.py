@@ -1,6 +1,8 @@
 """The layout of the detector cotmatch8, laid out whole from the floorplan (docs/floorplan.md):
 placement of the drawn parts, the floating gate's TopMetal1 strap, the wiring (route.py) and the
-ports. Detector.draw() calls draw_detector().
+ports. Detector.draw() calls draw_detector(). The spaces and the single devices in their own
+rings are the plan's (cells/detector_plan.py, whose functions take the detector as a
+parameter); this module imports neither the detector nor the plan's command line.
 
 Placement (nm; the floorplan's, with two changes named below):
 - bottom band: the folded ramp mirror at the left; CHANNEL to its right the CNCI (with its
@@ -32,9 +34,9 @@ import klayout.db as kdb
 from .. import draw, tech
 from ..route import Router
 from ..views import stack as st
+# the plan's spaces and single devices (docs/floorplan.md), not written again here
+from .detector_plan import CHANNEL, NW_SPACE, OWN_RING, own_ring_devices, swtg_parts
 
-# the floorplan's spaces and single devices (docs/floorplan.md), not written again here
-from ..views.floorplan import CHANNEL, NW_SPACE, OWN_RING, own_ring_devices, swtg_parts  # noqa: E402
 ROWS: tuple[tuple[str, ...], ...] = (
     ("XOR1", "XOR2", "XOR3", "MPSW4b"),
     ("XOR4", "XOR5", "XOR6", "NORRAMP"),
@@ -101,7 +103,7 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
     tc = place(det.cnci, cx, 0)
     cbb = det.cnci.gds(ly, pins=False).bbox().transformed(tc)
     connect("XCNCI", det.cnci, tc)
-    singles = own_ring_devices()
+    singles = own_ring_devices(det)
     x = cx
     band_top = cbb.top
     for name in OWN_RING:

@@ -4,8 +4,8 @@ devices in shared diffusion (pair.draw_strip), stacked as in cells/xor.py, with 
 the four functions.
 
 Rows. Each row runs one Euler path through its devices (ROWS, walked from the device table by
-xor.trail, so a device that does not continue the path raises), and both rows carry the inputs
-in one order from the left:
+trail of cells/strip.py, so a device that does not continue the path raises), and both rows
+carry the inputs in one order from the left:
 
     inv     NMOS VSS-Y (A)                  PMOS VDD-Y (A)
     nand2   NMOS VSS-N1-Y (B A)             PMOS VDD-Y-VDD (B A)
@@ -36,8 +36,8 @@ line). When the PMOS pitch (lp + 0.38 um) is at least the NMOS pitch, every jog 
 right and the rightmost jog takes the lowest level; else every jog runs to the left and the
 leftmost takes the lowest. So no jog crosses another input's line, for any l and w the kit
 rates. Each Metal2 shape is then checked against every other net's (M2.b, box to box) and
-each Via1 against the others on its row (V1.b), as xor's router does; a size for which one
-fails raises ValueError naming the line.
+each Via1 against the others on its row (V1.b) by Metal2 of cells/strip.py, as xor's router
+does; a size for which one fails raises ValueError naming the line.
 
 Rings. With `ring` (Gate.ring, True for a listed cell) the n+ n-well ring (VDD) stands around
 the PMOS row with its lower side in the slot, and one p+ substrate ring (VSS) around the whole
@@ -54,19 +54,14 @@ coordinate is on the 5 nm grid; thick oxide is one box over the whole cell (TGO.
 
 from __future__ import annotations
 
-from typing import TYPE_CHECKING
-
 import klayout.db as kdb
 
 from .. import draw, tech
 from ..primitives.mos import STRAP
 from ..primitives.pair import draw_strip, gate_bar, gate_groups
 from ..primitives.ring import GuardRing
-from .xor import (GATE_VIA, H, LH, M1E, SLOT, _Metal2, _NoRoom, _pad, _pad_box, _vline,
-                  place_sub_ring, trail)
-
-if TYPE_CHECKING:  # pragma: no cover
-    from .logic import Gate
+from .strip import (GATE_VIA, H, LH, M1E, SLOT, GateSpec, Metal2, NoRoom, clamp, pad, pad_box,
+                    place_sub_ring, trail, vline)
 
 # function: ((NMOS strip start net, devices in order), (PMOS strip start net, devices in order))
 ROWS: dict[str, tuple[tuple[str, tuple[str, ...]], tuple[str, tuple[str, ...]]]] = {
@@ -98,7 +93,7 @@ def rows(function: str, devices: tuple) -> tuple[tuple[list[str], list[str]], tu
     return n, p
 
 
-def strip_devices(gate: "Gate") -> list[tuple[str, int, int, int]]:
+def strip_devices(gate: GateSpec) -> list[tuple[str, int, int, int]]:
     """(kind, finger width nm, l nm, gates) of each drawn strip, NMOS then PMOS; draw_strip
     builds each from the HvMos of that many fingers (checks/pcell_compare.py)."""
     (cols_n, _), (cols_p, _) = rows(gate.function, gate.devices)
@@ -106,11 +101,7 @@ def strip_devices(gate: "Gate") -> list[tuple[str, int, int, int]]:
     return [("n", dn.wf, dn.l_nm, len(cols_n) - 1), ("p", dp.wf, dp.l_nm, len(cols_p) - 1)]
 
 
-def _clamp(v: int, lo: int, hi: int) -> int:
-    return max(lo, min(hi, v))
-
-
-def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
+def draw_gate(gate: GateSpec, cell: kdb.Cell) -> list[draw.Term]:
     """Draw the gate into `cell`; returns its terminals (the inputs, Y, VDD, VSS and, with
     rings, the n-well ring's upper side as a second VDD)."""
     f = gate.function
@@ -138,7 +129,7 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
     # the inputs that jog, and their levels (the lowest first)
     jogs = []
     for k in range(len(gates)):
-        (a, b), (c, d) = _pad(*nbar(k)), _pad(*pbar(k))
+        (a, b), (c, d) = pad(*nbar(k)), pad(*pbar(k))
         if max(a, c) > min(b, d):
             jogs.append(k)
     rightward = lp >= ln
@@ -155,7 +146,7 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
     y0 = y_gp + GATE_VIA + wfp                  # PMOS frame y = 0 (its strap side)
     y_cp = y0 - tech.snap((wfp - sp.ext) / 2)
 
-    m = _Metal2()
+    m = Metal2()
     try:
         # other nets of two or more columns in one row: a strap across the Activ
         for kind, cols, s, xo, y in (("n", cols_n, sn, 0, y_cn), ("p", cols_p, sp, xp, y_cp)):
@@ -167,18 +158,18 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
         # the inputs
         pins: dict[str, tuple[int, int]] = {}
         for k, net in enumerate(gates):
-            rn, rp = _pad(*nbar(k)), _pad(*pbar(k))
+            rn, rp = pad(*nbar(k)), pad(*pbar(k))
             if k not in level:
                 lo, hi = max(rn[0], rp[0]), min(rn[1], rp[1])
-                want = _clamp(tech.snap((sn.mid(k) + xp + sp.mid(k)) / 2), lo, hi)
+                want = clamp(tech.snap((sn.mid(k) + xp + sp.mid(k)) / 2), lo, hi)
                 x = m.pick(f"{net} input", net, lo, hi, want, lambda x: (
-                    _vline(x, y_gn, y_gp, (y_gn, y_gp)), [(x, y_gn), (x, y_gp)]))
+                    vline(x, y_gn, y_gp, (y_gn, y_gp)), [(x, y_gn), (x, y_gp)]))
                 pins[net] = (x, y_gp)
                 continue
             yj = y_gn + JOG_CLEAR + level[k] * JOG_PITCH
-            xn = _clamp(sn.mid(k), *rn)
-            xq = _clamp(xp + sp.mid(k), *rp)
-            boxes = (_vline(xn, y_gn, yj, (y_gn,)) + _vline(xq, yj, y_gp, (y_gp,)) +
+            xn = clamp(sn.mid(k), *rn)
+            xq = clamp(xp + sp.mid(k), *rp)
+            boxes = (vline(xn, y_gn, yj, (y_gn,)) + vline(xq, yj, y_gp, (y_gp,)) +
                      [kdb.Box(min(xn, xq) - LH, yj - LH, max(xn, xq) + LH, yj + LH)])
             m.fixed(f"{net} input (jog at {yj} nm)", net, boxes, [(xn, y_gn), (xq, y_gp)])
             pins[net] = (xq, y_gp)
@@ -194,7 +185,7 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
                     [(c, y_cn) for c in yn] + [(c, y_cp) for c in yp])
 
         x_y = m.pick(f"{out} line", out, lo, lo + Y_SPAN, lo, yline)
-    except _NoRoom as e:
+    except NoRoom as e:
         raise ValueError(f"{f}: no layout for wn={gate.wn}, ln={gate.ln}, wp={gate.wp}, "
                          f"lp={gate.lp}: {e}") from None
 
@@ -212,15 +203,15 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
     src_p = [xp + sp.cx[i] for i, c in enumerate(cols_p) if c == "VDD"]
     p_strap = kdb.Box(src_p[0] - c2, y0 - (STRAP[1] - sp.ext), src_p[-1] + c2,
                       y0 - (STRAP[0] - sp.ext))
-    terms = [draw.Term(net, "Metal2", _pad_box(*pins[net])) for net in gate.inputs]
-    terms.append(draw.Term(out, "Metal2", _pad_box(x_y, y_cp)))
+    terms = [draw.Term(net, "Metal2", pad_box(*pins[net])) for net in gate.inputs]
+    terms.append(draw.Term(out, "Metal2", pad_box(x_y, y_cp)))
     if gate.ring:
         names = ("Activ", "GatPoly", "Metal1", "pSD")
         pbox = draw.drawn_bbox(prow, names).transformed(kdb.Trans(kdb.Trans.M0, xp, y0))
         pbox += p_strap
         for x, y in vias:                       # the via pads above the slot
             if y > y_rt:
-                pbox += _pad_box(x, y)
+                pbox += pad_box(x, y)
         il, ir, it = pbox.left - M1E, pbox.right + M1E, pbox.top + M1E
         ring_p = GuardRing("nwell", (ir - il) / 1000, (it - y_rt) / 1000, net="VDD")
         rp = ring_p.place(cell, kdb.Trans(il, y_rt))
@@ -230,7 +221,7 @@ def draw_gate(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
         nbox = draw.drawn_bbox(nrow, names)
         for x, y in vias:                       # the via pads below the slot
             if y < y_rb:
-                nbox += _pad_box(x, y)
+                nbox += pad_box(x, y)
         vss = place_sub_ring(cell, well, nbox, n_strap)
         rw = tech.RING_W
         terms += [rp["VDD"][0], vss,

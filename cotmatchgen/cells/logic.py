@@ -31,6 +31,10 @@ import klayout.db as kdb
 from .. import draw, tech
 from ..primitives.base import Primitive
 from ..primitives.mos import HvMos
+from .gates import draw_gate
+from .gates import strip_devices as row_strips
+from .xor import draw_xorsw
+from .xor import strip_devices as xor_strips
 
 # function: (inputs, output, devices (name, kind, drain, gate, source))
 FUNCTIONS: dict[str, tuple[tuple[str, ...], str, tuple[tuple[str, str, str, str, str], ...]]] = {
@@ -160,15 +164,11 @@ class Gate(Primitive):
 
     def draw(self, cell: kdb.Cell) -> list[draw.Term]:
         if self.function == "xorsw":
-            from .xor import draw_xorsw  # xor.py reads this module's tables
             return draw_xorsw(self, cell)
-        from .gates import draw_gate  # so does gates.py
         return draw_gate(self, cell)
 
     def strips(self) -> list[tuple[str, int, int, int]]:
         """(kind, finger width nm, l nm, gates) of each drawn strip, NMOS first."""
         if self.function == "xorsw":
-            from .xor import strip_devices
-            return strip_devices(self)
-        from .gates import strip_devices as row_strips
+            return xor_strips(self)
         return row_strips(self)

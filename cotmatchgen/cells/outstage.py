@@ -10,8 +10,9 @@ the detector's netlist connects them (cells/detector.py, the lines from "output 
 
 Ports (order fixed): NOUT SW3 CK SW1 OUT QD VDD VSS. QD leaves the stage because the ramp stop
 and the clock gate read it; DEC, CKD1, CKD, Q, QB and QN are inner. The gates are fields, so
-a resize of the detector flows through OutputStage.of(detector); the default is
-OutputStage.of(Detector()).
+a resize of the detector flows through OutputStage.of(detector); the defaults are the
+detector's default sizes from cells/sizes.py, which the detector imports too, so OutputStage()
+equals OutputStage.of(Detector()). This module does not import the detector.
 
 Layout. The eight gates stand in one row, left to right in the order of PLACED, each in its
 own rings (cells/gates.py), their lower ring sides on one line and their p+ substrate rings
@@ -29,14 +30,15 @@ thick-oxide box covers all the gates (TGO.e).
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from typing import Protocol
 
 import klayout.db as kdb
 
 from .. import draw, tech
 from ..primitives.base import Primitive
-from .detector import Detector
 from .logic import Gate
-from .xor import H, LH, _Metal2, _NoRoom, _vline
+from .sizes import DEC, DELAY, LOGIC, glue_gates
+from .strip import H, LH, Metal2, NoRoom, vline
 
 PORTS = ["NOUT", "SW3", "CK", "SW1", "OUT", "QD", "VDD", "VSS"]
 INPUTS = ("NOUT", "SW3", "CK", "SW1")    # their tracks run to the left edge
@@ -61,13 +63,28 @@ def _track_box(lo: int, hi: int, y: int) -> kdb.Box:
     return kdb.Box(lo, y - H, hi, y + H)
 
 
+class StageSizes(Protocol):
+    """What OutputStage.of reads of a detector (cells/detector.py's Detector has each)."""
+
+    @property
+    def dec(self) -> Gate: ...
+
+    @property
+    def delay(self) -> Gate: ...
+
+    @property
+    def kit(self) -> str: ...
+
+    def gates(self) -> dict[str, Gate]: ...
+
+
 @dataclass(frozen=True)
 class OutputStage(Primitive):
-    dec: Gate = field(default_factory=lambda: Detector().dec)
-    delay: Gate = field(default_factory=lambda: Detector().delay)
-    inv: Gate = field(default_factory=lambda: Detector().gates()["inv"])
-    nor2: Gate = field(default_factory=lambda: Detector().gates()["nor2"])
-    aoi31: Gate = field(default_factory=lambda: Detector().gates()["aoi31"])
+    dec: Gate = DEC
+    delay: Gate = DELAY
+    inv: Gate = field(default_factory=lambda: glue_gates(LOGIC)["inv"])
+    nor2: Gate = field(default_factory=lambda: glue_gates(LOGIC)["nor2"])
+    aoi31: Gate = field(default_factory=lambda: glue_gates(LOGIC)["aoi31"])
     kit: str = tech.KIT
     cell_name: str = "outstage"
 
@@ -83,7 +100,7 @@ class OutputStage(Primitive):
                                  f"each gate in its own rings")
 
     @classmethod
-    def of(cls, detector: Detector) -> "OutputStage":
+    def of(cls, detector: StageSizes) -> "OutputStage":
         """The output stage of this detector: its DEC, delay and glue gates."""
         gs = detector.gates()
         return cls(dec=detector.dec, delay=detector.delay, inv=gs["inv"], nor2=gs["nor2"],
@@ -165,13 +182,13 @@ class OutputStage(Primitive):
                 terms[net] = draw.Term(net, "Metal2", b)
         # Metal3 risers, each from a Via2 on its pin to a Via2 on its track; checked against
         # each other as the Metal2 lines of a gate are (M3.b and V2.b equal M2.b and V1.b)
-        m3 = _Metal2()
+        m3 = Metal2()
         for net, px, py in sorted(pins, key=lambda p: p[1]):
             yt = y_track[net]
             try:
-                m3.fixed(f"{net} riser at x = {px} nm", net, _vline(px, py, yt, (py, yt)),
+                m3.fixed(f"{net} riser at x = {px} nm", net, vline(px, py, yt, (py, yt)),
                          [(px, py), (px, yt)])
-            except _NoRoom as e:
+            except NoRoom as e:
                 raise ValueError(f"{self.name}: {e}") from None
             draw.box(cell, "Metal3", px - LH, py, px + LH, yt)
             draw.via2(cell, px, py)

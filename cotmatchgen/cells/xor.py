@@ -26,13 +26,14 @@ Wiring between the rows is Metal2 lines across the channel, each from a Via1 on 
 on an S/D column to its net's track, or from an NMOS gate bar to the PMOS gate bar of the same
 input: SW3, X, A (twice) and B. The two A gates of a row join on SN; the two B gates of a row
 are adjacent and share a gate bar (across the strip break in the PMOS row); P2's two columns
-join on a Metal2 strap at the Activ. The router (draw_xorsw.route, _Metal2) picks the x of
-each line nearest its gates, clear by M2.b of every Metal2 shape of another net (box to box)
-and with Via1 cuts either shared or V1.b apart; a line whose two ends have no common clear x
-is drawn in two parts joined by a jog halfway between the tracks (at most JOG_MAX wide). The
-PMOS row's x offset is the least one, from where its G column clears SW3's line, for which
-every line is found (tried in 10 nm steps over 1 um); a size for which none is found raises
-ValueError naming the line (such as wp 0.5 um, lp 0.55 um with wn 0.5 um, ln 0.6 um).
+join on a Metal2 strap at the Activ. The router (draw_xorsw.route, on Metal2 of
+cells/strip.py) picks the x of each line nearest its gates, clear by M2.b of every Metal2
+shape of another net (box to box) and with Via1 cuts either shared or V1.b apart; a line whose
+two ends have no common clear x is drawn in two parts joined by a jog halfway between the
+tracks (at most JOG_MAX wide). The PMOS row's x offset is the least one, from where its G
+column clears SW3's line, for which every line is found (tried in 10 nm steps over 1 um); a
+size for which none is found raises ValueError naming the line (such as wp 0.5 um, lp 0.55 um
+with wn 0.5 um, ln 0.6 um).
 
 Rings. With `ring` (Gate.ring, True for the listed cell) the n+ n-well ring (VDD) stands
 around the PMOS row with its lower side in the slot, and one p+ substrate ring (VSS) around
@@ -53,64 +54,33 @@ coordinate is on the 5 nm grid; thick oxide is one box over the whole cell (TGO.
 
 from __future__ import annotations
 
-import math
-from typing import TYPE_CHECKING
-
 import klayout.db as kdb
 
 from .. import draw, tech
 from ..primitives.mos import GATE_M1, GATE_POLY_TOP, STRAP
 from ..primitives.pair import POLY_BAR, draw_strip, gate_bar, gate_groups
 from ..primitives.ring import GuardRing
-
-if TYPE_CHECKING:  # pragma: no cover
-    from .logic import Gate
+from .strip import (GATE_VIA, H, LH, M1E, SLOT, GateSpec, Metal2, NoRoom, clamp, pad,
+                    place_sub_ring, trail, vline)
 
 FUNCTION = "xorsw"
 # device order along each strip, and the net each strip starts on
 NMOS_PATH = ("G", ("MN6", "MN7", "MN1", "MN2", "MN4", "MN3", "MN5"))
 PMOS_TRAILS = (("VDD", ("MP6", "MP7", "MP1", "MP2")), ("P2", ("MP4", "MP3", "MP5")))
 
-H = tech.VIA_PAD // 2                  # half a Via1 pad, 145 nm
-LH = tech.RULES["M2.a"] // 2           # half a Metal2 line, 100 nm
 SEP = H + tech.RULES["M2.b"] + LH      # Metal2 line to another net's via pad, 455 nm
-GATE_VIA = GATE_M1[0] + H              # Via1 on a gate bar: its pad's lower edge on the
-                                       # bar's, M1.b from the S/D columns under the bar
 BREAK = tech.RULES["Act.b"]            # Activ space between the two PMOS strips
-M1B, M1E = tech.RULES["M1.b"], tech.RULES["M1.e"]
-SLOT = tech.RULES["NW.d1"] + tech.RULES["NW.e1"]  # NMOS Activ to the n-well ring's Activ
+M1B = tech.RULES["M1.b"]
 PITCH = 2 * H + tech.RULES["M2.b"]     # a gate via row to its track: their Metal2 pads clear
 STRAP_MID = (STRAP[0] + STRAP[1]) // 2  # source strap centre below the Activ (before ext)
 JOG_MAX = 1000                         # the widest jog tried between an NMOS and a PMOS bar
 OFFSET_SPAN, OFFSET_STEP = 1000, 10    # PMOS row offsets tried beyond the least one
 
 
-def trail(function_devices: tuple, start: str, names: tuple[str, ...],
-          function: str = FUNCTION) -> tuple[list[str], list[str]]:
-    """Column nets and gate nets of one strip that runs through the named devices from the net
-    `start`; each device must continue the path from the column before it. `function` names
-    the gate in the messages (cells/gates.py walks its rows with this too)."""
-    table = {d[0]: d for d in function_devices}
-    cols, gates = [start], []
-    for n in names:
-        if n not in table:
-            raise ValueError(f"{function}: device {n} is not in the device table")
-        _, _, d, g, s = table[n]
-        if cols[-1] == d:
-            cols.append(s)
-        elif cols[-1] == s:
-            cols.append(d)
-        else:
-            raise ValueError(f"{function}: device {n} ({d}, {s}) does not continue the strip "
-                             f"from net {cols[-1]}")
-        gates.append(g)
-    return cols, gates
-
-
 def strips(devices: tuple) -> tuple[tuple[list[str], list[str]], list[tuple[list[str], list[str]]]]:
     """(cols, gates) of the NMOS strip and of each PMOS strip; every device used once."""
-    n = trail(devices, *NMOS_PATH)
-    p = [trail(devices, start, names) for start, names in PMOS_TRAILS]
+    n = trail(devices, *NMOS_PATH, FUNCTION)
+    p = [trail(devices, start, names, FUNCTION) for start, names in PMOS_TRAILS]
     used = list(NMOS_PATH[1]) + [d for _, names in PMOS_TRAILS for d in names]
     table = [d[0] for d in devices]
     if sorted(used) != sorted(table):
@@ -118,91 +88,7 @@ def strips(devices: tuple) -> tuple[tuple[list[str], list[str]], list[tuple[list
     return n, p
 
 
-class _NoRoom(ValueError):
-    """No x for a Metal2 line at this offset of the PMOS row."""
-
-
-def _dist(a: kdb.Box, b: kdb.Box) -> float:
-    dx = max(0, max(a.left, b.left) - min(a.right, b.right))
-    dy = max(0, max(a.bottom, b.bottom) - min(a.top, b.top))
-    return math.hypot(dx, dy)
-
-
-def _pad_box(x: int, y: int) -> kdb.Box:
-    return kdb.Box(x - H, y - H, x + H, y + H)
-
-
-def _vline(x: int, ylo: int, yhi: int, vias: tuple[int, ...] = ()) -> list[kdb.Box]:
-    """A vertical Metal2 line with the Metal2 pads of its vias."""
-    return [kdb.Box(x - LH, ylo, x + LH, yhi)] + [_pad_box(x, y) for y in vias]
-
-
-class _Metal2:
-    """The Metal2 shapes of the channel by net. A new wire is clear when it keeps M2.b from
-    every shape of another net, and from every shape of its own net that it does not touch."""
-
-    def __init__(self) -> None:
-        self.shapes: list[tuple[str, kdb.Box]] = []
-        self.vias: list[tuple[int, int]] = []
-
-    def clear(self, net: str, boxes: list[kdb.Box], vias: list[tuple[int, int]] = ()) -> bool:
-        cut = tech.RULES["V1.a"] + tech.RULES["V1.b"]
-        for x, y in vias:   # a via shares another's place or keeps V1.b from its cut
-            if any(vy == y and 0 < abs(vx - x) < cut for vx, vy in self.vias):
-                return False
-        for n, b in self.shapes:
-            for c in boxes:
-                d = _dist(b, c)
-                if d < tech.RULES["M2.b"] and (n != net or d > 0):
-                    return False
-        return True
-
-    def add(self, net: str, boxes: list[kdb.Box], vias: list[tuple[int, int]] = ()) -> None:
-        self.shapes += [(net, b) for b in boxes]
-        self.vias += list(vias)
-
-    def fixed(self, what: str, net: str, boxes: list[kdb.Box], vias: list[tuple[int, int]]) -> None:
-        if not self.clear(net, boxes, vias):
-            raise _NoRoom(f"the {what} line meets another net's Metal2")
-        self.add(net, boxes, vias)
-
-    def pick(self, what: str, net: str, lo: int, hi: int, pref: int, make) -> int:
-        """The x in [lo, hi] on the grid nearest `pref` whose wire make(x) -> (boxes, vias) is
-        clear; the wire is added."""
-        g = tech.GRID
-        for x in sorted(range(-(-lo // g) * g, hi + 1, g), key=lambda c: (abs(c - pref), c)):
-            boxes, vias = make(x)
-            if self.clear(net, boxes, vias):
-                self.add(net, boxes, vias)
-                return x
-        raise _NoRoom(f"no room for the {what} line between x = {lo} and {hi} nm")
-
-
-def _pad(lo: int, hi: int) -> tuple[int, int]:
-    """x range of a via centre on a Metal1 bar from lo to hi."""
-    return lo + H, hi - H
-
-
-def _clamp(v: int, lo: int, hi: int) -> int:
-    return max(lo, min(hi, v))
-
-
-def place_sub_ring(cell: kdb.Cell, well: kdb.Box, nbox: kdb.Box, n_strap: kdb.Box) -> draw.Term:
-    """The p+ substrate ring around the NMOS row and below the n-well (`well`, the n-well
-    ring's well): NW.f1 clear of the well at the sides and the top, M1E clear of the NMOS
-    row's drawn box `nbox` and of the VSS strap, which a Metal1 bar joins to the ring. Used by
-    xorsw and by the gates of gates.py. Returns the ring's VSS terminal."""
-    f1 = tech.RULES["NW.f1"]
-    sl = min(well.left - f1, nbox.left - M1E)
-    sr = max(well.right + f1, nbox.right + M1E)
-    sbot, stop = n_strap.bottom - M1E, well.top + f1
-    ring_n = GuardRing("sub", (sr - sl) / 1000, (stop - sbot) / 1000, net="VSS")
-    rn = ring_n.place(cell, kdb.Trans(sl, sbot))
-    draw.box(cell, "Metal1", n_strap.left, sbot, n_strap.right, n_strap.bottom)
-    return rn["VSS"][0]
-
-
-def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
+def draw_xorsw(gate: GateSpec, cell: kdb.Cell) -> list[draw.Term]:
     """Draw the gate into `cell`; returns its terminals (ports A B SW3 G VDD VSS)."""
     if gate.function != FUNCTION:
         raise ValueError(f"draw_xorsw: function {gate.function!r} is not {FUNCTION!r}")
@@ -260,7 +146,7 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
         return n_bars[i].left, n_bars[i].right
 
     def route(xa: int) -> dict:
-        """Every Metal2 line for the PMOS row at x offset xa; raises _NoRoom."""
+        """Every Metal2 line for the PMOS row at x offset xa; raises NoRoom."""
         xb = xa + sa.activ.width() + BREAK
         pgate = [(xa, sa, i) for i in range(len(gates_a))] + \
                 [(xb, sb, i) for i in range(len(gates_b))]
@@ -275,7 +161,7 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
             xo, s, i = pgate[k]
             return xo + s.mid(i)
 
-        m = _Metal2()
+        m = Metal2()
         far = 10 ** 7
         J = JOG_MAX
         p2 = [xb + sb.cx[i] for i, c in enumerate(cols_b) if c == "P2"]
@@ -292,35 +178,35 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
             lo, hi = max(lo_rng[0], hi_rng[0]), min(lo_rng[1], hi_rng[1])
             if lo <= hi:
                 try:
-                    x = m.pick(what, net, lo, hi, _clamp(pref, lo, hi), lambda x: (
-                        _vline(x, ylo, yhi, vlo + vhi), [(x, y) for y in vlo + vhi]))
+                    x = m.pick(what, net, lo, hi, clamp(pref, lo, hi), lambda x: (
+                        vline(x, ylo, yhi, vlo + vhi), [(x, y) for y in vlo + vhi]))
                     return x, x
-                except _NoRoom:
+                except NoRoom:
                     pass
             if not ylo < y_jog < yhi:
-                raise _NoRoom(f"no room for the {what} line")
+                raise NoRoom(f"no room for the {what} line")
             gap = max(lo_rng[0], hi_rng[0]) - min(lo_rng[1], hi_rng[1])
             if gap > J:
-                raise _NoRoom(f"the ends of the {what} line lie {gap} nm apart in x; a jog "
+                raise NoRoom(f"the ends of the {what} line lie {gap} nm apart in x; a jog "
                               f"spans at most {J} nm")
             g = tech.GRID
-            want = _clamp(pref, *lo_rng)
+            want = clamp(pref, *lo_rng)
             his = [x for x in sorted(range(-(-hi_rng[0] // g) * g, hi_rng[1] + 1, g),
                                      key=lambda c: (abs(c - want), c))
-                   if m.clear(net, _vline(x, y_jog, yhi, vhi), [(x, y) for y in vhi])][:8]
+                   if m.clear(net, vline(x, y_jog, yhi, vhi), [(x, y) for y in vhi])][:8]
             for xh in his:
-                part = _vline(xh, y_jog, yhi, vhi)
+                part = vline(xh, y_jog, yhi, vhi)
                 m.add(net, part)
                 try:
                     xl = m.pick(what, net, lo_rng[0], lo_rng[1], xh, lambda x: (
-                        _vline(x, ylo, y_jog, vlo) +
+                        vline(x, ylo, y_jog, vlo) +
                         [kdb.Box(min(x, xh) - LH, y_jog - LH, max(x, xh) + LH, y_jog + LH)],
                         [(x, y) for y in vlo]))
                     m.vias += [(xh, y) for y in vhi]
                     return xl, xh
-                except _NoRoom:
+                except NoRoom:
                     del m.shapes[-len(part):]
-            raise _NoRoom(f"no room for the {what} line, straight or with a jog")
+            raise NoRoom(f"no room for the {what} line, straight or with a jog")
 
         def fix(x: int) -> tuple[int, int]:
             return x, x
@@ -345,7 +231,7 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
             """NMOS gate bar i to PMOS gate bar k; the line starts at ylo (y_gn, or y_sn for a
             pin on SN); `extra` are via heights on its NMOS part (a track)."""
             want = pref if pref is not None else (sn.mid(i) + pmid(k)) // 2
-            return connect(what, net, _pad(*nbar(i)), ylo, (y_gn,) + extra, _pad(*pbar(k)),
+            return connect(what, net, pad(*nbar(i)), ylo, (y_gn,) + extra, pad(*pbar(k)),
                            y_gp, (y_gp,), want)
 
         sw3 = through("SW3", "SW3", 0, 0, y_sn, pref=sn.mid(0))
@@ -356,17 +242,17 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
         a2 = through("second A gate", "A", a_n[1], a_p[1], y_sn)
         m.fixed("A pin", "A", [kdb.Box(min(a1[0], a2[0]) - LH, y_sn - LH, far, y_sn + LH)], [])
         i_n, k_n = gates_n.index("N"), pnets.index("N")
-        nlo, nhi = _pad(*nbar(i_n))
+        nlo, nhi = pad(*nbar(i_n))
         nn = connect("N NMOS gate", "N", (nlo, nhi), y_gn, (y_gn,), (nlo - J, nhi + J), y_th,
                      (y_th,), sn.mid(i_n))
         c = xb + sb.cx[cols_b.index("X")]
         px = connect("X PMOS column", "X", near(c), y_tl, (y_tl,), (c - LH, c + LH), y_cp,
                      (y_cp,), c)
-        plo, phi = _pad(*pbar(k_n))
+        plo, phi = pad(*pbar(k_n))
         npg = connect("N PMOS gate", "N", (plo - J, phi + J), y_th, (y_th,), (plo, phi), y_gp,
                       (y_gp,), nn[1])
-        x_bd = m.pick("B pin riser", "B", *_pad(*pbar(b_p[0])), pmid(b_p[0]),
-                      lambda x: (_vline(x, y_gp, y_sp, (y_gp,)), [(x, y_gp)]))
+        x_bd = m.pick("B pin riser", "B", *pad(*pbar(b_p[0])), pmid(b_p[0]),
+                      lambda x: (vline(x, y_gp, y_sp, (y_gp,)), [(x, y_gp)]))
         m.fixed("B pin", "B", [kdb.Box(x_bd - LH, y_sp - LH, far, y_sp + LH)], [])
         # Via1 cuts: one per place, V1.b between places on one row
         rows: dict[int, set[int]] = {}
@@ -376,12 +262,12 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
             xs_s = sorted(xs)
             for u, v in zip(xs_s, xs_s[1:]):
                 if v - u < tech.RULES["V1.a"] + tech.RULES["V1.b"]:
-                    raise _NoRoom(f"two vias {v - u} nm apart at y = {y} nm")
+                    raise NoRoom(f"two vias {v - u} nm apart at y = {y} nm")
         # Metal1 tracks: the x of each via on them; G and N share the upper one
         t_g = sorted((g_n[1], g_p[0]))
         t_n = sorted((n_n[1], n_p[0], nn[1], npg[0]))
         if not (t_g[-1] + H + M1B <= t_n[0] - H or t_n[-1] + H + M1B <= t_g[0] - H):
-            raise _NoRoom("the G and N pieces of the upper track overlap")
+            raise NoRoom("the G and N pieces of the upper track overlap")
         return dict(xb=xb, m=m, rows=rows, far=far, t_g=t_g, t_n=t_n,
                     t_x=sorted((xx[0], x_n[1], px[0])))
 
@@ -394,7 +280,7 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
             plan = route(base + k)
             xa = base + k
             break
-        except _NoRoom as e:
+        except NoRoom as e:
             why = why or str(e)
     else:
         raise ValueError(f"{FUNCTION}: no layout for wn={gate.wn}, ln={gate.ln}, wp={gate.wp}, "
@@ -477,7 +363,7 @@ def draw_xorsw(gate: "Gate", cell: kdb.Cell) -> list[draw.Term]:
     ]
 
 
-def strip_devices(gate: "Gate") -> list[tuple[str, int, int, int]]:
+def strip_devices(gate: GateSpec) -> list[tuple[str, int, int, int]]:
     """(kind, finger width nm, l nm, gates) of each drawn strip: NMOS first, then the two PMOS
     strips; draw_strip builds each from the HvMos of that many fingers."""
     (cols_n, _), p = strips(gate.devices)

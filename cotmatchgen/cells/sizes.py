@@ -1,0 +1,23 @@
+"""The default sizes of the detector's static gates that the output stage draws as well: the
+glue gates' sizes (given as an inverter's), the low-trip DEC inverter and the long-channel
+CKD delay inverter (cells/detector.py, the fields `logic`, `dec` and `delay`; cells/outstage.py,
+its defaults). Both cells import this module; the output stage imports nothing of the
+detector, and OutputStage.of(detector) takes a resized detector's gates.
+
+Sizes in um, wn/ln for every NMOS and wp/lp for every PMOS of the gate (cells/logic.py).
+"""
+
+from __future__ import annotations
+
+from .logic import Gate
+
+LOGIC = Gate("inv")                                   # the glue gates: inverter sizes
+DEC = Gate("inv", wn=0.5, ln=1.2, wp=0.3, lp=1.0)     # DEC = NOT NOUT, trip point below V_INV
+DELAY = Gate("inv", wn=0.3, ln=4.0, wp=0.3, lp=4.0)   # CKD1 and CKD, the clock's delay
+GLUE = ("inv", "nor2", "nand2", "aoi31")
+
+
+def glue_gates(logic: Gate) -> dict[str, Gate]:
+    """The glue gates, each an inverter's sizes applied to its function."""
+    g = logic
+    return {f: Gate(f, g.wn, g.ln, g.wp, g.lp) for f in GLUE}

@@ -70,7 +70,7 @@ half (`MosSwitch("n", 1.0, 0.6, dummy=True)`, ring-less) under its PMOS half
 pSD.b of the kit's DRC deck. A first stack drawn with 0.21 um failed that deck on pSD.b ("Min.
 pSD space or notch ... = 0.31", 10 places); at 0.31 um it passed.
 
-Rows, bottom to top (the table `ROWS` of `cotmatchgen/views/floorplan.py`; XOR1 and XOR2
+Rows, bottom to top (the table `ROWS` of `cotmatchgen/cells/detector_plan.py`; XOR1 and XOR2
 under the array's pins, MPSW4b in the row nearest the mirror's OUT):
 
 | row | parts, left to right | length (um) | height (um) |
@@ -139,7 +139,10 @@ rings lie between them.*
 `python3 -m cotmatchgen.views.floorplan build` writes `build/floorplan/floorplan_stack.gds` (the
 stack alone) and `build/floorplan/cotmatch8_plan.gds` (the listed GDS of the array, the mirror
 and the CNCI, the two single devices in their own rings and the stack, placed as planned; no
-wiring). Run on them:
+wiring). The plan is `cotmatchgen/cells/detector_plan.py`, beside the detector's layout that
+takes its spaces and single devices; `cotmatchgen/views/floorplan.py` is its command line and
+runs no check. `make floorplan` runs the command and then the ring check on the stack's GDS
+(the first row below); `make pictures` runs that check after the picture. Run on them:
 
 | check | command | result |
 |---|---|---|
@@ -179,8 +182,9 @@ the mirror and the stack; the rest over the 0.86 um space between them and besid
 
 With every space between blocks at 2.0 um instead of 0.86 um (four Metal2 or Metal3 tracks at
 0.5 um pitch, as the previous plan assumed), the same script gives 34.440 um x 44.235 um =
-1523.5 um2, margin -23.5 um2 (run: `CHANNEL = 2000` set on the module, then `plan(Path("build"))`
-in Python). A routing channel between the two bands alone could be up to 2.29 um wide before
+1523.5 um2, margin -23.5 um2 (run in issue 10: `CHANNEL = 2000` set on the module, then
+`plan(Path("build"))` in Python; the plan's module is now `cotmatchgen/cells/detector_plan.py`,
+where the call is `plan(Detector(), Path("build"))`). A routing channel between the two bands alone could be up to 2.29 um wide before
 the margin is spent (0.86 um + 48.1 um2 / 33.69 um; hand figure).
 
 The previous plan of this issue (the 20:1 folded mirror under the array, the CNCI and the G0

@@ -53,7 +53,8 @@ from "output stage" on, instance for instance:
 | XBUF1, XBUF2, XBUFD | glue inverter | Q -> QN; QN -> OUT; QN -> QD |
 
 `OutputStage.of(detector)` takes the gates from a detector's fields; `OutputStage()` is
-`OutputStage.of(Detector())`. `tests/test_gates_layout.py` holds the stage's lines equal to the
+`OutputStage.of(Detector())`: both take their default sizes from `cotmatchgen/cells/sizes.py`,
+and the stage does not import the detector. `tests/test_gates_layout.py` holds the stage's lines equal to the
 detector's, also for a detector with another DEC size.
 
 ## Layout

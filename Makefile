@@ -1,12 +1,12 @@
 # cotmatchgen flow. `make` installs the Python packages pinned in pyproject.toml where they are
 # missing, builds every GDS, schematic netlist, LEF and generated bench deck into build/ and
 # renews the committed views and decks; `make test` runs pytest, the PCell comparison, the ring
-# check and the cut-size check, then signoff on what was just built, then prints the open items.
+# check and the cut-size check beside signoff on what was just built, then prints the open items.
 PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 DEPS := build/.deps-stamp
 
-.PHONY: all build layout views test pytest pcells rings cuts signoff pending clean pictures charge-pictures deps floorplan
+.PHONY: all build layout views test checks pytest pcells rings cuts signoff pending clean pictures charge-pictures deps floorplan
 
 all: views
 
@@ -70,7 +70,16 @@ floorplan: layout
 cuts: build
 	$(PYTHON) -m cotmatchgen check cuts
 
-test: pytest pcells rings cuts signoff pending
+# pytest, the PCell comparison and the own GDS checks run beside signoff (make -j: they need no
+# extraction, and signoff's serial tail, the fault copies, leaves cores free), each job's output
+# printed whole when it ends; the open items are printed whether or not a check failed.
+CHECKS := pytest pcells rings cuts signoff
+
+checks: $(CHECKS)
+
+test:
+	@status=0; $(MAKE) -j 4 --output-sync=target checks || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -267,7 +267,8 @@ def test_deck_takes_the_search_benchs_stimulus_and_settings():
     assert lines[0].startswith("charge bench") and ".include header.spice" in lines
     for src in phases.sources(ss):
         assert src in lines
-    assert "set num_threads=1" in lines and f"option {decks.OPTIONS}" in lines
+    assert "set num_threads=1" in lines and f"option {charge.OPTIONS}" in lines
+    assert "maxord=2" in charge.OPTIONS and "trtol=10" in charge.OPTIONS
     assert f"tran 1n {charge.t_stop_ns(ss):g}n 0 {decks.TMAX_NS:g}n" in lines
     assert charge.t_stop_ns(ss) == pytest.approx(phases.LEAD_IN_NS + 9 * phases.search_ns())
     inst = [ln.split() for ln in lines if ln.startswith("X")]
@@ -437,3 +438,15 @@ def test_one_run_is_refused_for_a_mismatch_sample(schematic, tmp_path, capsys):
     assert rc == 1 and "mismatch" in capsys.readouterr().err
     # a sample writes no conventional copy
     assert (tmp_path / "held.spice").is_file() and not (tmp_path / "conv.spice").exists()
+
+
+def test_the_conventional_copy_only_when_asked(schematic, tmp_path, capsys):
+    """A corner run writes the conventional copy with --conventional only (no row judges it);
+    --conventional on a mismatch sample is refused."""
+    base = ["--netlist", str(schematic), "--dir", str(tmp_path), "--copies-only"]
+    assert charge.main(base + ["--seed", ""]) == 0
+    assert (tmp_path / "held.spice").is_file() and not (tmp_path / "conv.spice").exists()
+    assert charge.main(base + ["--seed", "", "--conventional"]) == 0
+    assert (tmp_path / "conv.spice").is_file()
+    assert charge.main(base + ["--seed", "2", "--conventional"]) == 1
+    assert "mismatch sample" in capsys.readouterr().err

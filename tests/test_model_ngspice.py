@@ -14,13 +14,13 @@ the test fails (a check that can't run is no pass).
 from __future__ import annotations
 
 import os
+import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cotmatchgen.benches import decks, gfcap, raw, search
+from cotmatchgen.benches import decks, gfcap, ngrun, raw, search
 from cotmatchgen.cells.detector import Detector
 from cotmatchgen.model import phases
 
@@ -35,7 +35,12 @@ def kit() -> Path:
     return k
 
 
-def run_up(tmp: Path, labels: tuple[str, ...]) -> tuple[raw.Trace, list[phases.Search]]:
+def run_up(tmp: Path, labels: tuple[str, ...],
+           monkeypatch: pytest.MonkeyPatch) -> tuple[raw.Trace, list[phases.Search]]:
+    """The searches `labels` on the schematic at tt, run as the search bench runs its deck: a run
+    that stops with "Timestep too small" is run again with the next largest step of
+    ngrun.TMAX_TRIES_NS (issue 16: with trtol 12 the tt run of up0..up3 on the schematic stops
+    once at 2 ns); any other error fails."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     k = kit()
     det = Detector()
@@ -48,21 +53,28 @@ def run_up(tmp: Path, labels: tuple[str, ...]) -> tuple[raw.Trace, list[phases.S
             f".lib {models}/cornerRES.lib res_typ",
             f".lib {models}/cornerCAP.lib cap_typ",
             ".temp 27", ".param vdd=3.3", ".include cells.spice"]
-    (tmp / "run.sp").write_text("\n".join(head + body[1:]))
+    tran = [i for i, ln in enumerate(body) if ln.startswith("tran ")]
+    assert len(tran) == 1, "the search deck has no single tran line"
     osdi = sorted((k / "osdi").glob("*.osdi"))
     assert osdi, "the kit's OSDI models are missing"
     (tmp / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                     + "".join(f"osdi {p}\n" for p in osdi))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp, env=env, capture_output=True,
-                          text=True, timeout=600)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and "rror" not in log and "too small" not in log, log[-2000:]
-    return raw.read(tmp / decks.RAW), ss
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+    def write(tmax_ns: float) -> Path:
+        lines = list(body)
+        lines[tran[0]] = re.sub(r" \S+$", f" {tmax_ns:g}n", lines[tran[0]])
+        (tmp / "run.sp").write_text("\n".join(head + lines[1:]))
+        return tmp / "run.sp"
+    t_stop = (phases.LEAD_IN_NS + len(ss) * phases.search_ns()) * NS
+    r = ngrun.simulate_tries(write, decks.RAW, t_stop)
+    print(f"attempts {r.attempts}, largest step {r.tmax_ns:g} ns")
+    return raw.read(r.raw), ss
 
 
-def test_model_against_ngspice_at_dh3(tmp_path):
-    tr, ss = run_up(tmp_path, ("up0", "up1", "up2", "up3"))
+def test_model_against_ngspice_at_dh3(tmp_path, monkeypatch):
+    tr, ss = run_up(tmp_path, ("up0", "up1", "up2", "up3"), monkeypatch)
     vdd = 3.3
     starts = [phases.LEAD_IN_NS * NS + k * phases.search_ns() * NS for k in range(len(ss))]
     reads = {s.label: search.read_search(tr, s, t0, vdd) for s, t0 in zip(ss, starts)}

@@ -4,7 +4,8 @@
 signoff runs it as a `command` bench once per corner and mismatch sample:
 
     python3 -m cotmatchgen.benches.charge [--netlist F] [--header F] [--dir D] [--seed N]
-                                          [--cell cotmatch8] [--one-run] [--copies-only]
+                                          [--cell cotmatch8] [--conventional] [--one-run]
+                                          [--copies-only]
 
 defaults from $SIGNOFF_NETLIST (the cell's netlist: the schematic now, the extracted netlist
 once the cell is laid out), $SIGNOFF_HEADER (models, temperature, seed, vdd), $SIGNOFF_DIR (the
@@ -34,8 +35,8 @@ terminal is not reached.
 
 The decks. The searches up0..up(m) of phases.search_list (DH = 0..m, B = 0101...), each at its
 own place in the timing table, with the search bench's lead-in and sources
-(phases.sources), its OUT load (decks.LOAD_FF) and its simulator settings (decks.OPTIONS,
-decks.TMAX_NS), one thread. Each cell is fed from its own 0 V ammeter on VDDI (VAMM_L) and its
+(phases.sources), its OUT load (decks.LOAD_FF) and largest step (decks.TMAX_NS), with the
+bench's own simulator settings (OPTIONS below), one thread. Each cell is fed from its own 0 V ammeter on VDDI (VAMM_L) and its
 own supply source (VSUP_L, the VDD pin and the ammeter). By default one ngspice run per cell:
 a mismatch sample must draw the same devices in the clocked cell and its copies, and ngspice
 draws each instance's mismatch when it reads the netlist, so a run with the same seed and the
@@ -50,10 +51,11 @@ phase 6 (restore) of that search, both from the timing table:
   q_ratio_dh, the DH where it is;
 - e_clk_dhK_pj, e_held_dhK_pj: the energy from the VDD and VDDI pins, the integral of
   V(VDD) x I(VSUP), pJ (the bench's control and input sources are not counted);
-- when the run is not a mismatch sample ($SIGNOFF_SEED empty; signoff sets it to the sample's
-  seed, 1 or more, only for a mismatch sample): q_conv_dhK_pc, e_conv_dhK_pj and
-  q_ratio_conv, the greatest over DH of q_clk / q_conv, and q_ratio_conv_dh (printed, not
-  judged);
+- with --conventional, on a run that is not a mismatch sample ($SIGNOFF_SEED empty; signoff
+  sets it to the sample's seed, 1 or more, only for a mismatch sample): q_conv_dhK_pc,
+  e_conv_dhK_pj and q_ratio_conv, the greatest over DH of q_clk / q_conv, and q_ratio_conv_dh
+  (no row judges these, so signoff's runs leave the conventional copy out: issue 16; the
+  comparison of docs/charge.md is made with --conventional);
 - cpu_clk_s, cpu_held_s, cpu_conv_s (or cpu_one_run_s) and cpu_total_s: CPU seconds of each
   ngspice run (user and system, of the child process) and their sum.
 Integrals are trapezoidal over the simulator's points, the window's ends interpolated.
@@ -92,6 +94,14 @@ RAMP_ENABLE = "SW4B"             # the port that only the ramp stop's gate takes
 # what the post-processor and the plot read, per cell label L, after the shared controls
 SHARED = ("v(sw1)", "v(sw4b)", "v(ck)")
 NS = 1e-9
+
+# The bench's own ngspice settings (issue 16): Gear of order 2, reltol 2e-3 and trtol 10, with
+# the search bench's vntol and abstol and its largest step (decks.TMAX_NS). The charge is an
+# integral of the VDDI current over whole searches, not a decision time, and these settings take
+# about 60 % less CPU than the search bench's (docs/budget.md, "Bench settings": q_ratio within a
+# tenth of its margin at tt, tt_m40, tt_85 and on two samples). A run that stops is run again
+# with the next largest step, as in the search bench (ngrun.simulate_tries).
+OPTIONS = "method=gear maxord=2 reltol=2e-3 trtol=10 vntol=1e-5 abstol=1e-10"
 def saved(label: str) -> tuple[str, ...]:
     lb = label.lower()
     return (f"i(vamm_{lb})", f"i(vsup_{lb})", f"v(vdd_{lb})", f"v(x{lb}.gf)", f"v(x{lb}.nout)",
@@ -410,7 +420,7 @@ def deck(cells: Sequence[tuple[str, str]], ss: Sequence[phases.Search], header: 
     lines += ["* controls and inputs (PWL, levels in multiples of {vdd})"]
     lines += phases.sources(list(ss))
     vecs = list(SHARED) + [v for label, _ in cells for v in saved(label)]
-    lines += ["", ".control", "set num_threads=1", f"option {decks.OPTIONS}",
+    lines += ["", ".control", "set num_threads=1", f"option {OPTIONS}",
               f"tran 1n {t_stop_ns(ss):g}n 0 {tmax_ns:g}n",
               "set filetype=binary", f"write {raw} {' '.join(vecs)}", ".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -510,6 +520,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED", ""),
                     help="a mismatch sample's seed; empty for a corner run")
     ap.add_argument("--cell", default="cotmatch8")
+    ap.add_argument("--conventional", action="store_true",
+                    help="also the conventional copy (a corner run only; no row judges it)")
     ap.add_argument("--one-run", action="store_true",
                     help="all cells in one ngspice run (refused for a mismatch sample)")
     ap.add_argument("--copies-only", action="store_true", help="write the copies and stop")
@@ -532,7 +544,10 @@ def main(argv: list[str] | None = None) -> int:
         if list(ports.ports) != ports_for(m):
             raise ValueError(f"{netlist}: the ports of {top} are not the detector's, in order")
         copies = {"held": held_on(netlist, top)}
-        if not sample:
+        if a.conventional and sample:
+            raise ValueError("--conventional on a mismatch sample: the conventional copy is a "
+                             "corner run's comparison")
+        if a.conventional:
             copies["conv"] = conventional(netlist, top)
         for label, c in copies.items():
             (folder / f"{label}.spice").write_text(c.text)

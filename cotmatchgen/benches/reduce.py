@@ -20,9 +20,15 @@ tt search, one thread; docs/cotmatch8.md, Section 10):
    capacitance on every net stays the same. On the layout of issue 11: about 2,590 couplings
    (83 to 86 fF) grounded, 300 to 330 (69 to 72 fF) kept, as printed by each run.
 
-Every device line, every other resistor (the signal nets keep their wiring resistance) and
-every capacitor to a supply is written unchanged; the devices and their nets are Magic's, so the
-reduced netlist matches the schematic as Magic's does.
+3. Capacitors between the same two nodes (in either order) are written as one capacitor, their
+   values summed, under the name of the first of them. This is exact for linear capacitors and
+   leaves the circuit as it is; it cuts the elements that ngspice loads at every iteration
+   (on the layout of issue 11: 6,119 capacitors after step 2 into 776, about 17 % less CPU per
+   Newton iteration in the tt search run of issue 16, docs/budget.md).
+
+Every device line and every other resistor (the signal nets keep their wiring resistance) is
+written unchanged; the devices and their nets are Magic's, so the reduced netlist matches the
+schematic as Magic's does.
 
     python3 -m cotmatchgen.benches.reduce IN OUT [--top NAME]
 
@@ -70,6 +76,8 @@ class Summary:
     grounded_ff: float = 0.0
     kept_couplings: int = 0
     kept_ff: float = 0.0
+    capacitors_in: int = 0            # capacitors after step 2, before merging
+    capacitors_out: int = 0
     worst_supply_ohm: float = 0.0     # the largest resistance from a supply piece to its port
 
     def lines(self) -> list[str]:
@@ -78,7 +86,8 @@ class Summary:
                 f"{self.worst_supply_ohm:.1f} ohm",
                 f"couplings under {COUPLE_MIN_FF} fF grounded: {self.grounded} "
                 f"({self.grounded_ff:.2f} fF); couplings kept: {self.kept_couplings} "
-                f"({self.kept_ff:.2f} fF)"]
+                f"({self.kept_ff:.2f} fF)",
+                f"parallel capacitors merged: {self.capacitors_in} into {self.capacitors_out}"]
 
 
 def _logical_lines(path: Path) -> list[tuple[int, str]]:
@@ -209,6 +218,17 @@ def reduce_text(path: Path, top: str | None = None) -> tuple[str, Summary]:
            f"{', '.join(SHORT)} one node each, couplings under {COUPLE_MIN_FF} fF between signal "
            f"nets grounded to {GROUND} (not those of {', '.join(KEPT)})",
            sub[0][1]]
+    # step 3: one capacitor per pair of nodes, in the order of each pair's first capacitor
+    caps: dict[tuple[str, str], list] = {}   # pair: [name, node, node, farad]
+
+    def cap(name: str, a: str, b: str, v: float) -> None:
+        s.capacitors_in += 1
+        pair = (a, b) if a <= b else (b, a)
+        if pair in caps:
+            caps[pair][3] += v
+        else:
+            caps[pair] = [name, a, b, v]
+
     for n, t in elements:
         key = t[0][0].upper()
         if key == "X":
@@ -223,14 +243,19 @@ def reduce_text(path: Path, top: str | None = None) -> tuple[str, Summary]:
             v = value(t[3], f"{path}:{n}")
             if not is_supply(a) and not is_supply(b):
                 if v * 1e15 < COUPLE_MIN_FF and base(a) not in KEPT and base(b) not in KEPT:
-                    out.append(f"{t[0]}_a {a} {ground} {t[3]}")
-                    out.append(f"{t[0]}_b {b} {ground} {t[3]}")
+                    cap(f"{t[0]}_a", a, ground, v)
+                    cap(f"{t[0]}_b", b, ground, v)
                     s.grounded += 1
                     s.grounded_ff += v * 1e15
                     continue
                 s.kept_couplings += 1
                 s.kept_ff += v * 1e15
+            cap(t[0], a, b, v)
+            continue
         out.append(" ".join([t[0], a, b] + t[3:]))
+    for name, a, b, v in caps.values():
+        out.append(f"{name} {a} {b} {v:.9g}")
+    s.capacitors_out = len(caps)
     out.append(f".ends {head[1]}")
     for line in s.lines():
         out.insert(1, f"* {line}")

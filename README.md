@@ -10,7 +10,7 @@ data coincidence detector" (Sections 2.1 and 2.2), for m = 8 bits.
 ## Set-up and use
 
     make          # installs the pinned packages where missing, then every GDS, netlist and LEF
-    make test     # pytest and the own checks, then signoff on what was built, then the open items
+    make test     # pytest and the own checks beside signoff on what was built, then the open items
 
 `make` installs klayout and pytest at the versions pinned in `pyproject.toml` where they are
 missing (`scripts/deps.py`, with the same Python as `PYTHON`, default `python3`), then builds
@@ -52,9 +52,10 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   `outstage.py` share; `cotmatchgen/cells/sizes.py` the gate sizes that the detector and the
   output stage share.
 - `cotmatchgen/cells/detector.py`: the detector `cotmatch8` (XOR array, capacitor array, bias
-  step, ramp mirror, CNCI, clock gate, output latch) as a schematic; its layout is not drawn
-  yet, so signoff judges its rows on the schematic (ROW/schematic). Sizing, timing and results
-  in `docs/cotmatch8.md`; the floorplan from measured parts in `docs/floorplan.md` (the plan
+  step, ramp mirror, CNCI, clock gate, output latch), laid out whole by
+  `cotmatchgen/cells/detector_layout.py` (placement from the plan, the grid router
+  `cotmatchgen/route.py`); signoff judges its rows on Magic's extraction, reduced for the benches
+  by `cotmatchgen/benches/reduce.py`. Sizing, timing and results in `docs/cotmatch8.md`; the floorplan from measured parts in `docs/floorplan.md` (the plan
   `cotmatchgen/cells/detector_plan.py`; `make floorplan` prints it and runs the ring check on
   its stack).
 - `cotmatchgen/model/phases.py`: the five-phase search as one timing table, the distance
@@ -65,8 +66,9 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   list, `cotmatchgen/benches/ngrun.py`), and its post-processor `python3 -m cotmatchgen.benches.search` (`raw.py` reads the
   waveforms, `gfcap.py` the capacitances on GF from the netlist); notes in `docs/cotmatch8.md`. The trip bench `benches/cnci_trip.sp` (generated) reads the
   output stage's static trip point on the extracted `cnci`, a second reading of the offset.
-- The charge bench `python3 -m cotmatchgen.benches.charge` (a command bench: the held-on and
-  conventional copies written from the netlist it runs on; notes in `docs/charge.md`).
+- The charge bench `python3 -m cotmatchgen.benches.charge` (a command bench: the held-on copy,
+  and with `--conventional` the conventional copy, written from the netlist it runs on; notes in
+  `docs/charge.md`).
 - Own checks and measurements, run by `make test`: `python -m cotmatchgen check pcells` (each drawn device
   against the kit's SG13_dev PCell, in `klayout -zz -r`) and `python -m cotmatchgen check
   rings` (every MOS gate and every rppd body inside a closed guard ring of its kind) and `python

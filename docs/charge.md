@@ -79,13 +79,15 @@ sample, empty for a corner run (signoff 1.6c).
 
 - **Stimulus.** The searches `up0`..`up8` of the search bench's list (DH = 0..8, B = 01010101),
   each at its own place in the timing table, from `phases.sources` on that sub-list. The lead-in,
-  the 10 fF load on OUT, the simulator options (`decks.OPTIONS`, `decks.TMAX_NS`) and one thread
-  are the search bench's. Every size, net name and time is read from
+  the 10 fF load on OUT, the largest step (`decks.TMAX_NS`) and one thread are the search
+  bench's. The simulator options are the bench's own since issue 16 (`charge.OPTIONS`: Gear of
+  order 2, reltol 2e-3, trtol 10; `docs/budget.md`, "Bench settings"). Every size, net name and time is read from
   `cotmatchgen/model/phases.py`, `cotmatchgen/benches/decks.py` and the netlist at run time.
 - **Supplies.** Each cell has its own supply source `VSUP_L` on its VDD pin and its own 0 V
   ammeter `VAMM_L` from there to VDDI, as in the search deck.
-- **Runs.** One ngspice run per cell: clocked, held on and, on a corner run, conventional. They
-  run one after another. Two reasons, both measured (Section 6):
+- **Runs.** One ngspice run per cell: clocked and held on, and the conventional copy only when
+  `--conventional` is given on a corner run (no row judges it, so signoff's runs leave it out
+  since issue 16). They run one after another. Two reasons, both measured (Section 6):
   - Separate runs are cheaper than one run holding all the cells.
   - In a mismatch sample, ngspice draws each instance's mismatch when it reads the netlist. The
     same devices in the same order with the same seed draw the same values in separate runs.
@@ -135,7 +137,7 @@ The runs:
 | A | `signoff sim -j 3 --out build/signoff/charge_sim signoff/cotmatch.toml charge --schematic --samples 0` (signoff 1.6c, ngspice-45), on the work tree of this landing | commit `e7f8a8f`: 20:1 mirror, DEC 2/0.6 and 0.3/2 um, 815 ns search (auto-zero 60 ns, ramp 640 ns) |
 | B | `signoff sim -j 3 --out build/signoff/charge_mc2 signoff/cotmatch.toml charge --schematic --corner tt --samples 2`, same code | as A |
 | C | scratch runs under `build/scratch/charge` | as A |
-| D | `python3 -m cotmatchgen.benches.charge` run directly (outside signoff), on `Detector().spice()` of the work tree, with the tt and tt_85 headers and start-up file of run A | the lead's uncommitted resizing of issue 10, as it stood during this landing: 10:1 mirror, DEC 1/0.6 and 0.6/0.5 um, 535 ns search (auto-zero 40 ns, ramp 380 ns), options `vntol=1e-5 abstol=1e-10` added |
+| D | `python3 -m cotmatchgen.benches.charge` run directly (outside signoff), on `Detector().spice()` of the work tree, with the tt and tt_85 headers and start-up file of run A | the uncommitted resizing of issue 10, as it stood during this landing: 10:1 mirror, DEC 1/0.6 and 0.6/0.5 um, 535 ns search (auto-zero 40 ns, ramp 380 ns), options `vntol=1e-5 abstol=1e-10` added |
 
 Run D shows that the bench followed the new sizes and timing without a change to its code. Its
 figures are of a work tree that was still changing; they are not the landing's figures.
@@ -197,7 +199,7 @@ of signoff: "row charge_mc, met on the schematic: 0.490422 (at most 0.6) at tt s
 values from 0.46776 to 0.49042". Q clocked at DH = 8: 14.370 and 14.953 pC; Q held on at DH = 8:
 30.72 and 30.49 pC. The other 38 samples were not run.
 
-**Run D, the lead's resizing (work tree, tt and tt 85 C, 3.3 V):**
+**Run D, the resizing of issue 10 (work tree, tt and tt 85 C, 3.3 V):**
 
 | corner | q_ratio (at DH) | q_ratio_conv (at DH) | Q clocked, least to greatest (pC) | Q held on, least to greatest (pC) | E clocked, least to greatest (pJ) |
 |---|---|---|---|---|---|
@@ -208,8 +210,8 @@ In run D, the DH = 0 search draws more energy than DH = 1 (40.14 against 36.37 p
 the DH = 0 decision in compare, the clock is gated off and NOUT floats at 1.97 V. The output
 stage's DEC inverter on VDD then draws about 11.5 uA for the rest of the search (read from the
 waveforms at mid-compare and mid-ramp of `up0`). In run A the same current is about 4.4 uA, with
-NOUT at 1.34 V mid-ramp. This is energy from the VDD pin; no row judges it. The lead may want to
-know it for the sizing of DEC.
+NOUT at 1.34 V mid-ramp. This is energy from the VDD pin; no row judges it. It bears on the sizing
+of DEC.
 
 ## 5. Hand calculation
 
@@ -311,7 +313,7 @@ import it, so the module draws lines and a 5 x 7 pixel font into a PNG itself.
   or the bench fails.
 - Of the 40 samples of `charge_mc`, 2 were run (run B). The conventional copy was not run on a
   sample (by design).
-- Runs A and B are on the committed design of `e7f8a8f`. The lead's resizing was run only at tt
+- Runs A and B are on the committed design of `e7f8a8f`. The resizing of issue 10 was run only at tt
   and tt 85 C (run D), run directly, on a work tree that was still changing. tt -40 C and samples of
   it were not run.
 - `signoff/pending` still lists `cotmatch:spec:charge`, `cotmatch:spec:charge_mc` and

@@ -96,12 +96,13 @@ SHARED = ("v(sw1)", "v(sw4b)", "v(ck)")
 NS = 1e-9
 
 # The bench's own ngspice settings (issue 16): Gear of order 2, reltol 2e-3 and trtol 10, with
-# the search bench's vntol and abstol and its largest step (decks.TMAX_NS). The charge is an
-# integral of the VDDI current over whole searches, not a decision time, and these settings take
-# about 60 % less CPU than the search bench's (docs/budget.md, "Bench settings": q_ratio within a
-# tenth of its margin at tt, tt_m40, tt_85 and on two samples). A run that stops is run again
-# with the next largest step, as in the search bench (ngrun.simulate_tries).
-OPTIONS = "method=gear maxord=2 reltol=2e-3 trtol=10 vntol=1e-5 abstol=1e-10"
+# the search bench's vntol, abstol and pivtol and its largest step (decks.TMAX_NS). The charge is
+# an integral of the VDDI current over whole searches, not a decision time, and these settings
+# take about 60 % less CPU than the search bench's before issue 16 (docs/budget.md, "Issue 16:
+# bench settings": q_ratio within a tenth of its margin at tt, tt_m40, tt_85 and on two
+# samples). A run that stops is run again with the next largest step, as in the search bench
+# (ngrun.simulate_tries).
+OPTIONS = "method=gear maxord=2 reltol=2e-3 trtol=10 vntol=1e-5 abstol=1e-10 pivtol=1e-18"
 def saved(label: str) -> tuple[str, ...]:
     lb = label.lower()
     return (f"i(vamm_{lb})", f"i(vsup_{lb})", f"v(vdd_{lb})", f"v(x{lb}.gf)", f"v(x{lb}.nout)",

@@ -122,9 +122,11 @@ capacitances, which fail.
 
 ### Simulator settings
 
-The deck runs backward Euler (`option method=gear maxord=1`), ngspice's default tolerances and a
-2 ns largest step. What led there, all on the schematic in runs of this landing (decks under
-`build/scratch`, not kept; CPU figures from runs sharing 8 cores, so relative only):
+The deck runs backward Euler (`option method=gear maxord=1`), vntol 10 uV and abstol 100 pA
+(issue 10), trtol 12 (issue 16) and a 2 ns largest step. What led there: all rows but the last
+on the schematic in runs of the landing that wrote this section (decks under `build/scratch`,
+not kept; CPU figures from runs sharing 8 cores, so relative only); the last on the extracted
+netlist in issue 16:
 
 | setting | what was seen |
 |---|---|
@@ -134,7 +136,8 @@ The deck runs backward Euler (`option method=gear maxord=1`), ngspice's default 
 | Gear 2 with reltol 2e-4, or abstol 1e-11 and vntol 1e-5, or gmin 1e-15, or `.option cshunt=1e-16` or `rshunt=1e12` | "timestep too small" in 1 to 4 of the 5 to 12 runs of each setting (corners, the first four mismatch seeds, decks that had stopped before), always as the latch set, on node OUT (on CKBG before the clock gate moved to QD) |
 | Gear 1, reltol 5e-4, 2 ns | 10 of 10 runs finished, at about twice the CPU time of Gear 2 |
 | Gear 1, default tolerances, 5 ns | 12 of 12 scratch runs finished (7 corners, ss 85 C at 3.0 V, mismatch seeds 1 to 4); DEC's rise resolved at every decision of the first five searches at tt; t(1) to t(4) 0.26 to 0.36 ns earlier than a reference run (Gear 2, reltol 1e-4, 0.5 ns), steps within 0.15 ns of it; CPU 14 % above Gear 2 at reltol 5e-4 and 2 ns on the same five searches; but in the first whole signoff run 6 of the 40 mismatch runs stopped the same way |
-| **Gear 1, default tolerances, 2 ns** (the deck) | the six mismatch runs that had stopped finished, and so did all 48 runs of the second signoff run (Section 6); 96 s of CPU per run (`docs/budget.md`) |
+| Gear 1, default tolerances, 2 ns (the deck until issue 16) | the six mismatch runs that had stopped finished, and so did all 48 runs of the second signoff run (Section 6); 96 s of CPU per run (`docs/budget.md`) |
+| **Gear 1, trtol 12, vntol 10 uV, abstol 100 pA, 2 ns** (the deck since issue 16, on the extracted netlist with the reducer's merged capacitors) | every row's figure at tt, ss_85 and ff_m40 within a tenth of its margin of the settings before, with about 30 % less CPU per run (`docs/budget.md`, "Bench settings"); on the schematic, the tt run of `tests/test_model_ngspice.py` (up0 to up3) stops once at 2 ns and finishes at 1.7 ns, where it finished at 2 ns with trtol 7 |
 
 The cause of the stops was not found: a latch, its buffers and the clock gate simulated alone,
 with NOUT falling as in the ramp, finished in 16 of 16 runs with Gear 2. With an ideal resistor

@@ -39,8 +39,8 @@ def run_up(tmp: Path, labels: tuple[str, ...],
            monkeypatch: pytest.MonkeyPatch) -> tuple[raw.Trace, list[phases.Search]]:
     """The searches `labels` on the schematic at tt, run as the search bench runs its deck: a run
     that stops with "Timestep too small" is run again with the next largest step of
-    ngrun.TMAX_TRIES_NS (issue 16: with trtol 12 the tt run of up0..up3 on the schematic stops
-    once at 2 ns); any other error fails."""
+    ngrun.TMAX_TRIES_NS (in issue 16 a trial setting, trtol 12, made this tt run on the
+    schematic stop once at 2 ns); any other error fails."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     k = kit()
     det = Detector()

@@ -75,7 +75,9 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   -m cotmatchgen check cuts` (every contact and Vmim of its rule's size, which the kit's DRC
   deck does not check for every shape).
 - Faults planted by signoff in a copy (`tests/faults/`): `cap_spacing` (caught by drc),
-  `ring_deleted` (caught by the ring check).
+  `ring_deleted` (caught by the ring check), `half_cap_steps` and `half_cap_fg` (one input
+  capacitor at half size: rows `step_lo` and `fg_step`), `clocks_on` (row `charge`) and
+  `gf_short` (lvs).
 - Committed views (generated; each file names its generator): `views/spice/`, `views/lef/`,
   and the layout pictures `docs/img/cnci.png` and `docs/img/xorsw_n0p5x0p6_p0p5x0p5.png`
   (`make pictures`).

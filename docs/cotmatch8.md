@@ -123,10 +123,10 @@ capacitances, which fail.
 ### Simulator settings
 
 The deck runs backward Euler (`option method=gear maxord=1`), vntol 10 uV and abstol 100 pA
-(issue 10), trtol 12 (issue 16) and a 2 ns largest step. What led there: all rows but the last
+(issue 10), pivtol 1e-18 (issue 16) and a 2 ns largest step. What led there: all rows but the last two
 on the schematic in runs of the landing that wrote this section (decks under `build/scratch`,
-not kept; CPU figures from runs sharing 8 cores, so relative only); the last on the extracted
-netlist in issue 16:
+not kept; CPU figures from runs sharing 8 cores, so relative only); the last two on the
+extracted netlist in issue 16:
 
 | setting | what was seen |
 |---|---|
@@ -137,7 +137,8 @@ netlist in issue 16:
 | Gear 1, reltol 5e-4, 2 ns | 10 of 10 runs finished, at about twice the CPU time of Gear 2 |
 | Gear 1, default tolerances, 5 ns | 12 of 12 scratch runs finished (7 corners, ss 85 C at 3.0 V, mismatch seeds 1 to 4); DEC's rise resolved at every decision of the first five searches at tt; t(1) to t(4) 0.26 to 0.36 ns earlier than a reference run (Gear 2, reltol 1e-4, 0.5 ns), steps within 0.15 ns of it; CPU 14 % above Gear 2 at reltol 5e-4 and 2 ns on the same five searches; but in the first whole signoff run 6 of the 40 mismatch runs stopped the same way |
 | Gear 1, default tolerances, 2 ns (the deck until issue 16) | the six mismatch runs that had stopped finished, and so did all 48 runs of the second signoff run (Section 6); 96 s of CPU per run (`docs/budget.md`) |
-| **Gear 1, trtol 12, vntol 10 uV, abstol 100 pA, 2 ns** (the deck since issue 16, on the extracted netlist with the reducer's merged capacitors) | every row's figure at tt, ss_85 and ff_m40 within a tenth of its margin of the settings before, with about 30 % less CPU per run (`docs/budget.md`, "Bench settings"); on the schematic, the tt run of `tests/test_model_ngspice.py` (up0 to up3) stops once at 2 ns and finishes at 1.7 ns, where it finished at 2 ns with trtol 7 |
+| Gear 1, trtol 12, vntol 10 uV, abstol 100 pA, 2 ns (issue 16, on the extracted netlist with the reducer's merged capacitors) | every row's figure at tt, ss_85 and ff_m40 within a tenth of its margin of the settings before, about 15 % fewer Newton iterations; but 6 of the first 36 runs of two CI runs stopped with "Timestep too small" at a decision and ran again (none of 48 with trtol 7 in issue 11), and the tt run of `tests/test_model_ngspice.py` on the schematic stopped once: not taken |
+| **Gear 1, vntol 10 uV, abstol 100 pA, pivtol 1e-18, 2 ns** (the deck since issue 16) | pivots under ngspice's 1e-13 were refused at -40 C and the matrix ordered again (factoring 40 % of a run at ff_m40); every row's figure at tt, ss_85 and ff_m40 within a tenth of its margin of the settings before (`docs/budget.md`, "Issue 16: bench settings") |
 
 The cause of the stops was not found: a latch, its buffers and the clock gate simulated alone,
 with NOUT falling as in the ramp, finished in 16 of 16 runs with Gear 2. With an ideal resistor
@@ -513,8 +514,49 @@ coupling kept. signoff holds that netlist to the schematic and to Magic's capaci
 cell's `extracted` key). The same search on both, same layout of run `full1`, tt_85: t(1) up
 15.8 ns (Magic) against 15.4 ns (reduced, `full2`'s slightly different layout), t(8) 209.9 ns
 against 209.5 ns, step_hi 1.191 against 1.195, offset -32.4 mV against -32.0 mV. A comparison on
-one layout at tt was started (`signoff sim` on Magic's netlist) and stopped by signoff's 30-minute
-limit: not run to its end.
+one layout at tt was started in issue 11 (`signoff sim` on Magic's netlist) and stopped by
+signoff's 30-minute limit: not run to its end.
+
+**Magic's own netlist against the reduced one, one layout, tt (issue 16).** The layout of commit
+`4f2b252` (equal to that of `2f72bd3` by klayout's LayoutDiff), extracted once by `make build`; Magic's own netlist
+(`build/extracted/cotmatch8.spice`) and the reducer's output from it. Runs, each
+`signoff sim -j 1 -D extracted8=NETLIST --out OUT signoff/cotmatch.toml search --corner tt
+--samples 0` on a scratch copy of the work tree whose search bench had `minutes = 150` (signoff's
+limit for a bench run; the committed configuration keeps the default) and whose locked file had
+the `t8` row left out, so that only the 3.3 V point ran: M0 on Magic's netlist and R0 on the
+reducer's netlist before the capacitor merge, both with the settings before issue 16; M12 on
+Magic's netlist and R12 on the merged netlist, both with trtol 12 (pivtol as before). A first
+run on Magic's netlist took the 3.0 V point first and stopped there once ("Timestep too small",
+after 28 min, then ran again at 1.7 ns); it was stopped and not used. CPU from hosts shared with
+other runs (upper values).
+
+| figure | M0 (Magic) | R0 (reduced) | R0 - M0 | M12 (Magic) | R12 (reduced, merged) | R12 - M12 | a tenth of the margin |
+|---|---|---|---|---|---|---|---|
+| step_lo | 0.96485 | 0.97253 | +0.0077 | 0.96301 | 0.97126 | +0.0083 | 0.036 |
+| step_hi | 1.1909 | 1.1551 | -0.0358 | 1.1899 | 1.1537 | -0.0362 | 0.021 |
+| offset_mv | -33.896 | -32.879 | +1.02 | -33.718 | -32.929 | +0.79 | 1.6 |
+| fg_step_err_pct | 1.0223 | 1.0807 | +0.058 | 1.2254 | 0.9548 | -0.271 | 1.4 |
+| gf_margin_v | 0.56731 | 0.56452 | -0.0028 | 0.5673 | 0.56466 | -0.0026 | 0.057 |
+| false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_vgf_err_pct | -1.8619 | -1.5717 | +0.29 | -1.8311 | -1.4578 | +0.37 | 0.31 |
+| model_t3_err_pct | 5.8306 | 5.674 | -0.157 | 5.7634 | 5.5983 | -0.165 | 0.42 |
+| t(1) up, ns | 14.216 | 14.977 | +0.76 | 14.097 | 14.944 | +0.85 | |
+| t(1) down, ns | 20.302 | 19.927 | -0.375 | 20.22 | 19.848 | -0.372 | |
+| t(8) up, ns | 208.23 | 207.73 | -0.51 | 208.05 | 207.69 | -0.36 | |
+| t(8) down, ns | 208.48 | 207.77 | -0.71 | 208.31 | 207.69 | -0.61 | |
+| mean step up, ns | 27.717 | 27.536 | -0.18 | 27.707 | 27.535 | -0.17 | |
+| CPU s | 1,920 | 233 | | 1,632 | 158 | | |
+
+(A tenth of the margin from Magic's figure.) Two figures move by more than a tenth of their
+margin between Magic's netlist and the reduced one: step_hi, 0.036 lower on the reduced netlist
+(the up order's first ramp, t(1) up 0.8 ns later: the long-idle first ramp of
+`miss:own:mout_precharge`, where MOUT's charge into GF depends on MOUT's wiring, whose couplings
+under 0.3 fF the reducer grounds), and model_vgf, 0.37 % higher with trtol 12 (0.29 % with the settings before, inside a
+tenth; GF's couplings are all kept, the other inputs' small couplings grounded). Both rows keep their margin on either
+netlist (step_hi 1.19 against 1.4; model_vgf -1.9 % against 5 %). The offset moves by 0.8 to
+1.0 mV, the other figures by less than a tenth of their margin. The same figures in the same
+sense as the review's run at tt (offset 0.75 mV, step_hi 0.037, t(1) up 0.85 ns, down 0.38 ns
+apart).
 
 ### Rows, schematic against extracted
 

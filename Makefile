@@ -19,8 +19,9 @@ $(DEPS): pyproject.toml scripts/deps.py
 deps: $(DEPS)
 
 # The detector's netlist for its benches: Magic's resistance extraction (signoff extract), with
-# the supplies made one node each and the couplings under 0.3 fF between signal nets grounded
-# (cotmatchgen/benches/reduce.py; docs/cotmatch8.md, Section 10). signoff checks that it matches
+# the supplies made one node each, the couplings under 0.3 fF between signal nets grounded and
+# the capacitors between the same two nodes merged (cotmatchgen/benches/reduce.py;
+# docs/cotmatch8.md, Section 10). signoff checks that it matches
 # the schematic and holds Magic's capacitance (the cell's `extracted` key).
 EXTRACTED := build/extracted/cotmatch8.reduced.spice
 

@@ -242,6 +242,12 @@ DH = 8 search draws 9.28 pC in the clocked cell, against about 9 pC in the plan 
 
 ## 6. CPU time
 
+Since issue 16 the bench runs with its own settings (Gear of order 2, reltol 2e-3, trtol 10,
+pivtol 1e-18) and without the conventional copy: 45.4 s per corner run and 46.4 s per sample
+(means; the clean-clone CI of commit `d0de47a` on two cores, `docs/budget.md`); 6 of its 43
+clocked runs stopped once and ran again at the next largest step. The table below is of the
+settings and cells before.
+
 CPU seconds of each ngspice run, as the bench printed them. The host had 8 cores, and other
 jobs ran at the same time (load average 4 to 16), so the figures are upper values.
 

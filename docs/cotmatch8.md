@@ -655,6 +655,44 @@ below had run; `cap_spacing` and `ring_deleted` had run too and failed drc and t
 - `gf_short`: lvs fails (gf merged with nout).
 The CI run of the landing runs them all again.
 
+### The rows in this issue's CI run (issue 16)
+
+The clean-clone `.ci/run` of commit `d0de47a` on two cores (`docs/budget.md`, "Issue 16: the
+whole CI, measured"): the reduced netlist with its capacitors merged, the search bench with
+pivtol 1e-18, the charge bench with its own settings. Every row met at every corner and sample;
+faults 6 of 6 caught. Area 1451.87 um2 (`cotmatch8.area_um2`), Magic's wiring 418.09 fF. Worst
+figure of each row (from the run's `report.json` and `spec/values.csv`) against run `full2` of
+the table above, whose layout differs from the landed one in notch fills only (the offset moved
+by about 5 mV between the two layouts, as said above; the issue 11 CI of commit `139332c` read
+-41.79 mV at ff_85):
+
+| row | run `full2` (issue 11) | CI of `d0de47a`, worst (where) | change | limit |
+|---|---|---|---|---|
+| step_lo | 0.9592 | 0.9721 (tt) | +0.0129 | >= 0.6 |
+| step_lo_mc | 0.954 | 0.9641 (tt sample 34) | +0.0101 | >= 0.6 |
+| step_hi | 1.217 | 1.155 (tt) | -0.0616 | <= 1.4 |
+| step_hi_mc | 1.232 | 1.174 (tt sample 39) | -0.0584 | <= 1.4 |
+| offset | -35.56 mV | -41.91 mV (ff_85) | -6.35 | -50 to 50 |
+| offset_mc | -28.71 mV | -34.17 mV (tt sample 27) | -5.46 | -50 to 50 |
+| t8 | 264.5 ns | 264.5 ns (ss_85, 3.0 V) | +0.04 | <= 1000 |
+| fg_step | 1.05 % | 1.312 % (tt_m40) | +0.262 | <= 15 |
+| fg_step_mc | 1.764 % | 1.884 % (tt sample 7) | +0.12 | <= 15 |
+| gf_range | 0.4947 V | 0.4963 V (ss_m40) | +0.0016 | >= 0 |
+| gf_range_mc | 0.5501 V | 0.5522 V (tt sample 9) | +0.0021 | >= 0 |
+| charge | 0.4663 | 0.4590 (tt_85) | -0.0073 | <= 0.6 |
+| charge_mc | 0.4841 | 0.4845 (tt sample 39) | +0.0004 | <= 0.6 |
+| false_match, false_match_mc | 0 | 0 | 0 | <= 0 |
+| model_vgf | -4.048 % | -1.531 % (tt) | +2.52 | -5 to 5 |
+| model_t3 | 6.983 % | 5.664 % (tt) | -1.32 | -10 to 10 |
+
+The step_hi and offset changes are those of the layout after `full2` (the landed layout read
+step_hi 1.15 to 1.16 and offset -33 mV at tt in every run of this issue, with the settings
+before too: `docs/budget.md`, run S0), not of the bench settings, which moved no figure by more
+than a tenth of its margin at tt, ss_85 and ff_m40. The faults of the run: `half_cap_steps`
+caught by `step_lo` (0.5575 at ss_85, all 7 corners outside), `half_cap_fg` by `fg_step`
+(43.62 % at ss_m40, all 7 outside), `clocks_on` by `charge`, `gf_short` by
+lvs, `cap_spacing` by drc, `ring_deleted` by the ring check.
+
 ### Not run, and open
 
 - No grounded shield under GF's crossings (none is needed by the router's keep-away; couplings

@@ -23,8 +23,8 @@ tt search, one thread; docs/cotmatch8.md, Section 10):
 3. Capacitors between the same two nodes (in either order) are written as one capacitor, their
    values summed, under the name of the first of them. This is exact for linear capacitors and
    leaves the circuit as it is; it cuts the elements that ngspice loads at every iteration
-   (on the layout of issue 11: 6,119 capacitors after step 2 into 776, about 17 % less CPU per
-   Newton iteration in the tt search run of issue 16, docs/budget.md).
+   (on the layout of issue 11: 6,119 capacitors after step 2 into 776, 14 to 17 % less CPU per
+   Newton iteration in the tt search runs of issue 16, docs/budget.md).
 
 Every device line and every other resistor (the signal nets keep their wiring resistance) is
 written unchanged; the devices and their nets are Magic's, so the reduced netlist matches the

@@ -511,7 +511,7 @@ netlist (`signoff extract`) by `cotmatchgen/benches/reduce.py`: VDD and VSS one 
 resistors removed; the largest removed path from a piece to its port is printed, about 254 ohm),
 couplings under 0.3 fF between two signal nets split into two capacitors to VSS, GF's every
 coupling kept, and (since issue 16) the capacitors between the same two nodes merged into one
-(6,119 into 776; about 14 % less CPU per Newton iteration, `docs/budget.md`). signoff holds that netlist to the schematic and to Magic's capacitance (the
+(6,119 into 776; 14 to 17 % less CPU per Newton iteration, `docs/budget.md`). signoff holds that netlist to the schematic and to Magic's capacitance (the
 cell's `extracted` key). The same search on both, same layout of run `full1`, tt_85: t(1) up
 15.8 ns (Magic) against 15.4 ns (reduced, `full2`'s slightly different layout), t(8) 209.9 ns
 against 209.5 ns, step_hi 1.191 against 1.195, offset -32.4 mV against -32.0 mV. A comparison on

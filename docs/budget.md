@@ -48,7 +48,14 @@ each fault's own signoff run gets the cores over the number of faults (one core 
 each half-cap fault runs its seven search runs one after another (here 17.5 min from its patch
 to its verdict, on one core each).
 
-**8 cores.** CI8_LINE
+**8 cores.** A clean clone of commit `537af2f` (the same benches and settings as `d0de47a`;
+`signoff/pending`'s text and comments changed), `../shared` beside it, an empty HOME,
+`/usr/bin/time -v bash .ci/run` on all 8 cores with nothing else running: exit 0, the same last
+line (`SIGNOFF OPEN ... open: spec`), faults 6 of 6; **36.3 min of wall time, 189.8 min of
+CPU** (user 11,320 s, system 69 s). The search runs took 151.0 s on the mean for the 40
+samples against 136.8 s on two cores: CPU seconds read higher with 8 runs at once. Its fault
+step (signoff's last) took about 17 of the 36 minutes: the half-cap faults ran their seven
+search runs one after another (19:17:33 to 19:34:22).
 
 **Projection for two cores with step 7** (design review, finding 24). From this run: 186.0
 min of CPU and about 2 min of serial part. The sense bench (47 runs: DH = 0..8 at k = 1 and

@@ -14,7 +14,6 @@ the test fails (a check that can't run is no pass).
 from __future__ import annotations
 
 import os
-import re
 import shutil
 from pathlib import Path
 
@@ -53,8 +52,6 @@ def run_up(tmp: Path, labels: tuple[str, ...],
             f".lib {models}/cornerRES.lib res_typ",
             f".lib {models}/cornerCAP.lib cap_typ",
             ".temp 27", ".param vdd=3.3", ".include cells.spice"]
-    tran = [i for i, ln in enumerate(body) if ln.startswith("tran ")]
-    assert len(tran) == 1, "the search deck has no single tran line"
     osdi = sorted((k / "osdi").glob("*.osdi"))
     assert osdi, "the kit's OSDI models are missing"
     (tmp / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
@@ -63,8 +60,7 @@ def run_up(tmp: Path, labels: tuple[str, ...],
     monkeypatch.setenv("PDK", "ihp-sg13g2")
 
     def write(tmax_ns: float) -> Path:
-        lines = list(body)
-        lines[tran[0]] = re.sub(r" \S+$", f" {tmax_ns:g}n", lines[tran[0]])
+        lines = decks.with_tmax(body, tmax_ns)
         (tmp / "run.sp").write_text("\n".join(head + lines[1:]))
         return tmp / "run.sp"
     t_stop = (phases.LEAD_IN_NS + len(ss) * phases.search_ns()) * NS

@@ -21,6 +21,19 @@ def test_deck_is_the_search_deck_with_includes_and_step():
     assert rest == [ln for ln in base[1:] if not ln.startswith("tran ")]
 
 
+def test_with_tmax_sets_only_the_tran_lines_step_and_needs_one_tran_line():
+    lines = ["title", "option x", "tran 1n 100n 0 2n", ".endc"]
+    assert decks.with_tmax(lines, 0.9) == ["title", "option x", "tran 1n 100n 0 0.9n", ".endc"]
+    assert lines[2] == "tran 1n 100n 0 2n"   # the input is left as it was
+    for bad in (["title", ".endc"], ["tran 1n 1u 0 2n", "tran 1n 2u 0 2n"]):
+        try:
+            decks.with_tmax(bad, 1.0)
+        except ValueError as e:
+            assert "single tran line" in str(e)
+        else:
+            raise AssertionError(f"{bad}: no error")
+
+
 def test_missing_inputs_fail(tmp_path, capsys):
     assert search_run.main(["--dir", str(tmp_path)]) == 1
     assert search_run.main(["--dir", str(tmp_path), "--netlist", str(tmp_path / "no.spice"),

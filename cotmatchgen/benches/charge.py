@@ -36,8 +36,8 @@ terminal is not reached.
 The decks. The searches up0..up(m) of phases.search_list (DH = 0..m, B = 0101...), each at its
 own place in the timing table, with the search bench's lead-in and sources
 (phases.sources), its OUT load (decks.LOAD_FF) and largest step (decks.TMAX_NS), with the
-bench's own simulator settings (OPTIONS below), one thread. Each cell is fed from its own 0 V ammeter on VDDI (VAMM_L) and its
-own supply source (VSUP_L, the VDD pin and the ammeter). By default one ngspice run per cell:
+bench's own simulator settings (OPTIONS below), one thread. Each cell is fed from its own 0 V
+ammeter on VDDI (VAMM_L) and its own supply source (VSUP_L, the VDD pin and the ammeter). By default one ngspice run per cell:
 a mismatch sample must draw the same devices in the clocked cell and its copies, and ngspice
 draws each instance's mismatch when it reads the netlist, so a run with the same seed and the
 same devices in the same order draws the same values, while two cells in one run draw apart.
@@ -102,7 +102,9 @@ NS = 1e-9
 # bench settings": q_ratio within a tenth of its margin at tt, tt_m40, tt_85 and on two
 # samples). A run that stops is run again with the next largest step, as in the search bench
 # (ngrun.simulate_tries).
-OPTIONS = "method=gear maxord=2 reltol=2e-3 trtol=10 vntol=1e-5 abstol=1e-10 pivtol=1e-18"
+OPTIONS = f"method=gear maxord=2 reltol=2e-3 trtol=10 {decks.TOLERANCES}"
+
+
 def saved(label: str) -> tuple[str, ...]:
     lb = label.lower()
     return (f"i(vamm_{lb})", f"i(vsup_{lb})", f"v(vdd_{lb})", f"v(x{lb}.gf)", f"v(x{lb}.nout)",

@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -28,11 +27,7 @@ NS = 1e-9
 
 def run_deck(header: str, netlist: str, m: int, tmax_ns: float) -> str:
     """The search deck with the header and netlist included and the largest step tmax_ns."""
-    body = decks.search_deck(m).split("\n")
-    tran = [i for i, ln in enumerate(body) if ln.startswith("tran ")]
-    if len(tran) != 1:
-        raise ValueError("the search deck has no single tran line")
-    body[tran[0]] = re.sub(r" \S+$", f" {tmax_ns:g}n", body[tran[0]])
+    body = decks.with_tmax(decks.search_deck(m).split("\n"), tmax_ns)
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:])
 
 

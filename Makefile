@@ -93,7 +93,7 @@ pictures: build
 	  klayout -zz -rd gds=build/gds/$$c.gds -rd png=$$p -r cotmatchgen/views/picture.py || exit 1; done
 	klayout -zz -rd gds=build/gds/outstage.gds -rd png=docs/img/outstage.png -rd size=1800x400 \
 	  -r cotmatchgen/views/picture.py
-	klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring.gds \
+	klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring.gds \
 	  -rd png=docs/img/mirror_folded.png -r cotmatchgen/views/picture.py
 	klayout -zz -r cotmatchgen/views/floorplan.py -rd png=docs/img/floorplan_cotmatch8.png
 	$(PYTHON) -m cotmatchgen check rings build/floorplan/floorplan_stack.gds

@@ -1,8 +1,9 @@
 mirror bench, folded: ramp current out of OUT against V(OUT), 0 V to V_INV, reference branch on
 * The detector's PMOS current mirror, 10:1, in two rows with its folded rppd reference resistor
-* (cell mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring: CurrentMirror(ratio=10, ring=True,
-* rows=2, rref=folded_rref())), fed from {vdd}. The same deck as benches/mirror.sp but for the
-* cell it instances.
+* (cell mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring: CurrentMirror(ratio=10, ring=True,
+* rows=2, rref=folded_rref(), reset=True)), fed from {vdd}. The same deck as benches/mirror.sp
+* but for the cell it instances and its reset input RST, held at VDD (the reset switch off, as
+* in the detector's ramp).
 * signoff supplies the models, temperature, parameters, corner and the cell (extracted by
 * default); this deck holds no models and no copy of the cell.
 *
@@ -26,11 +27,13 @@ mirror bench, folded: ramp current out of OUT against V(OUT), 0 V to V_INV, refe
 VDD  VDD  0    {vdd}
 VSS  VSS  0    0
 VRB  RB   VSS  0
+* RST at VDD: the reset switch MDR off, as in the ramp (in the detector RST is the ramp enable)
+VRST RST  0    {vdd}
 
 * The output, forced; its DC value is the start of the sweep.
 VOUT OUT  VSS  dc 0
 
-Xdut VDD OUT REF RB VSS mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring
+Xdut VDD OUT REF RB VSS RST mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring
 
 .control
 * one thread per run (signoff runs one ngspice thread per run)

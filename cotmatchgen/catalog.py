@@ -45,7 +45,7 @@ def listed() -> list[Primitive]:
         MatchedPair("n", 1.0, 0.6, fingers=1, pattern="ABAB", ring=True),
         CurrentMirror(ratio=20, ring=True),
         CurrentMirror(ratio=20, ring=True, rref=default_rref()),
-        CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref()),
+        CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref(), reset=True),
         Detector(m=8),
     ]
 

@@ -549,11 +549,15 @@ class Router:
         the cell's polygons of its terminals are checked for space and notch as the kit's deck
         checks them (Euclidean, klayout.db); each place found is filled with the bounding box
         of the net's boxes that meet there when it is small (at most HULL_AREA) and keeps the
-        space from every other net, else with the box of the place. Three passes at most.
+        wide-line space (SPACE_CELL on Metal2 to Metal4) from every other net, else with the
+        place's box widened to a wire (the same space), else with the place's box (SPACE). Three passes at most.
         Returns the boxes drawn."""
         drawn = 0
         for metal in ("Metal1",) + METALS:
             space = SPACE_M1 if metal == "Metal1" else SPACE
+            # a hull or a widened box may leave a piece wider than a wire (Mn.e: 0.24 um
+            # beside a wide line over a parallel run above 1 um): it keeps SPACE_CELL
+            space_wide = SPACE_M1 if metal == "Metal1" else SPACE_CELL
             check = tech.RULES["M1.b"] if metal == "Metal1" else SPACE
             for name, net in self.nets.items():
                 for _ in range(3):
@@ -598,7 +602,7 @@ class Router:
                             tried.append(fill)
                             if fill is hull and fill.area() > HULL_AREA:
                                 continue
-                            if not self._clear(name, metal, fill, space):
+                            if not self._clear(name, metal, fill, space if fill is e else space_wide):
                                 continue
                             if fill is not e and not self._fills_clean(boxes, fill, check, metal):
                                 continue

@@ -34,6 +34,8 @@ class Plan:
     out_drop: float | None = None  # ns after OUT's rise: OUT falls for 2 ns, then high again
     gf_extra: list[tuple[float, float]] = field(default_factory=list)  # (ns, V) added GF points
     g0_swing: float | None = None  # G0's rise in the bias step (default VDD - v_inv)
+    ramp_start: tuple[float, float, float] = (0.0, VDD, VDD)  # V(MOUT), V(REF), V(RB) before
+                                   # the ramp; in the ramp they move to V_trip, 2.4 V, 0.05 V
 
 
 def _edge(points, t, v_from, v_to):
@@ -52,7 +54,7 @@ def build(plans: dict[str, Plan], m: int = 8, stop_after: int | None = None) -> 
     p = phases.phase_starts()
     ev = phases.edges()
     sig: dict[str, list[tuple[float, float]]] = {k: [] for k in
-        ("gf", "nout", "out", "g0", "dec", "sw1", "sw3", "sw4b", "ck", "vdd")}
+        ("gf", "nout", "out", "g0", "dec", "sw1", "sw3", "sw4b", "ck", "vdd", "mout", "ref", "rb")}
     t_end = phases.LEAD_IN_NS + len(searches) * T
     for name, key in (("SW1", "sw1"), ("SW3", "sw3"), ("SW4B", "sw4b"), ("CK", "ck")):
         pts = [(t, v * VDD) for t, v in phases.waveforms(searches)[name]]
@@ -80,6 +82,10 @@ def build(plans: dict[str, Plan], m: int = 8, stop_after: int | None = None) -> 
         g.append((ph["end"] - 0.01, pl.v_inv))
         g += [(t0 + t, v) for t, v in pl.gf_extra]
         sig["gf"] += sorted(g)
+        # the ramp mirror's nodes: held before the ramp, moved in it, back after the restore
+        for key, held, moved in zip(("mout", "ref", "rb"), pl.ramp_start, (pl.v_trip, 2.4, 0.05)):
+            sig[key] += [(t0, held), (ph["ramp"], held), (ph["ramp"] + 2, moved),
+                         (ph["restore"], moved), (ph["restore"] + 2, held), (ph["end"] - 0.01, held)]
         # G0
         sw = pl.g0_swing if pl.g0_swing is not None else VDD - pl.v_inv
         sig["g0"] += [(t0, pl.v_inv), (ph["bias"] + 1, pl.v_inv), (ph["bias"] + 3, pl.v_inv + sw),
@@ -112,7 +118,7 @@ def build(plans: dict[str, Plan], m: int = 8, stop_after: int | None = None) -> 
         sig["out"] += sorted(out)
     names = {"gf": "v(xdut.gf)", "nout": "v(xdut.nout)", "out": "v(out)", "g0": "v(xdut.g0)",
              "dec": "v(xdut.dec)", "sw1": "v(sw1)", "sw3": "v(sw3)", "sw4b": "v(sw4b)", "ck": "v(ck)",
-             "vdd": "v(vdd)"}
+             "vdd": "v(vdd)", "mout": "v(xdut.mout)", "ref": "v(xdut.ref)", "rb": "v(xdut.rb)"}
     grid = sorted({round(t, 6) for pts in sig.values() for t, _ in pts} | {0.0, t_end})
     grid = [t for t in grid if 0 <= t <= t_end]
     values = {}

@@ -48,7 +48,7 @@ def test_plan_reads_the_built_parts(out, pl):
         b = dp.gds_bbox(out, cell)
         assert (by_cell[cell].w, by_cell[cell].h) == (b.width(), b.height())
     # the detector's mirror is the folded one, and it is listed
-    assert dp.mirror_cell(DET) == "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"
+    assert dp.mirror_cell(DET) == "mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring"
 
 
 def test_bounding_box_arithmetic(pl):
@@ -72,6 +72,8 @@ def test_every_instance_placed_once(pl):
     expect = sorted(n[1:] for k, v in insts.items() if k not in blocks for n in v)
     gates = [p.label for p in pl.placed if p.kind == "gate"]
     singles = [p.label for p in pl.placed if p.kind == "single"]
+    # a column's second instance sits in its column's other half (COLUMNS)
+    gates += [dp.COLUMNS[g] for g in gates if g in dp.COLUMNS]
     assert sorted(gates + singles) == expect
     assert len(expect) == len(set(expect))
     assert [p.kind for p in pl.placed].count("mirror") == 1

@@ -45,6 +45,10 @@ def test_pair_abab_odd_fingers_accepted():
     (dict(rows=2), "ring: False with rows = 2"),
     (dict(rows=2, ring=True, ratio=3), "ratio: 3 is below the bound 4"),
     (dict(rows=2, ring=True, rref=Rppd(0.5, 10.0, 2, ring=True)), "rref: bends 2 is even"),
+    (dict(reset=True), "reset: True with rows = 1"),
+    (dict(reset=1, rows=2, ring=True), "reset: 1 is not True or False"),
+    # 8:1 in two rows: strip A's right dummy stands on a VDD column, not on REF
+    (dict(reset=True, rows=2, ring=True, ratio=8), "reset: strip A's right dummy"),
 ])
 def test_mirror_bounds(kwargs, word):
     with pytest.raises(ValueError, match=word):
@@ -246,14 +250,18 @@ def test_folded_rref_keeps_the_value():
 
 # The detector's mirror (issue 10): 10:1 in two rows with the folded rppd, about twice the
 # ramp current of the 20:1 mirror out of the same reference.
-TEN = CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref())
+TEN = CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref(), reset=True)
 
 
 def test_detector_mirror_is_the_folded_ten_to_one():
     from cotmatchgen.cells.detector import Detector
     assert Detector().mirror == TEN
-    assert TEN.name == "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"
+    assert TEN.name == "mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring"
+    assert TEN.ports == ["VDD", "OUT", "REF", "RB", "VSS", "RST"]
     s = TEN.spice()
+    # the reset switch: strip A's right dummy from REF to VDD, its gate on RST
+    assert "XMDR REF RST VDD VDD sg13_hv_pmos w=1u l=1u ng=1" in s
+    assert "XMDRB REF VDD VDD VDD sg13_hv_pmos w=1u l=1u ng=1" in s
     assert "XMREF REF REF VDD VDD sg13_hv_pmos w=10u l=1u ng=10" in s
     assert "XMOUT OUT REF VDD VDD sg13_hv_pmos w=1u l=1u ng=1" in s
     assert "XRREF REF RB VSS rppd w=0.5u l=6.75u b=29" in s
@@ -286,3 +294,18 @@ def test_ten_to_one_strips_and_gates():
     # the folded rppd's ring sets the width: 22.40 um x 19.26 um (431.42 um2)
     bb = cell.bbox()
     assert (bb.left, bb.bottom, bb.width(), bb.height()) == (0, 0, 22400, 19260)
+
+
+def test_reset_keeps_the_strips_and_frees_one_dummy_gate():
+    """The reset form draws the same devices in the same box; strip A's right dummy gate has
+    its own Metal2 pad (the port RST), away from the dummies' line that stays on VDD."""
+    plain = CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref())
+    body = lambda m: [ln for ln in m.spice().split("\n") if ln.startswith("X")]  # noqa: E731
+    assert [ln.replace("XMDR REF VDD", "XMDR REF RST") for ln in body(plain)] == body(TEN)
+    lp, cp = built(plain)   # each layout owns its cell: keep both alive
+    lr, cr = built(TEN)
+    assert cp.bbox() == cr.bbox()
+    assert [x.center().x for x in gates(cp)] == [x.center().x for x in gates(cr)]
+    rst = [t for t in TEN.terms() if t.net == "RST"]
+    assert len(rst) == 1 and rst[0].metal == "Metal2"
+    assert not [t for t in plain.terms() if t.net == "RST"]

@@ -25,7 +25,7 @@ PMOS = "hvpmos_w2_l0p5_f1_ring"
 RPPD = "rppd_w0p5_l10_b0_ring"
 RPPDS = [RPPD, "rppd_w0p5_l20_b1_ring", "mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring",
          # issue 10: the folded forms (bends >= 2)
-         "rppd_w0p5_l10_b2_ring", "mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring"]
+         "rppd_w0p5_l10_b2_ring", "mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring"]
 # issue 11: the detector laid out whole (cotmatch8) holds one more rppd body, its mirror's
 RPPD_BODIES = len(RPPDS) + 1
 BODY_AT = r"rppd body at \(\d+\.\d{3}, \d+\.\d{3}\) um \(\d+\.\d{3} x \d+\.\d{3} um\)"

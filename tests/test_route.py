@@ -5,7 +5,8 @@ and two cuts of one net lie two grid steps apart; a Metal4 keep-out is kept. A n
 another net's shape is blocked at 205 nm and free at 210 nm, next to the cell's own shapes
 blocked at 235 nm and free at 240 nm, next to a keep-out blocked at 5 nm of overlap and free
 at a touch. The notch filler closes a 45 nm gap and a 205 nm gap of one net, leaves a 210 nm
-gap alone and draws the hull up to 1.5 um2 exactly. A boxed-in terminal, a terminal on a metal
+gap alone and draws the hull up to 1.5 um2 exactly, and only where it keeps 240 nm (Mn.e) from
+another net. A boxed-in terminal, a terminal on a metal
 the router does not reach or outside its area, a polygon under two nets' terminals, a net
 without terminal or added twice, a route order that leaves out a net and a keep-out on an
 unknown metal each fail."""
@@ -488,3 +489,31 @@ def test_corner_gap_with_a_large_hull_is_filled_cleanly():
     assert n >= 1
     assert reg.space_check(SPACE).is_empty() and reg.notch_check(SPACE).is_empty()
     assert reg.width_check(WIDTH).is_empty(), [str(e) for e in reg.width_check(WIDTH).each()]
+
+
+@pytest.mark.parametrize("gap_b,hull_drawn", [(235, False), (240, True)])
+def test_hull_keeps_the_wide_line_space_from_other_nets(gap_b, hull_drawn):
+    """A wire of net A with its pad 45 nm beside it: the hull of the two would be a piece
+    535 nm wide over 2 um, beside net B's wire. The kit's Mn.e asks 240 nm there (a line wider
+    than 0.195 um over a parallel run above 1 um): the hull is drawn with B 240 nm away, not
+    with B 235 nm away, where the gap's own box (widened to a wire) fills the notch instead
+    (issue 17: the detector's M3.e error at a hull beside another net)."""
+    ly, cell = new_cell()
+    r = Router(cell, AREA_BOX)
+    r.add_net("A", [draw.Term("A", "Metal2", kdb.Box(-2000, -3000, -1000, -2000))])
+    r.add_net("B", [draw.Term("B", "Metal2", kdb.Box(9000, 4000, 10000, 5000))])
+    wire, pad_ = kdb.Box(0, 0, 200, 2000), kdb.Box(245, 0, 535, 290)
+    hull = wire + pad_
+    r._draw("A", "Metal3", wire)
+    r._draw("A", "Metal3", pad_)
+    b = kdb.Box(535 + gap_b, 0, 735 + gap_b, 2000)
+    r._draw("B", "Metal3", b)
+    assert r.fill_notches() >= 1
+    drawn = [bx for m, bx in r.drawn["A"] if m == "Metal3"]
+    assert (hull in drawn) is hull_drawn
+    reg = drawn_region(r, "A", "Metal3")
+    assert clean(reg)
+    if not hull_drawn:
+        # the filling stays within 0.5 um of the pad: above it, beside B, A is its 200 nm wire
+        # alone, so no part of A wider than a wire runs beside B over 1 um
+        assert (reg & kdb.Region(kdb.Box(0, 500, 2000, 2000))).bbox().width() == 200

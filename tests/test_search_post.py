@@ -261,3 +261,95 @@ def test_offset_fit_printed_on_a_clean_run():
     f = figures(build(plans_linear()), CAPS, VDD, M)
     assert math.isfinite(f["offset_fit_up_mv"]) and math.isfinite(f["offset_fit_down_mv"])
     assert f["latch_delay_up1_ns"] >= 0
+
+
+# ---- every ramp from the same state (issue 17) ---------------------------------------------
+
+def test_first_ramp_error_by_hand():
+    # t(DH) = 20 + 25 DH for DH 2..8; t(1) 5 ns early is -0.2 of a step, 5 ns late +0.2
+    ds = [20.0 + 25.0 * k for k in range(1, 9)]
+    assert search.first_ramp_error(ds) == pytest.approx(0.0, abs=1e-12)
+    assert search.first_ramp_error([ds[0] - 5.0] + ds[1:]) == pytest.approx(-0.2)
+    assert search.first_ramp_error([ds[0] + 5.0] + ds[1:]) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("ds", [
+    [45.0, 70.0],                                 # no line through t(2)..t(m) of two points
+    [45.0, 70.0, math.nan, 120.0],                # a failed delay
+    [45.0, 120.0, 95.0, 70.0],                    # falling delays: no positive step
+])
+def test_first_ramp_error_refuses_bad_inputs(ds):
+    with pytest.raises(ValueError, match="first ramp"):
+        search.first_ramp_error(ds)
+
+
+def test_line_fit_refuses_one_x():
+    with pytest.raises(ValueError, match="line fit"):
+        search.line_fit([2.0, 2.0], [1.0, 3.0])
+
+
+def test_first_ramp_figures_in_a_run():
+    # the clean run: every ramp on the line; up1 4 ns early: -4 / 25 = -0.16 step of the line
+    # through t(2)..t(8), and -4 / ((220 - 41) / 7) = -0.156 of the up order's mean step
+    # against the other DH = 1 searches (45 ns each)
+    f = figures(build(plans_linear()), CAPS, VDD, M)
+    assert f["first_ramp_err_steps"] == pytest.approx(0.0, abs=1e-6)
+    assert f["first_ramp_vs_dh1_steps"] == pytest.approx(0.0, abs=1e-6)
+    early = plans_linear(up1=Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=41.0))
+    f = figures(build(early), CAPS, VDD, M)
+    assert f["first_ramp_err_steps"] == pytest.approx(-0.16, abs=1e-6)
+    assert f["first_ramp_vs_dh1_steps"] == pytest.approx(-4.0 / ((220.0 - 41.0) / 7), abs=1e-6)
+
+
+def test_ramp_start_levels_and_spreads():
+    # MOUT 0 V and REF, RB at VDD before every ramp but bit5's (MOUT 2.78 V, REF 3.2 V, RB
+    # 3.1 V): the spreads are 2780, 100 and 200 mV; a DH = 0 search's levels do not count
+    odd = Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=45.0, ramp_start=(2.78, 3.2, 3.1))
+    dh0 = Plan(v_open=1.57, v_settled=1.571, delay=None, ramp_start=(1.0, 1.0, 1.0))
+    f = figures(build(plans_linear(bit5=odd, up0=dh0)), CAPS, VDD, M)
+    assert f["mout_start_bit5_v"] == pytest.approx(2.78)
+    assert f["ref_start_up1_v"] == pytest.approx(VDD)
+    assert f["mout_start_up0_v"] == pytest.approx(1.0)
+    assert f["mout_start_spread_mv"] == pytest.approx(2780.0)
+    assert f["ref_start_spread_mv"] == pytest.approx(100.0)
+    assert f["rb_start_spread_mv"] == pytest.approx(200.0)
+    f = figures(build(plans_linear()), CAPS, VDD, M)
+    assert f["mout_start_spread_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ramp_start_needs_the_mirror_nodes():
+    tr = build(plans_linear())
+    del tr.values["v(xdut.mout)"]
+    with pytest.raises((KeyError, ValueError)):
+        figures(tr, CAPS, VDD, M)
+
+
+# ---- the offset's parts (issue 17) -----------------------------------------------------------
+
+def test_offset_parts_add_up_and_read_each_step_by_hand():
+    # up1: SW1's fall moves GF by -6 mV (held through the hold), the clock's fall by +2 mV;
+    # the synthetic bias step lands 1.57 V from 1.50 V + the two steps, so its part is
+    # 1.57 - 1.496 - 16 / 400 x 1.8 = +2.0 mV; compare: 1.57 - 0.132 - 1.57 + 0.132 = 0;
+    # clock on: +1 mV; read: 1.50 - 1.515 = -15 mV; sum -16 mV = the offset
+    h = phases.phase_starts()["hold"]
+    pl = Plan(v_open=1.57 - STEP, v_settled=1.571 - STEP, delay=45.0,
+              gf_extra=[(h + 1.5, 1.494), (h + phases.HOLD_CK_NS, 1.494),
+                        (h + phases.HOLD_CK_NS + 1.5, 1.496), (h + 10.0, 1.496)])
+    f = figures(build(plans_linear(up1=pl)), CAPS, VDD, M)
+    assert f["offset_sw1_up1_mv"] == pytest.approx(-6.0, abs=1e-6)
+    assert f["offset_ckoff_up1_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert f["offset_bias_up1_mv"] == pytest.approx(1570 - 1496 - 16 / 400 * 1800, abs=1e-6)
+    assert f["offset_compare_up1_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert f["offset_ckon_up1_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert f["offset_read_up1_mv"] == pytest.approx(-15.0, abs=1e-6)
+    parts = sum(f[f"offset_{p}_up1_mv"] for p in ("sw1", "ckoff", "bias", "compare", "ckon", "read"))
+    assert parts == pytest.approx(f["offset_up1_mv"], abs=1e-6)
+
+
+def test_offset_parts_refuse_a_search_without_a_trip():
+    r = search.SearchRead("up0", 0, 1.57, 1.571, 3.0, 1.5, 1.8, None, False, None, None)
+    with pytest.raises(ValueError, match="offset parts"):
+        search.offset_parts(r, CAPS, 1, VDD)
+    r1 = search.SearchRead("up1", 1, 1.438, 1.439, 3.0, 1.5, 1.8, 45e-9, False, 1.515, 1.0)
+    with pytest.raises(ValueError, match="no reading"):
+        search.offset_parts(r1, CAPS, 1, VDD)

@@ -55,7 +55,7 @@ def with_tmax(lines: list[str], tmax_ns: float) -> list[str]:
 
 # what the post-processor reads, in this order after time
 SAVED = ("v(xdut.gf)", "v(xdut.nout)", "v(out)", "v(xdut.g0)", "v(xdut.dec)", "v(sw1)", "v(sw3)",
-         "v(sw4b)", "v(ck)", "v(vdd)")
+         "v(sw4b)", "v(ck)", "v(vdd)", "v(xdut.mout)", "v(xdut.ref)", "v(xdut.rb)")
 RAW = "search.raw"
 LOAD_FF = 10.0   # the bench's load on OUT: the next stage's input, an ideal capacitor
 

@@ -36,10 +36,27 @@ cotmatchgen/model/phases.py's):
   before the ramp starts for DH >= 1; not above VDD/2 by the end of compare for DH = 0; above
   VDD/2 in phases 0 to 3, or in phase 6 from OUT_COUNT_AFTER_SW1_NS after SW1 starts rising;
   or falling through VDD/2 after its rise and before SW4B rises.
+- offset parts, for the DH = 1 search of each order (offset_PART_up1_mv and
+  offset_PART_down1_mv), in mV; they add up to that search's offset (issue 17):
+  sw1 = V(GF) as CK starts to fall in the hold (SW1 off, clock still on) - V_INV;
+  ckoff = V(GF) at the end of the hold (clock off) - the reading before;
+  bias = V(GF) at the end of the bias step - V(GF) at the end of the hold - C0 / C_TOT x dV(G0);
+  compare = V(GF) in compare, clock off (the fg_step reading) - V(GF) at the end of the bias
+  step + C_i / C_TOT x VDD; ckon = V(GF) in compare, clock on (the offset's reading) - V(GF)
+  in compare, clock off; read = V_INV - V_trip.
 - offset_fit_up_mv, offset_fit_down_mv: the offset again, from the intercept of the line
   fitted to t(1)..t(m) of each order (offset_fit below; a second reading, printed, not judged),
   and latch_delay_up1_ns, latch_delay_down1_ns: the time from the trip (V_trip's instant) to
   OUT's rise in the DH = 1 search, which the intercept reading includes.
+- mout_start_LABEL_v, ref_start_LABEL_v, rb_start_LABEL_v: V(MOUT), V(REF) and V(RB) (the ramp
+  mirror's output, gate and rppd foot) at each search's ramp start (the start of SW4B's fall),
+  and mout_start_spread_mv, ref_start_spread_mv, rb_start_spread_mv: the greatest minus the
+  least of each over the searches of DH >= 1 (issue 17: every ramp starts from the same state).
+- first_ramp_err_steps: the up order's t(1), the first ramp after the operating point (the
+  long-idle case), against the line fitted (least squares) to t(2)..t(m) of the same order, in
+  steps of that line (negative: early); first_ramp_vs_dh1_steps: t(1) of the up order against
+  the mean of the other DH = 1 searches on the same word (bit2..bitm, each after a search), in
+  steps of the up order's mean step.
 - model_vgf_err_pct, model_t3_err_pct: the phase model (Model in phases.py) with C and C_TOT
   from the netlist, V_INV read at the end of the up search of DH = 0's auto-zero and the ramp
   current of the mirror's own formula (CurrentMirror.i_out at VDD), against the run at DH = 3
@@ -104,6 +121,10 @@ class SearchRead:
     v_trip: float | None
     v_set: float | None
     t_trip: float | None = None  # NOUT's fall through the set level, from SW4B's fall (s)
+    ramp_start: tuple[float, float, float] | None = None  # V(MOUT), V(REF), V(RB) at the ramp's start
+    v_sw1_off: float | None = None   # V(GF) as CK starts to fall in the hold (SW1 off, clock on)
+    v_hold_end: float | None = None  # V(GF) at the end of the hold (clock off)
+    v_bias_end: float | None = None  # V(GF) at the end of the bias step
 
 
 def _starts(tr: Trace, searches: list[phases.Search]) -> list[float]:
@@ -139,6 +160,10 @@ def read_search(tr: Trace, s: phases.Search, t0: float, vdd: float) -> SearchRea
     v_settled = tr.at("v(xdut.gf)", ph["compare"] + phases.READ_COMPARE_SETTLED_NS * NS)
     nout_settled = tr.at("v(xdut.nout)", ph["compare"] + phases.READ_COMPARE_SETTLED_NS * NS)
     dv_g0 = tr.at("v(xdut.g0)", ph["compare"]) - tr.at("v(xdut.g0)", ph["bias"])
+    ramp_start = tuple(tr.at(f"v(xdut.{n})", ph["ramp"]) for n in ("mout", "ref", "rb"))
+    v_sw1_off = tr.at("v(xdut.gf)", ph["hold"] + phases.HOLD_CK_NS * NS)
+    v_hold_end = tr.at("v(xdut.gf)", ph["bias"])
+    v_bias_end = tr.at("v(xdut.gf)", ph["compare"])
     ups = tr.crossings("v(out)", half, t0, ph["end"], True)
     downs = tr.crossings("v(out)", half, t0, ph["end"], False)
     rise = ups[0] if ups else None
@@ -170,7 +195,8 @@ def read_search(tr: Trace, s: phases.Search, t0: float, vdd: float) -> SearchRea
         t_set = (tr.crossings("v(xdut.nout)", v_set, t_ramp, t_dec, False) or [t_dec])[0]
         v_trip = tr.at("v(xdut.gf)", t_set)
     return SearchRead(s.label, s.dh, v_open, v_settled, nout_settled, v_inv, dv_g0, t_out,
-                      flag, v_trip, v_set, None if t_out is None else t_set - t_ramp)
+                      flag, v_trip, v_set, None if t_out is None else t_set - t_ramp, ramp_start,
+                      v_sw1_off, v_hold_end, v_bias_end)
 
 
 def step_ratios(delays: list[float]) -> tuple[float, float]:
@@ -197,13 +223,52 @@ def offset_fit(delays_ns: list[float], step_v: float, bias_v: float) -> float:
         raise ValueError(f"offset fit: needs t(1)..t(m) as numbers, got {delays_ns}")
     if not (math.isfinite(step_v) and step_v > 0 and math.isfinite(bias_v)):
         raise ValueError(f"offset fit: step {step_v} V or bias {bias_v} V is not usable")
-    xs = list(range(1, n + 1))
-    mx, my = sum(xs) / n, sum(delays_ns) / n
-    b = sum((x - mx) * (y - my) for x, y in zip(xs, delays_ns)) / sum((x - mx) ** 2 for x in xs)
+    a, b = line_fit(list(range(1, n + 1)), delays_ns)
     if not b > 0:
         raise ValueError(f"offset fit: the fitted step {b} ns is not positive")
-    a = my - b * mx
     return -a * step_v / b - bias_v
+
+
+def line_fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
+    """(a, b) of the least-squares line y = a + b x; needs two distinct x and finite values."""
+    if len(xs) != len(ys) or len(xs) < 2 or any(not math.isfinite(v) for v in [*xs, *ys]):
+        raise ValueError(f"line fit: needs two or more finite points, got {list(zip(xs, ys))}")
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if not sxx > 0:
+        raise ValueError("line fit: the points share one x")
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return my - b * mx, b
+
+
+def first_ramp_error(delays_ns: list[float]) -> float:
+    """t(1) of t(1)..t(m) against the line fitted to t(2)..t(m), in steps of that line
+    (negative: t(1) early)."""
+    if len(delays_ns) < 3 or any(not math.isfinite(d) for d in delays_ns):
+        raise ValueError(f"first ramp: needs t(1)..t(m) as numbers for m >= 3, got {delays_ns}")
+    a, b = line_fit(list(range(2, len(delays_ns) + 1)), delays_ns[1:])
+    if not b > 0:
+        raise ValueError(f"first ramp: the fitted step {b} ns is not positive")
+    return (delays_ns[0] - (a + b)) / b
+
+
+def offset_parts(r: SearchRead, caps: Caps, bit: int, vdd: float) -> dict[str, float]:
+    """The offset of the DH = 1 search `r` (bit `bit` toggled) in its parts, V, by the
+    reading points of the search (docstring, offset parts); they add up to the offset."""
+    if r.dh != 1 or r.v_trip is None:
+        raise ValueError(f"offset parts: {r.label} is not a DH = 1 search with a trip point")
+    vals = (r.v_sw1_off, r.v_hold_end, r.v_bias_end)
+    if any(v is None or not math.isfinite(v) for v in vals):
+        raise ValueError(f"offset parts: {r.label} has no reading at the hold or bias step")
+    c0 = caps.inputs["G0"] / caps.c_tot_ff
+    ci = caps.inputs[f"G{bit}"] / caps.c_tot_ff
+    return {"sw1": r.v_sw1_off - r.v_inv,
+            "ckoff": r.v_hold_end - r.v_sw1_off,
+            "bias": r.v_bias_end - r.v_hold_end - c0 * r.dv_g0,
+            "compare": r.v_open - r.v_bias_end + ci * vdd,
+            "ckon": r.v_settled - r.v_open,
+            "read": r.v_inv - r.v_trip}
 
 
 def worst_signed(values: list[float]) -> float:
@@ -278,6 +343,8 @@ def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = 
         off = (r.v_settled + caps.inputs[f"G{bit}"] / caps.c_tot_ff * vdd - r.v_trip
                - caps.inputs["G0"] / caps.c_tot_ff * r.dv_g0)
         out[f"offset_{lab}_mv"] = 1000 * off
+        for part, v in offset_parts(r, caps, bit, vdd).items():
+            out[f"offset_{part}_{lab}_mv"] = 1000 * v
         out[f"v_trip_{lab}"] = r.v_trip
         out[f"v_set_{lab}"] = r.v_set if r.v_set is not None else math.nan
         out[f"nout_settled_{lab}"] = r.nout_settled
@@ -295,6 +362,25 @@ def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = 
         bias = caps.inputs["G0"] / caps.c_tot_ff * r1.dv_g0
         out[f"offset_fit_{order}_mv"] = 1000 * offset_fit(ds, step, bias)
         out[f"latch_delay_{order}1_ns"] = (r1.t_out - r1.t_trip) / NS
+    # every ramp from the same state: the ramp path's nodes at each ramp's start
+    for r in reads.values():
+        for name, v in zip(("mout", "ref", "rb"), r.ramp_start):
+            out[f"{name}_start_{r.label}_v"] = v
+    for k, name in enumerate(("mout", "ref", "rb")):
+        vs = [r.ramp_start[k] for r in reads.values() if r.dh >= 1]
+        out[f"{name}_start_spread_mv"] = 1000 * (max(vs) - min(vs))
+    # the first ramp after the operating point (up1) against the later ramps
+    ups = [out[f"t_up{k}_ns"] for k in range(1, m + 1)]
+    dh1 = [reads[f"bit{i}"].t_out for i in range(2, m + 1)]
+    if any(math.isnan(d) for d in ups) or any(d is None for d in dh1):
+        out["first_ramp_err_steps"] = out["first_ramp_vs_dh1_steps"] = math.nan
+    else:
+        try:
+            out["first_ramp_err_steps"] = first_ramp_error(ups)
+        except ValueError:        # no rising line through t(2)..t(m): no figure
+            out["first_ramp_err_steps"] = math.nan
+        mean_dh1 = sum(dh1) / len(dh1) / NS
+        out["first_ramp_vs_dh1_steps"] = (ups[0] - mean_dh1) / out["step_mean_up_ns"]
     out["v_inv"] = reads["up0"].v_inv
     out["dv_g0"] = reads["up1"].dv_g0
     # floating-gate range over the whole run from the first search

@@ -6,7 +6,7 @@ Section 2.
 Ports (order fixed): VDD VSS VDDI A1..Am B1..Bm SW1 SW2B SW3 SW4B CK CKB OUT.
 Inner nets that the benches probe: GF (floating gate), NOUT (the inverter's output), G0 (C0's
 bottom plate), CKG and CKBG (the gates of MNCK and MPCKb), DEC (the output stage), Q (the
-latch), RAMP (ramp enable).
+latch), RAMP (ramp enable), MOUT, REF and RB (the ramp mirror's output, gate and rppd foot).
 
 Blocks:
 - XOR array: gate i drives G_i, the bottom plate of C_i, to VDD while SW3 is low and to
@@ -21,6 +21,13 @@ Blocks:
 - Ramp: the 10:1 rppd-biased PMOS mirror (the `mirror` field); MPSW4b joins its
   output to GF and MNREF closes its reference branch, both while RAMP = NOT (SW4B + QD) is high:
   the ramp current and the reference run in the ramp only and stop at the decision.
+  Between ramps every node of the ramp path is held at a fixed level with no current (issue
+  17; architecture, Section 2, the mirror's output node between ramps): the mirror's dummy MDR
+  holds REF at VDD while RAMP is low (the rppd then carries no current, so RB sits at VDD
+  too) and MNRST holds the mirror's output MOUT at VSS while SW4B is high. MNRST turns off
+  as SW4B falls, two gate delays before MPSW4b turns on (break before make). Every ramp then
+  starts from MOUT = 0 V and REF = VDD, whatever the idle time before it: MOUT's charge to
+  the trip, C(MOUT) x V_trip, is the same in every search and adds a constant to t(DH).
 - CNCI: the clocked neuron inverter with its reset switch SW1 (cell cnci). Its clock devices'
   gates are CKG = NOT (CKB + QD) (MNCK) and CKBG = NOT (CK . QN) (MPCKb): on while the clock
   is, off from the decision until SW1 clears the latch. QN falls one gate before QD rises, so
@@ -67,11 +74,13 @@ class Detector(Primitive):
     cnci: Cnci = field(default_factory=Cnci)
     xor: Gate = field(default_factory=lambda: Gate("xorsw", wn=0.5, ln=0.6, wp=0.5, lp=0.5))
     mirror: CurrentMirror = field(default_factory=lambda: CurrentMirror(ratio=10, ring=True, rows=2,
-                                                                       rref=folded_rref()))
+                                                                       rref=folded_rref(),
+                                                                       reset=True))
     g0_switch: MosSwitch = field(default_factory=lambda: MosSwitch("tg", 1.0, 0.6, dummy=True))
     g0_pullup: HvMos = field(default_factory=lambda: HvMos("p", 1.0, 0.5))
     ramp_switch: HvMos = field(default_factory=lambda: HvMos("p", 1.0, 0.5))
     ref_switch: HvMos = field(default_factory=lambda: HvMos("n", 2.0, 0.6))
+    mout_reset: HvMos = field(default_factory=lambda: HvMos("n", 0.5, 0.6))
     logic: Gate = LOGIC           # the defaults of these three: cells/sizes.py
     dec: Gate = DEC
     delay: Gate = DELAY
@@ -92,11 +101,15 @@ class Detector(Primitive):
         if self.g0_switch.kind != "tg":
             raise ValueError(f"g0_switch: {self.g0_switch.kind!r} is not a transmission gate")
         for label, dev, kind in (("g0_pullup", self.g0_pullup, "p"), ("ramp_switch", self.ramp_switch, "p"),
-                                 ("ref_switch", self.ref_switch, "n")):
+                                 ("ref_switch", self.ref_switch, "n"),
+                                 ("mout_reset", self.mout_reset, "n")):
             if dev.kind != kind or dev.ring:
                 raise ValueError(f"{label}: must be a {kind}MOS without a ring, got {dev}")
         if self.mirror.rref is None:
             raise ValueError("mirror: needs its rppd reference (rref); the bias is made inside")
+        if not self.mirror.reset:
+            raise ValueError("mirror: needs its reset switch (reset=True): REF is held at VDD "
+                             "between ramps")
 
     @property
     def name(self) -> str:  # type: ignore[override]
@@ -140,10 +153,12 @@ class Detector(Primitive):
             f"XINVSW2D SW2 SW2BD VDD VSS {inv}",
             f"XSWG0 GF G0 SW2B SW2 VDD VSS {self.g0_switch.name}",
             self.g0_pullup.device_line("MPG0", "G0", "SW2BD", "VDD", "VDD"),
-            "* ramp: the mirror into GF and its reference branch, while RAMP is high",
-            f"XMIR VDD MOUT REF RB VSS {self.mirror.name}",
+            "* ramp: the mirror into GF and its reference branch, while RAMP is high; between",
+            "* ramps REF is held at VDD (the mirror's RST on RAMP) and MOUT at VSS (MNRST on SW4B)",
+            f"XMIR VDD MOUT REF RB VSS RAMP {self.mirror.name}",
             self.ramp_switch.device_line("MPSW4b", "GF", "RAMPB", "MOUT", "VDD"),
             self.ref_switch.device_line("MNREF", "RB", "RAMP", "VSS", "VSS"),
+            self.mout_reset.device_line("MNRST", "MOUT", "SW4B", "VSS", "VSS"),
             f"XNORRAMP SW4B QD RAMP VDD VSS {nor2}",
             f"XINVRAMP RAMP RAMPB VDD VSS {inv}",
             "* clock gate: MNCK and MPCKb off from the decision until SW1; MPCKb first (CKBG from",

@@ -9,8 +9,8 @@ Placement (nm; the floorplan's, with two changes named below):
   own rings) and above the CNCI the reference switch MNREF and the G0 pull-up MPG0, each in its
   own rings (HvMos(..., ring=True));
 - top band, CHANNEL above: the stack of ring-less gates in shared rings (views/stack.py), rows
-  ROWS bottom first. Changed from the floorplan: the ramp switch MPSW4b stands at the right
-  end of row 1 and the bias-step switch SWG0 at the right end of row 3, both out from under the
+  ROWS bottom first. Changed from the floorplan: the ramp switch MPSW4b (with MOUT's reset
+  MNRST under it in the NMOS half of its column, issue 17) stands at the right end of row 1 and the bias-step switch SWG0 at the right end of row 3, both out from under the
   array, so that the floating gate GF reaches them from its strap beside the array;
 - the capacitor array over the mirror and row 1, mirrored in y so that its inputs C0..C8 face
   the stack.
@@ -35,7 +35,7 @@ from .. import draw, tech
 from ..route import Router
 from ..views import stack as st
 # the plan's spaces and single devices (docs/floorplan.md), not written again here
-from .detector_plan import CHANNEL, NW_SPACE, OWN_RING, own_ring_devices, swtg_parts
+from .detector_plan import CHANNEL, COLUMNS, NW_SPACE, OWN_RING, own_ring_devices, swtg_parts
 
 ROWS: tuple[tuple[str, ...], ...] = (
     ("XOR1", "XOR2", "XOR3", "MPSW4b"),
@@ -48,7 +48,8 @@ TV1 = 420              # TopVia1 (TV1.a)
 TV1_M5 = 100           # Metal5 enclosure of TopVia1 (TV1.c)
 TV1_TM1 = 420          # TopMetal1 enclosure of TopVia1 (TV1.d)
 GF_DROP_DX = 1000      # the GF stack's Metal5 pad this far right of the array's Metal5
-LABELLED = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG")   # inner nets the benches probe or find
+# inner nets the benches probe or find
+LABELLED = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG", "MOUT", "REF", "RB")
 
 
 def _ports(line: str, ports: list[str]) -> tuple[str, dict[str, str]]:
@@ -129,14 +130,17 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
         it = st.gate_item(name[1:], g, ly)
         items[name[1:]] = it
         item_terms[name[1:]] = [(it.prim, kdb.Trans())]
-    it = st.device_item("MPSW4b", det.ramp_switch, ly, 90)
-    items["MPSW4b"] = it
-    item_terms["MPSW4b"] = [(det.ramp_switch, kdb.Trans(1, False, 0, 0))]
+    # the ramp switch MPSW4b (turned) over MOUT's reset MNRST, one column of row 1
+    pi = st.device_item("MPSW4b", det.ramp_switch, ly, 90)
+    ni = st.device_item("MNRST", det.mout_reset, ly)
+    items["MPSW4b"] = st.column_item("MPSW4b", ni, pi, ly)
+    item_terms["MPSW4b"] = [(det.ramp_switch, kdb.Trans(-pi.x0, -pi.y_rt) * kdb.Trans(1, False, 0, 0)),
+                            (det.mout_reset, kdb.Trans(-ni.x0, -ni.y_rt), "XMNRST")]
     n, p = swtg_parts(det.g0_switch)
     ni, pi = st.device_item("SWG0 n", n, ly), st.device_item("SWG0 p", p, ly)
     items["SWG0"] = st.column_item("SWG0", ni, pi, ly)
     item_terms["SWG0"] = [(n, kdb.Trans(-ni.x0, -ni.y_rt)), (p, kdb.Trans(-pi.x0, -pi.y_rt))]
-    named = [nm for row in ROWS for nm in row]
+    named = [nm for row in ROWS for nm in row] + list(COLUMNS.values())
     want = {ln.split()[0][1:] for ln in lines} - {"CNCI", "CAP", "MIR", *OWN_RING}
     twice = sorted({nm for nm in named if named.count(nm) > 1})
     if twice:
@@ -150,10 +154,10 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
     sbb = stk.bbox.transformed(ts)
     g0 = det.g0_switch
     for label, parts in item_terms.items():
-        inst = "X" + label
-        line = by_name[inst]
         base = ts * stk.trans[label]
-        for prim, tin in parts:
+        for prim, tin, *other in parts:
+            inst = other[0] if other else "X" + label   # a second instance of a column
+            line = by_name[inst]
             ports = g0.ports if label == "SWG0" else prim.ports
             _, pmap = _ports(line, ports)
             for tm in prim.terms():

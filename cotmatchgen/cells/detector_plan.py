@@ -20,7 +20,8 @@ The plan (every number in nm inside, um in the tables of the command line):
   rings (views/stack.py), filled by the table ROWS, bottom row first (an instance of the
   netlist that ROWS does not name goes to the shortest row, with a note). The bias-step switch
   (XSWG0) stands in it as one column: its NMOS half (MosSwitch("n", ..., dummy=True)) under
-  its PMOS half, as the two halves of a gate.
+  its PMOS half, as the two halves of a gate; MOUT's reset MNRST stands under the ramp switch
+  MPSW4b the same way (COLUMNS, issue 17).
 - The capacitor array lies over the mirror and the stack's lowest row, mirrored so that its
   input pins C0..C8 face the stack (devices under MIM: the kit's DRC deck allows it, kit notes).
 - CHANNEL between blocks is a spacing (TGO.e), not a routing channel: the wiring is assumed to
@@ -63,6 +64,9 @@ ROWS: tuple[tuple[str, ...], ...] = (
     ("NORCK", "NANDCK", "RST", "SET", "DLY1", "DLY2", "BUF1", "BUF2", "BUFD"),
 )
 OWN_RING = ("MNREF", "MPG0")   # above the CNCI, each in its own rings
+# a column that holds a second instance in its other half: MOUT's reset MNRST (an NMOS, issue
+# 17) under the ramp switch MPSW4b (a PMOS); their drains are both MOUT
+COLUMNS = {"MPSW4b": "MNRST"}
 ROTATED = ("MPSW4b",)          # single devices of the stack turned by 90 degrees
 
 
@@ -93,6 +97,9 @@ class DetectorParts(Protocol):
 
     @property
     def ref_switch(self) -> HvMos: ...
+
+    @property
+    def mout_reset(self) -> HvMos: ...
 
     def gates(self) -> dict[str, Gate]: ...
 
@@ -162,6 +169,8 @@ def stack_items(det: DetectorParts, ly: kdb.Layout) -> dict[str, st.Item]:
     for name, dev in (("MPG0", det.g0_pullup), ("MPSW4b", det.ramp_switch),
                       ("MNREF", det.ref_switch)):
         out[name] = st.device_item(name, dev, ly, 90 if name in ROTATED else 0)
+    out["MPSW4b"] = st.column_item("MPSW4b", st.device_item("MNRST", det.mout_reset, ly),
+                                   out["MPSW4b"], ly)
     n, p = swtg_parts(det.g0_switch)
     out["SWG0"] = st.column_item("SWG0", st.device_item("SWG0 n", n, ly),
                                  st.device_item("SWG0 p", p, ly), ly)
@@ -191,7 +200,7 @@ def arrange(det: DetectorParts,
     """The stack's rows: ROWS for the instances that the netlist has, and each instance of the
     netlist that ROWS does not name appended to the shortest row (notes say which). A name of
     ROWS or OWN_RING twice, or a block's instance in ROWS, raises."""
-    named = [n for row in ROWS for n in row] + list(OWN_RING)
+    named = [n for row in ROWS for n in row] + list(OWN_RING) + list(COLUMNS.values())
     dup = sorted({n for n in named if named.count(n) > 1})
     if dup:
         raise ValueError(f"placed more than once: {', '.join(dup)}")
@@ -206,6 +215,9 @@ def arrange(det: DetectorParts,
     notes = [f"{n}: named in ROWS, not in the detector's netlist; left out"
              for n in named if n not in insts]
     rows = [[items[n] for n in row if n in insts] for row in ROWS]
+    for n, below in COLUMNS.items():
+        if below not in insts:
+            raise ValueError(f"COLUMNS: {below} is not an instance of the detector's netlist")
     for n in sorted(insts - set(named)):
         if n not in items:
             raise ValueError(f"{n}: the stack cannot hold it and the plan does not place it")

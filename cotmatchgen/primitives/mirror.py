@@ -69,6 +69,14 @@ the middle dummy than left of the OUT finger: for N = 10 (the detector's mirror)
 centroid lies 0.2 gate pitch right of strip B's, and the OUT finger 1.1 gate pitch left of the
 REF fingers' common centroid.
 
+Reset (`reset=True`, two rows only; issue 17): strip A's right dummy MDR stands between a REF
+drain column and a VDD source column. Its gate is taken off the dummies' line and becomes the
+port RST (a Via1 and a Metal2 pad on its high contact; the dummies' line ends M1.b before the
+pad and reaches the ring on the left only). While RST is high MDR is off, as every dummy is;
+while RST is low it holds REF at VDD, so the mirror carries no current and starts every ramp
+from the same state (the detector drives RST from its ramp enable). The strip's geometry is
+unchanged.
+
 folded_rref(): Rppd(w=0.5, l=6.75, bends=29): 30 stripes, leff = 30 x 6.75 + 29 x (2 / 1.85 x
 0.506 + 0.18) = 223.58 um, R = 260 ohm x 223.58 / 0.506 + 140 ohm = 115.02 kohm (Rppd.ohms(),
 typical), the value of default_rref() within 0.03 %; its 30 stripes at 0.68 um pitch (20.22 um)
@@ -94,6 +102,8 @@ VDD_NOM = 3.3           # V
 BODY_M1 = (640, 900)    # the dummies' Metal1 line above the Activ top (their contacts 690..850)
 RING_GAP = 1400         # n-well ring outer Activ to the rppd's substrate ring outer Activ
 OUT_STUB = 400          # the OUT Metal2 stub reaches this far below the source strap
+RST_PAD = 230           # reset=True: the RST pads (290 nm wide) reach this far below the via:
+                        # 520 nm long, above M1.d (0.09 um2) and M2.d (0.144 um2)
 ROWS = (1, 2)           # strips of the drawn mirror
 ROW_PITCH = 2560        # two rows: strip B's Activ bottom to strip A's (B's dummy line top 1900,
                         # M1.b 180, A's strap 480 below its Activ)
@@ -130,6 +140,7 @@ class CurrentMirror(Primitive):
     rref: Rppd | None = None     # the reference resistor, REF to RB
     cascode: bool = False        # not drawn: True raises
     rows: int = 1                # strips: 1, or 2 in one ring (docstring, two rows)
+    reset: bool = False          # strip A's right dummy MDR gated by the port RST (docstring)
     kit: str = tech.KIT
     cell_name: str = ""
 
@@ -153,6 +164,15 @@ class CurrentMirror(Primitive):
             if self.rref is not None and self.rref.bends % 2 == 0:
                 raise ValueError(f"rref: bends {self.rref.bends} is even; the two-row mirror "
                                  f"takes an rppd with both heads on one side (odd bends)")
+        if self.reset is not False:
+            if self.reset is not True:
+                raise ValueError(f"reset: {self.reset!r} is not True or False")
+            if self.rows != 2:
+                raise ValueError(f"reset: True with rows = {self.rows}; the reset switch is "
+                                 f"drawn in the two-row mirror only (rows = 2)")
+            if self.col_nets()[-2] != "REF":
+                raise ValueError(f"reset: strip A's right dummy does not stand on a REF column "
+                                 f"(ratio {self.ratio})")
         if self.rref is not None:
             if not isinstance(self.rref, Rppd):
                 raise ValueError(f"rref: {self.rref!r} is not an Rppd or None")
@@ -179,13 +199,16 @@ class CurrentMirror(Primitive):
         s = f"mirrorp_w{d.w_nm / 1000:g}_l{d.l_nm / 1000:g}_r{self.ratio}".replace(".", "p")
         if self.rows == 2:
             s += "_rows2"
+        if self.reset:
+            s += "_rst"
         if self.rref is not None:
             s += "_" + replace(self.rref, ring=False, cell_name="").name
         return s + ("_ring" if self.ring else "")
 
     @property
     def ports(self) -> list[str]:
-        return ["VDD", "OUT", "REF"] + (["RB", "VSS"] if self.rref is not None else [])
+        return (["VDD", "OUT", "REF"] + (["RB", "VSS"] if self.rref is not None else [])
+                + (["RST"] if self.reset else []))
 
     # sizing
     def i_ref(self, vdd: float = VDD_NOM, vgs: float = VGS_EST, corner: str = "typ") -> float:
@@ -248,7 +271,7 @@ class CurrentMirror(Primitive):
             out.device_line("MOUT", "OUT", "REF", "VDD", "VDD"),
             out.device_line("MDL", cols[1], "VDD", "VDD", "VDD"),
             out.device_line("MDM", "OUT", "VDD", "VDD", "VDD"),
-            out.device_line("MDR", cols[-2], "VDD", "VDD", "VDD"),
+            out.device_line("MDR", cols[-2], "RST" if self.reset else "VDD", "VDD", "VDD"),
         ]
         # the middle dummy sits between OUT (column nl + 2) and VDD (column nl + 3)
         assert cols[nl + 2] == "OUT" and cols[nl + 3] == "VDD"
@@ -392,8 +415,21 @@ class CurrentMirror(Primitive):
         draw.via1(cell, xo, yo)
         strap_a = (ya + STRAP[0] - sa.ext, ya + STRAP[1] - sa.ext)
         out = draw.box(cell, "Metal2", xo - H, strap_a[0] - OUT_STUB, xo + H, yo + H)
-        body_a = draw.box(a_cell, "Metal1", sa.gx[0], wf + BODY_M1[0], sa.gx[-1] + l,
+        # the dummies' line; with `reset` it ends M1.b before the pad of the right dummy's
+        # gate (MDR), which is the port RST on Metal2 (a Via1 on its high contact)
+        rst = None
+        a_right = sa.gx[-1] + l
+        if self.reset:
+            xr, yr = sa.mid(len(gates_a) - 1), wf + 770
+            a_right = xr - H - tech.RULES["M1.b"]
+            draw.via1(a_cell, xr, yr)
+            # the pads reach RST_PAD below the via for the least Metal1 and Metal2 areas
+            for layer in ("Metal1", "Metal2"):
+                pad = draw.box(a_cell, layer, xr - H, yr - H - RST_PAD, xr + H, yr + H)
+            rst = pad.transformed(ta)
+        body_a = draw.box(a_cell, "Metal1", sa.gx[0], wf + BODY_M1[0], a_right,
                           wf + BODY_M1[1]).transformed(ta)
+        body_a_right = body_a.right
         body_a = (body_a.bottom, body_a.top)
         # strip B: one REF bar with its diode columns, the dummy line
         bar = gate_bar(b_cell, sb_, 1, len(gates_b) - 2)
@@ -421,8 +457,11 @@ class CurrentMirror(Primitive):
         rt = ring.place(cell, kdb.Trans(bb.left - tech.RING_CLEAR, bb.bottom - tech.RING_CLEAR))
         reach = tech.RING_CLEAR + tech.RING_W // 2
         for y0, y1 in (strap_a, body_a, strap_b, body_b):
-            draw.box(cell, "Metal1", bb.left - reach, y0, bb.right + reach, y1)
+            right = body_a_right if (rst is not None and (y0, y1) == body_a) else bb.right + reach
+            draw.box(cell, "Metal1", bb.left - reach, y0, right, y1)
         terms = [rt["VDD"][0], draw.Term("OUT", "Metal2", out)]
+        if rst is not None:
+            terms.append(draw.Term("RST", "Metal2", rst))
         trunk_top = y_ref
         if self.rref is None:
             draw.box(cell, "Metal2", xa - H, y_rb - H, xa + H, trunk_top + H)

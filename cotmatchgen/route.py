@@ -21,6 +21,9 @@ every metal piece between two vias is larger than the metals' least area (Mn.d, 
 and no two cuts of the same net lie closer than two grid steps (Vn.b). A guarded net (the
 floating gate) keeps GUARD more than the space from every other net on its own metal and
 blocks its metal's neighbours above and below for every net but the listed shield nets.
+Beyond the guard, a band NEAR wide on its metal costs every other net but the shield nets
+NEAR_COST more per step, so that a wire runs along the floating gate's wiring only where no
+other way is short.
 
 All coordinates are integer nm on the 5 nm grid. A net that cannot be routed raises
 RouteError naming the net and the terminal.
@@ -44,6 +47,9 @@ SPACE = 210            # nm, Mn.b: between the router's own shapes of different 
 SPACE_CELL = 240       # nm, Mn.e: to the cell's own shapes (some are wide)
 SPACE_M1 = 220         # nm, M1.e: an access pad of Metal1 to the cell's other Metal1
 GUARD = 250            # nm more than SPACE around a guarded net on its own metal
+NEAR = 1000            # nm beyond the guard: a band where another net's steps cost NEAR_COST more
+NEAR_COST = 4          # per grid step inside that band (a switching wire that runs along the
+                       # floating gate's wiring couples into it: issue 17, CKG along GF's drop)
 METALS = ("Metal2", "Metal3", "Metal4")
 VIAS = ("Via2", "Via3")           # VIAS[k] joins METALS[k] and METALS[k + 1]
 HORIZONTAL = (True, False, True)  # the preferred direction of each metal
@@ -97,6 +103,7 @@ class Router:
         self.own = [[0] * (self.nx * self.ny) for _ in METALS]     # for a wire through the node
         self.own_v = [[0] * (self.nx * self.ny) for _ in METALS]   # for a via's pad at the node
         self.guarded = [bytearray(self.nx * self.ny) for _ in METALS]
+        self.near = [bytearray(self.nx * self.ny) for _ in METALS]
         self.shield = shield
         self.nets: dict[str, Net] = {}
         self.ids: dict[str, int] = {}
@@ -136,7 +143,8 @@ class Router:
 
     def _guard(self, k: int, b: kdb.Box) -> None:
         """Around a guarded net's path: GUARD more than the space on its own metal; on the
-        metals above and below, the path's own footprint (no other net crosses it)."""
+        metals above and below, the path's own footprint (no other net crosses it); beyond the
+        guard on its own metal, a band NEAR wide where another net's steps cost more."""
         for kk in (k - 1, k, k + 1):
             if not 0 <= kk < len(METALS):
                 continue
@@ -146,6 +154,13 @@ class Router:
             for i in range(i0, i1 + 1):
                 for j in range(j0, j1 + 1):
                     self.guarded[kk][i * self.ny + j] = 1
+            if kk == k:
+                h += NEAR
+                i0, i1 = self._span(b.left - h, b.right + h, self.x0, self.nx)
+                j0, j1 = self._span(b.bottom - h, b.top + h, self.y0, self.ny)
+                for i in range(i0, i1 + 1):
+                    for j in range(j0, j1 + 1):
+                        self.near[kk][i * self.ny + j] = 1
 
     def free(self, net: Net, k: int, i: int, j: int, via: bool = False) -> bool:
         if not (0 <= i < self.nx and 0 <= j < self.ny):
@@ -422,6 +437,7 @@ class Router:
             heapq.heappush(openq, (h(*s[:3]), 0, s))
             parent[s] = None
         n = 0
+        near = not net.guard and net.name not in self.shield   # a supply there is a shield
         while openq:
             f, g, s = heapq.heappop(openq)
             if best.get(s, 1 << 60) < g:
@@ -444,7 +460,10 @@ class Router:
                 ni, nj = i + di, j + dj
                 if self.free(net, k, ni, nj):
                     pref = (dj == 0) == HORIZONTAL[k]
-                    moves.append(((k, ni, nj, min(sv + 1, 2), d), STEP_COST[k] if pref else TURN_COST[k]))
+                    c = STEP_COST[k] if pref else TURN_COST[k]
+                    if near and self.near[k][ni * self.ny + nj]:
+                        c += NEAR_COST
+                    moves.append(((k, ni, nj, min(sv + 1, 2), d), c))
             if sv >= 2:
                 for kk in (k - 1, k + 1):
                     if kk < FIRST_PATH_METAL:

@@ -450,3 +450,15 @@ def test_the_conventional_copy_only_when_asked(schematic, tmp_path, capsys):
     assert (tmp_path / "conv.spice").is_file()
     assert charge.main(base + ["--seed", "2", "--conventional"]) == 1
     assert "mismatch sample" in capsys.readouterr().err
+
+
+def test_conventional_copy_refuses_two_cmos_gates_on_sw4b(schematic, tmp_path):
+    # MNRST (a lone NMOS on SW4B, issue 17) is not a gate; a second NOR2 on SW4B is, and the
+    # ramp stop is then not one gate: the copy fails
+    text = schematic.read_text()
+    line = next(ln for ln in text.split("\n") if ln.startswith("XNORRAMP "))
+    twin = line.replace("XNORRAMP ", "XNORTWIN ", 1).replace(" RAMP ", " RAMPTWIN ", 1)
+    p = tmp_path / "two_gates.spice"
+    p.write_text(text.replace(line, line + "\n" + twin, 1))
+    with pytest.raises(ValueError, match="2 CMOS channel groups"):
+        charge.conventional(p, TOP)

@@ -19,7 +19,7 @@ from cotmatchgen.cells.detector import Detector
 from cotmatchgen.checks import cuts, rings
 
 AREA_MAX_UM2 = 1500.0
-INNER = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG")
+INNER = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG", "MOUT", "REF", "RB")
 NOT_IN_ROWS = ("XCNCI", "XCAP", "XMIR", "XMNREF", "XMPG0")   # blocks placed outside the stack
 ARRAY = "caparray9"
 
@@ -82,7 +82,8 @@ def test_every_port_has_a_label_and_a_pin(det):
 
 
 def test_inner_nets_are_labelled(det):
-    """GF, NOUT, G0, DEC, CKG and CKBG are each labelled once, over the metal of the label."""
+    """GF, NOUT, G0, DEC, CKG, CKBG and the ramp path's MOUT, REF and RB (issue 17) are each
+    labelled once, over the metal of the label."""
     ly, cell = det
     found = texts(cell)
     for net in INNER:
@@ -165,12 +166,13 @@ def netlist_instances():
 
 
 def test_rows_name_every_stack_instance_once():
-    """ROWS names each netlist instance but XCNCI, XCAP, XMIR, XMNREF and XMPG0 once."""
+    """ROWS names each netlist instance but XCNCI, XCAP, XMIR, XMNREF and XMPG0 once, or
+    COLUMNS as the second device of a row's column (MNRST under MPSW4b, issue 17)."""
     insts = netlist_instances()
     assert len(insts) == len(set(insts))
     for name in NOT_IN_ROWS:
         assert name in insts
-    named = ["X" + nm for row in dl.ROWS for nm in row]
+    named = ["X" + nm for row in dl.ROWS for nm in row] + ["X" + nm for nm in dl.COLUMNS.values()]
     assert sorted(named) == sorted(n for n in insts if n not in NOT_IN_ROWS)
     assert set(dl.OWN_RING) == {"MNREF", "MPG0"}
 

@@ -531,3 +531,19 @@ def test_floating_tie_of_1e12_ohm_joins_nothing(tmp_path, ohm, ok):
     else:
         with pytest.raises(ValueError, match="a short"):
             hier(p)
+
+
+# one net's total (read_node): the ramp mirror's output MOUT in the search bench (issue 17)
+def test_read_node_by_hand():
+    # NOUT of gfcap_flat: no wiring; X0 PMOS source w 2 (pre_layout 0): overlap 2 x 0.01071 x
+    # 4.972114 = 0.106503, junction 0.68 x 0.8095 + 4.68 x 0.042583 = 0.749748; X1 NMOS source
+    # w 1: 0.250494 + 0.34 x 0.85856 + 2.68 x 0.024557 = 0.250494 + 0.357723; X2 NMOS drain
+    # w 0.5: 0.125247 + 0.17 x 0.85856 + 1.68 x 0.024557 = 0.125247 + 0.187211; 1.776926 fF
+    r = gfcap.read_node(FLAT, "gfflat9", "tt", "NOUT")
+    assert r.c_tot_ff == pytest.approx(1.776926, abs=2e-6)
+    assert not r.inputs and r.mim_total_ff == 0.0
+
+
+def test_read_node_fails_on_a_missing_net():
+    with pytest.raises(ValueError, match="no net MOUT"):
+        gfcap.read_node(FLAT, "gfflat9", "tt", "MOUT")

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import pytest
 
-from cotmatchgen.benches import decks, gfcap, ngrun, raw, search
+from cotmatchgen.benches import decks, ngrun, raw, search
 from cotmatchgen.cells.detector import Detector
 from cotmatchgen.model import phases
 
@@ -74,9 +74,8 @@ def test_model_against_ngspice_at_dh3(tmp_path, monkeypatch):
     vdd = 3.3
     starts = [phases.LEAD_IN_NS * NS + k * phases.search_ns() * NS for k in range(len(ss))]
     reads = {s.label: search.read_search(tr, s, t0, vdd) for s, t0 in zip(ss, starts)}
-    g = gfcap.read_gf(tmp_path / "cells.spice", corner="tt")
-    caps = search.Caps({n: c.total_ff for n, c in g.inputs.items()}, g.c_tot_ff)
-    i_ua = Detector().mirror.i_out(vdd=vdd) * 1e6
+    caps = search.caps_from_netlist(str(tmp_path / "cells.spice"), "tt", 8, Detector().name)
+    i_ua = Detector().mirror.i_out_solved(vdd=vdd) * 1e6
     res = search.model_check(reads["up0"], reads["up1"], reads["up3"], caps, vdd, i_ua)
     print(res)
     assert abs(res["model_vgf_err_pct"]) <= 5.0
@@ -93,19 +92,20 @@ def test_model_against_ngspice_at_dh3(tmp_path, monkeypatch):
                 or abs(r["model_t3_err_pct"]) > lim["model_t3"])
 
     # a factor of 2 in C (every input capacitor doubled, C_TOT kept) and in C_TOT
-    c2 = search.Caps({n: 2 * c for n, c in caps.inputs.items()}, caps.c_tot_ff)
+    c2 = search.Caps({n: 2 * c for n, c in caps.inputs.items()}, caps.c_tot_ff, caps.c_mout_ff)
     assert fails(search.model_check(r0, r1, r3, c2, vdd, i_ua))
-    ct2 = search.Caps(caps.inputs, 2 * caps.c_tot_ff)
+    ct2 = search.Caps(caps.inputs, 2 * caps.c_tot_ff, caps.c_mout_ff)
     assert fails(search.model_check(r0, r1, r3, ct2, vdd, i_ua))
     # a factor of 2 in the ramp current
     assert fails(search.model_check(r0, r1, r3, caps, vdd, 2 * i_ua))
     # the bias step with its sign swapped: V_INV - C/C_TOT (VDD - V_INV) in place of +
-    mod = phases.Model(8, caps.c_unit_ff, caps.c_tot_ff, r0.v_inv, vdd, i_ua, v_trip=r1.v_trip)
+    mod = phases.Model(8, caps.c_unit_ff, caps.c_tot_ff, r0.v_inv, vdd, i_ua, v_trip=r1.v_trip,
+                       c_mout_ff=caps.c_mout_ff, v_hold=r3.v_hold_end)
     k = caps.c_unit_ff / caps.c_tot_ff
     v_swapped = mod.v_gf("compare", 3) - 2 * k * (vdd - r0.v_inv)
     assert abs(r3.v_open - v_swapped) / mod.step_v * 100 > lim["model_vgf"]
     # the ramp read from its other edge: t(3) counted from the close of the ramp window
-    t3_swapped = r3.t_out / NS - dict((n, t) for n, t, _ in phases.PHASES)["ramp"]
+    t3_swapped = r3.t_trip / NS - dict((n, t) for n, t, _ in phases.PHASES)["ramp"]
     assert abs(100 * (t3_swapped / mod.delay_ns(3) - 1)) > lim["model_t3"]
 
 

@@ -309,3 +309,31 @@ def test_reset_keeps_the_strips_and_frees_one_dummy_gate():
     rst = [t for t in TEN.terms() if t.net == "RST"]
     assert len(rst) == 1 and rst[0].metal == "Metal2"
     assert not [t for t in plain.terms() if t.net == "RST"]
+
+
+def test_mirror_solved_current_by_hand():
+    # the square law through (1 uA, 0.8756 V) and (2 uA, 0.9853 V): K = 0.1097 / (sqrt(2e-6)
+    # - sqrt(1e-6)) = 264.84 V/sqrt(A), VT = 0.8756 - K x 1e-3 = 0.61076 V. For the 20:1 mirror
+    # on 115.0 kohm: 20 R I = 3.3 - VT - K sqrt(I), a quadratic in x = sqrt(I):
+    # x = (-K + sqrt(K^2 + 4 x 20 R x (3.3 - VT))) / (2 x 20 R) -> I = 1.0512 uA, |VGS| 0.8823 V
+    m = CurrentMirror(ratio=20, ring=True, rref=default_rref())
+    assert m.vgs_at(1e-6) == pytest.approx(0.8756)
+    assert m.vgs_at(2e-6) == pytest.approx(0.9853)
+    assert m.vgs_at(3e-6) == pytest.approx(1.0695, abs=1e-4)   # ngspice read 1.0674 V
+    r = m.rref.ohms()
+    k = 0.1097 / (2 ** 0.5 * 1e-3 - 1e-3)
+    vt = 0.8756 - k * 1e-3
+    x = (-k + (k * k + 4 * 20 * r * (3.3 - vt)) ** 0.5) / (2 * 20 * r)
+    assert m.i_out_solved(3.3) == pytest.approx(x * x, rel=1e-9)
+    assert m.i_out_solved(3.3) * 1e6 == pytest.approx(1.0512, abs=5e-4)
+
+
+@pytest.mark.parametrize("i", [0.0, -1e-6, float("nan"), "1e-6"])
+def test_mirror_vgs_refuses_a_bad_current(i):
+    with pytest.raises(ValueError, match="vgs_at"):
+        CurrentMirror(ratio=20, ring=True, rref=default_rref()).vgs_at(i)
+
+
+def test_mirror_vgs_only_for_unit_fingers():
+    with pytest.raises(ValueError, match="1/1 um"):
+        CurrentMirror(ratio=20, l=2.0, ring=True, rref=default_rref()).vgs_at(1e-6)

@@ -160,8 +160,33 @@ def test_trip_point_moves_every_delay_alike():
         assert b.delay_ns(dh) - a.delay_ns(dh) == pytest.approx(400.0 * 0.02 / 1.0)
 
 
+def test_mout_adds_one_time_to_every_delay_by_hand():
+    # MOUT charged from VSS to the trip point 1.5 V with GF: 20 fF x 1.5 V / 1 uA = 30 ns more
+    # at every DH (t(3) 129.6 + 30 = 159.6 ns), the step C VDD / I unchanged
+    a, b = model(), model(c_mout_ff=20.0)
+    assert b.delay_ns(3) == pytest.approx(159.6)
+    for dh in range(1, 9):
+        assert b.delay_ns(dh) - a.delay_ns(dh) == pytest.approx(30.0)
+    assert b.delay_ns(5) - b.delay_ns(4) == pytest.approx(52.8)
+
+
+def test_hold_level_moves_every_later_phase_by_hand():
+    # SW1's injection leaves GF at 1.49 V after the hold: bias 1.49 + 0.04 x (3.3 - 1.5) =
+    # 1.562 V (G0 still swings from NOUT = V_INV); compare at DH = 3: 1.562 - 0.396 = 1.166 V;
+    # t(3) = 400 x (1.5 - 1.166) / 1 = 133.6 ns
+    md = model(v_hold=1.49)
+    assert md.v_gf("autozero") == pytest.approx(1.5)
+    assert md.v_gf("hold") == pytest.approx(1.49)
+    assert md.v_gf("bias") == pytest.approx(1.562)
+    assert md.v_gf("compare", 3) == pytest.approx(1.166)
+    assert md.delay_ns(3) == pytest.approx(133.6)
+
+
 @pytest.mark.parametrize("kw", [dict(c_ff=0.0), dict(c_tot_ff=100.0), dict(v_inv=3.4),
-                                dict(i_ua=-1.0), dict(m=0), dict(vdd=float("nan"))])
+                                dict(v_hold=0.0), dict(v_hold=3.3), dict(v_hold="1.5"),
+                                dict(i_ua=-1.0), dict(m=0), dict(vdd=float("nan")),
+                                dict(c_mout_ff=-1.0), dict(c_mout_ff=float("nan")),
+                                dict(c_mout_ff="20")])
 def test_model_refuses_bad_inputs(kw):
     with pytest.raises(ValueError):
         model(**kw)

@@ -215,6 +215,8 @@ def test_a_run_cut_short_fails():
     Caps({**{f"G{i}": 16.0 for i in range(M + 1)}, "G2": 0.0}, 400.0),  # a zero capacitor
     Caps({f"G{i}": 16.0 for i in range(M + 1)}, 100.0),                 # C_TOT below the inputs
     Caps({f"G{i}": 16.0 for i in range(M + 1)}, math.nan),
+    Caps({f"G{i}": 16.0 for i in range(M + 1)}, 400.0, -1.0),           # a negative C_MOUT
+    Caps({f"G{i}": 16.0 for i in range(M + 1)}, 400.0, math.nan),
 ])
 def test_bad_capacitances_fail(caps):
     with pytest.raises(ValueError):
@@ -245,6 +247,16 @@ def test_offset_fit_by_hand():
     assert search.offset_fit(late, 0.128, 0.070) == pytest.approx(-0.04952 - 0.0128, abs=1e-9)
 
 
+def test_offset_fit_with_mout_by_hand():
+    # C_TOT 400 fF, C_MOUT 20 fF (r = 0.05), I = 1 uA, step C VDD / I with C = 16 fF, VDD 3.3
+    # V: b = 52.8 ns, step 0.132 V; V_INV 1.5 V, bias 0.072 V, V_trip 1.48 V (offset +20 mV):
+    # a = (400 (1.48 - 1.572) + 20 x 1.48) fF V / 1 uA = -36.8 + 29.6 = -7.2 ns
+    ds = [-7.2 + 52.8 * k for k in range(1, 9)]
+    assert search.offset_fit(ds, 0.132, 0.072, 1.5, 0.05) == pytest.approx(0.020, abs=1e-9)
+    # the same line read without C_MOUT: -a step / b - bias = 7.2 / 52.8 x 0.132 - 0.072
+    assert search.offset_fit(ds, 0.132, 0.072) == pytest.approx(0.018 - 0.072, abs=1e-9)
+
+
 @pytest.mark.parametrize("ds,step,bias", [
     ([90.0], 0.128, 0.07),                       # one delay: no line
     ([90.0, math.nan, 190.0], 0.128, 0.07),      # a failed delay
@@ -255,6 +267,12 @@ def test_offset_fit_by_hand():
 def test_offset_fit_refuses_bad_inputs(ds, step, bias):
     with pytest.raises(ValueError, match="offset fit"):
         search.offset_fit(ds, step, bias)
+
+
+@pytest.mark.parametrize("v_inv,ratio", [(math.nan, 0.05), (1.5, -0.05), (1.5, math.nan)])
+def test_offset_fit_refuses_bad_mout_inputs(v_inv, ratio):
+    with pytest.raises(ValueError, match="offset fit"):
+        search.offset_fit([90.0, 140.0, 190.0], 0.128, 0.07, v_inv, ratio)
 
 
 def test_offset_fit_printed_on_a_clean_run():

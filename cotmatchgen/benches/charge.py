@@ -232,11 +232,14 @@ def ramp_stop_devices(cell: _Cell) -> dict[str, list[str]]:
     """The gates to move for the ramp left running: {"VSS": [device path, ..]}."""
     _known(cell, RAMP_ENABLE)
     takers = [d for d in cell.mos if cell.is_net(d.nets[1], RAMP_ENABLE)]
-    groups = {cell.group_of(d) for d in takers}
+    # the ramp stop is a CMOS gate: its group has an NMOS and a PMOS on RAMP_ENABLE; a lone
+    # device that RAMP_ENABLE gates too (MOUT's reset MNRST, issue 17) is not a logic gate
+    groups = {cell.group_of(d) for d in takers
+              if {_polarity(t) for t in takers if cell.group_of(t) == cell.group_of(d)} == {"n", "p"}}
     if len(groups) != 1 or None in groups:
         raise ValueError(f"{cell.path}: {RAMP_ENABLE} gates {len(takers)} devices in "
-                         f"{len(groups)} channel groups; the ramp stop should be the one gate "
-                         f"that takes it")
+                         f"{len(groups)} CMOS channel groups; the ramp stop should be the one "
+                         f"gate that takes it")
     g = groups.pop()
     other = [d for d in cell.mos if cell.group_of(d) == g
              and not cell.is_net(d.nets[1], RAMP_ENABLE) and not _rail(d.nets[1])]

@@ -657,13 +657,27 @@ def read_gf(path: str | Path, top: str = "cotmatch8", corner: str = "tt", gf: st
             inputs: Sequence[str] = INPUTS, corners: dict[str, CapCorner] | None = None,
             kit: KitMos | None = None) -> GfCaps:
     """The capacitances on `gf` of the cell `top` in the netlist at `path`, at a cap corner."""
+    if not [n for n in inputs]:
+        raise ValueError("read_gf: no input nets given")
+    return _read_net(path, top, corner, gf, inputs, corners, kit)
+
+
+def read_node(path: str | Path, top: str, corner: str, node: str,
+              corners: dict[str, CapCorner] | None = None, kit: KitMos | None = None) -> GfCaps:
+    """Every capacitance on one net `node` of `top`, read as read_gf reads GF's (cap_cmim,
+    wiring, the MOS devices at the high end of their bound, junctions at zero bias), with no
+    inputs: its c_tot_ff is the net's total. For the ramp mirror's output MOUT (issue 17),
+    which the ramp charges from VSS to the trip point in every search."""
+    return _read_net(path, top, corner, node, (), corners, kit)
+
+
+def _read_net(path: str | Path, top: str, corner: str, gf: str, inputs: Sequence[str],
+              corners: dict[str, CapCorner] | None, kit: KitMos | None) -> GfCaps:
     net = parse(path)
     cc = (corners if corners is not None else cap_corners())[cap_corner_name(corner)]
     ports, placed = flatten(net, top)
     g = gf.upper()
     names = [n.upper() for n in inputs]
-    if not names:
-        raise ValueError("read_gf: no input nets given")
     if len(set(names)) != len(names):
         raise ValueError(f"read_gf: an input is named twice in {list(inputs)}")
     if g in names:

@@ -57,10 +57,13 @@ cotmatchgen/model/phases.py's):
   steps of that line (negative: early); first_ramp_vs_dh1_steps: t(1) of the up order against
   the mean of the other DH = 1 searches on the same word (bit2..bitm, each after a search), in
   steps of the up order's mean step.
-- model_vgf_err_pct, model_t3_err_pct: the phase model (Model in phases.py) with C and C_TOT
-  from the netlist, V_INV read at the end of the up search of DH = 0's auto-zero and the ramp
-  current of the mirror's own formula (CurrentMirror.i_out at VDD), against the run at DH = 3
-  of the up order: V(GF) in compare (open reading) in % of the predicted step, t(3) in %.
+- model_vgf_err_pct, model_t3_err_pct: the phase model (Model in phases.py) with C, C_TOT and
+  C_MOUT from the netlist (gfcap.read_gf, gfcap.read_node), V_INV read at the end of the up
+  search of DH = 0's auto-zero, the hold's end level of the DH = 3 search (model_check) and
+  the ramp current of the mirror's own formula with the finger's |VGS| at its current
+  (CurrentMirror.i_out_solved at VDD), against the run at DH = 3 of the up order: V(GF) in compare
+  (open reading) in % of the predicted step; the decision's instant (NOUT through the set
+  level) in % of the model's delay (model_check); c_mout_ff, the C_MOUT it took.
 """
 
 from __future__ import annotations
@@ -81,9 +84,11 @@ NS = 1e-9
 
 @dataclass(frozen=True)
 class Caps:
-    """What the figures need from the netlist: each input's capacitance to GF, C_TOT, fF."""
+    """What the figures need from the netlist: each input's capacitance to GF, C_TOT and the
+    capacitance on the ramp mirror's output MOUT (0 where a netlist has none), fF."""
     inputs: dict[str, float]
     c_tot_ff: float
+    c_mout_ff: float = 0.0
 
     @property
     def c_unit_ff(self) -> float:
@@ -97,13 +102,16 @@ class Caps:
         for k, v in list(self.inputs.items()) + [("C_TOT", self.c_tot_ff)]:
             if not (math.isfinite(v) and v > 0):
                 raise ValueError(f"capacitances: {k} = {v} fF is not positive")
+        if not (math.isfinite(self.c_mout_ff) and self.c_mout_ff >= 0):
+            raise ValueError(f"capacitances: C_MOUT = {self.c_mout_ff} fF is not a number >= 0")
         if self.c_tot_ff < sum(self.inputs[g] for g in want):
             raise ValueError(f"capacitances: C_TOT {self.c_tot_ff} fF is below the sum of the inputs")
 
 
 def caps_from_netlist(path: str, corner: str, m: int, top: str) -> Caps:
     got = gfcap.read_gf(path, top=top, corner=corner, inputs=tuple(f"G{i}" for i in range(m + 1)))
-    return Caps({n: c.total_ff for n, c in got.inputs.items()}, got.c_tot_ff)
+    mout = gfcap.read_node(path, top, corner, "MOUT")
+    return Caps({n: c.total_ff for n, c in got.inputs.items()}, got.c_tot_ff, mout.c_tot_ff)
 
 
 @dataclass(frozen=True)
@@ -210,23 +218,29 @@ def step_ratios(delays: list[float]) -> tuple[float, float]:
     return min(steps) / mean, max(steps) / mean
 
 
-def offset_fit(delays_ns: list[float], step_v: float, bias_v: float) -> float:
+def offset_fit(delays_ns: list[float], step_v: float, bias_v: float, v_inv: float = 0.0,
+               mout_ratio: float = 0.0) -> float:
     """The offset from the intercept of the line fitted to t(1)..t(m) (least squares), in V.
-    In the ramp V(GF) rises from V''_F(DH) = V''_F(0) - DH x step at I / C_TOT until it
-    reaches V_trip, so t(DH) = a + b DH with b = step / (I / C_TOT) and
-    a = (V_trip - V''_F(0)) / (I / C_TOT). V''_F(0) is V_INV plus the bias step bias_v
-    (C0 / C_TOT x dV(G0)), so the offset in the sense of offset_mv, V_INV - V_trip, is
-    -a step / b - bias_v. Any delay from the trip to OUT's rise adds to a and moves this
-    reading by -delay x step / b."""
+    In the ramp the current I charges GF from V''_F(DH) = V''_F(0) - DH x step to V_trip and
+    the mirror's output MOUT (C_MOUT, held at VSS until the ramp starts) from 0 to V_trip, so
+    t(DH) = a + b DH with b = step C_TOT / I and a = (C_TOT (V_trip - V''_F(0)) + C_MOUT
+    V_trip) / I. With r = C_MOUT / C_TOT (mout_ratio) and V''_F(0) = V_INV + bias_v (the bias
+    step C0 / C_TOT x dV(G0)): V_trip = (a step / b + V_INV + bias_v) / (1 + r), and the
+    offset in the sense of offset_mv is V_INV - V_trip; for r = 0 that is -a step / b - bias_v
+    (v_inv then drops out). Any delay from the trip to OUT's rise, and the mirror's own start,
+    add to a and move this reading by about -delay x step / b."""
     n = len(delays_ns)
     if n < 2 or any(not math.isfinite(d) for d in delays_ns):
         raise ValueError(f"offset fit: needs t(1)..t(m) as numbers, got {delays_ns}")
     if not (math.isfinite(step_v) and step_v > 0 and math.isfinite(bias_v)):
         raise ValueError(f"offset fit: step {step_v} V or bias {bias_v} V is not usable")
+    if not (math.isfinite(v_inv) and math.isfinite(mout_ratio) and mout_ratio >= 0):
+        raise ValueError(f"offset fit: V_INV {v_inv} V or C_MOUT / C_TOT {mout_ratio} is not usable")
     a, b = line_fit(list(range(1, n + 1)), delays_ns)
     if not b > 0:
         raise ValueError(f"offset fit: the fitted step {b} ns is not positive")
-    return -a * step_v / b - bias_v
+    v_trip = (a * step_v / b + v_inv + bias_v) / (1 + mout_ratio)
+    return v_inv - v_trip
 
 
 def line_fit(xs: list[float], ys: list[float]) -> tuple[float, float]:
@@ -360,7 +374,8 @@ def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = 
             out[f"offset_fit_{order}_mv"] = math.nan
             continue
         bias = caps.inputs["G0"] / caps.c_tot_ff * r1.dv_g0
-        out[f"offset_fit_{order}_mv"] = 1000 * offset_fit(ds, step, bias)
+        out[f"offset_fit_{order}_mv"] = 1000 * offset_fit(ds, step, bias, reads[f"{order}0"].v_inv,
+                                                          caps.c_mout_ff / caps.c_tot_ff)
         out[f"latch_delay_{order}1_ns"] = (r1.t_out - r1.t_trip) / NS
     # every ramp from the same state: the ramp path's nodes at each ramp's start
     for r in reads.values():
@@ -397,21 +412,30 @@ def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = 
 
 def model_check(r0: SearchRead, r1: SearchRead, r3: SearchRead, caps: Caps, vdd: float,
                 i_ua: float, m: int = 8) -> dict[str, float]:
-    """The phase model against a run at DH = 3: C and C_TOT from the netlist, V_INV read at
-    the end of the DH = 0 search's auto-zero, V_trip read in the DH = 1 search's ramp (the
-    offset's trip point), the ramp current given (the mirror's formula).
+    """The phase model against a run at DH = 3: C, C_TOT and C_MOUT from the netlist, V_INV
+    read at the end of the DH = 0 search's auto-zero, the level GF holds at the end of the
+    DH = 3 search's hold (SW1's charge injection and the clock's turn-off, the offset's parts
+    sw1 and ckoff, which equation (3) leaves out), V_trip read in the DH = 1 search's ramp
+    (the offset's trip point), the ramp current given (the mirror's formula).
     model_vgf_err_pct: V(GF) in compare (open reading) minus the model's equation (8), in % of
-    the model's step; model_t3_err_pct: t(3) over the model's C_TOT (V_trip - V''_F) / I, %."""
+    the model's step; model_t3_err_pct: the decision's instant at DH = 3 (NOUT through the set
+    level, where V_trip is read) over the model's (C_TOT (V_trip - V''_F) + C_MOUT V_trip) / I,
+    in %. OUT rises later by the output stage's delay (latch_delay_up1_ns), which the model
+    does not describe."""
     if r0.dh != 0 or r1.dh != 1 or r3.dh != 3:
         raise ValueError(f"model check: needs a DH = 0, a DH = 1 and a DH = 3 search, got "
                          f"{r0.label}, {r1.label} and {r3.label}")
     if r1.v_trip is None:
         raise ValueError(f"model check: {r1.label} has no trip point")
-    mod = phases.Model(m, caps.c_unit_ff, caps.c_tot_ff, r0.v_inv, vdd, i_ua, v_trip=r1.v_trip)
-    t3 = math.nan if r3.t_out is None else r3.t_out / NS
+    if r3.v_hold_end is None or not math.isfinite(r3.v_hold_end):
+        raise ValueError(f"model check: {r3.label} has no reading at the end of the hold")
+    mod = phases.Model(m, caps.c_unit_ff, caps.c_tot_ff, r0.v_inv, vdd, i_ua, v_trip=r1.v_trip,
+                       c_mout_ff=caps.c_mout_ff, v_hold=r3.v_hold_end)
+    t3 = math.nan if r3.t_trip is None else r3.t_trip / NS
     return {"model_vgf_err_pct": 100 * (r3.v_open - mod.v_gf("compare", 3)) / mod.step_v,
             "model_t3_err_pct": 100 * (t3 / mod.delay_ns(3) - 1),
-            "model_t3_ns": mod.delay_ns(3), "model_step_mv": 1000 * mod.step_v}
+            "model_t3_ns": mod.delay_ns(3), "model_step_mv": 1000 * mod.step_v,
+            "c_mout_ff": caps.c_mout_ff}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -439,7 +463,7 @@ def main(argv: list[str] | None = None) -> int:
         det = Detector(m=a.m)
         caps = caps_from_netlist(a.netlist, a.corner, a.m, det.name)
         tr = read(Path(a.dir) / "search.raw")
-        i_ua = det.mirror.i_out(vdd=vdd) * 1e6
+        i_ua = det.mirror.i_out_solved(vdd=vdd) * 1e6
         figs = figures(tr, caps, vdd, a.m, i_ua)
     except (ValueError, FileNotFoundError) as e:
         print(f"search: {e}", file=sys.stderr)

@@ -12,7 +12,7 @@ from __future__ import annotations
 from .logic import Gate
 
 LOGIC = Gate("inv")                                   # the glue gates: inverter sizes
-DEC = Gate("inv", wn=0.5, ln=1.2, wp=0.3, lp=1.0)     # DEC = NOT NOUT, trip point below V_INV
+DEC = Gate("inv", wn=0.5, ln=0.6, wp=1.0, lp=0.5)     # DEC = NOT NOUT, set level near V_INV (issue 17)
 DELAY = Gate("inv", wn=0.3, ln=4.0, wp=0.3, lp=4.0)   # CKD1 and CKD, the clock's delay
 GLUE = ("inv", "nor2", "nand2", "aoi31")
 

@@ -230,7 +230,12 @@ def sources(searches: list[Search], start_ns: float = LEAD_IN_NS, ground: str = 
 class Model:
     """The detector's ideal charge model. c_ff: each input capacitor C (C0 = C1 = ... = Cm);
     c_tot_ff: every capacitance on GF, (m + 1) C + C_P (equation (5)); v_inv and vdd in V;
-    i_ua: the ramp current; v_trip: V(GF) at the decision in the ramp (default V_INV)."""
+    i_ua: the ramp current; v_trip: V(GF) at the decision in the ramp (default V_INV);
+    c_mout_ff: the capacitance on the ramp mirror's output MOUT, which MNRST holds at VSS
+    until the ramp starts, so that the ramp current charges it to the trip point too before
+    the decision (issue 17; 0 leaves it out); v_hold: V(GF) at the end of the hold, SW1 and
+    the clock off: V_INV moved by SW1's charge injection and the clock's turn-off, which
+    equation (3) leaves out (issue 17; default V_INV)."""
     m: int
     c_ff: float
     c_tot_ff: float
@@ -238,6 +243,8 @@ class Model:
     vdd: float
     i_ua: float
     v_trip: float | None = None
+    c_mout_ff: float = 0.0
+    v_hold: float | None = None
 
     def __post_init__(self) -> None:
         if not isinstance(self.m, int) or self.m < 1:
@@ -251,6 +258,12 @@ class Model:
                              f"{(self.m + 1) * self.c_ff} fF (equation (5) with C_P >= 0)")
         if not 0 < self.v_inv < self.vdd:
             raise ValueError(f"v_inv: {self.v_inv} V is not between 0 and VDD = {self.vdd} V")
+        if not (isinstance(self.c_mout_ff, (int, float)) and math.isfinite(self.c_mout_ff)
+                and self.c_mout_ff >= 0):
+            raise ValueError(f"c_mout_ff: {self.c_mout_ff!r} is not a number >= 0")
+        if self.v_hold is not None and not (isinstance(self.v_hold, (int, float))
+                                            and 0 < self.v_hold < self.vdd):
+            raise ValueError(f"v_hold: {self.v_hold!r} V is not between 0 and VDD = {self.vdd} V")
 
     @property
     def c_p_ff(self) -> float:
@@ -270,21 +283,28 @@ class Model:
         if not isinstance(dh, int) or not 0 <= dh <= self.m:
             raise ValueError(f"dh: {dh!r} is not a distance from 0 to m = {self.m}")
         k = self.c_ff / self.c_tot_ff
-        if phase in ("autozero", "hold"):
+        held = self.v_inv if self.v_hold is None else self.v_hold
+        if phase == "autozero":
             return self.v_inv                                    # equation (3)
+        if phase == "hold":
+            return held                                          # (3), SW1's injection added
         if phase == "bias":
-            return self.v_inv + k * (self.vdd - self.v_inv)      # equations (4) and (6)
+            return held + k * (self.vdd - self.v_inv)            # equations (4) and (6):
+                                                                 # G0 from NOUT = V_INV to VDD
         if phase == "compare":
-            return self.v_inv + k * (self.vdd - self.v_inv) - dh * k * self.vdd  # (7), (8)
+            return held + k * (self.vdd - self.v_inv) - dh * k * self.vdd  # (7), (8)
         raise ValueError(f"phase: {phase!r} is not autozero, hold, bias or compare")
 
     def delay_ns(self, dh: int) -> float:
-        """t(DH) from the start of the ramp: C_TOT (V_trip - V''_F) / I; for DH = 0 the
-        detector decides in compare and the ramp delay is not defined."""
+        """t(DH) from the start of the ramp to the decision (V(GF) at V_trip):
+        (C_TOT (V_trip - V''_F) + C_MOUT V_trip) / I, MOUT charged from VSS to the trip point
+        with GF; for DH = 0 the detector decides in compare and the ramp delay is not defined.
+        C_MOUT adds the same time to every DH: the step C VDD / I does not change."""
         if not isinstance(dh, int) or not 1 <= dh <= self.m:
             raise ValueError(f"dh: {dh!r}: the ramp delay is defined for DH = 1 to m = {self.m}")
         dv = self.trip - self.v_gf("compare", dh)
-        return self.c_tot_ff * 1e-15 * dv / (self.i_ua * 1e-6) * 1e9
+        q_fc = self.c_tot_ff * dv + self.c_mout_ff * self.trip
+        return q_fc * 1e-15 / (self.i_ua * 1e-6) * 1e9
 
     @property
     def delay_step_ns(self) -> float:

@@ -85,6 +85,8 @@ fill the width of the two-row strip's ring.
 
 from __future__ import annotations
 
+import math
+
 from dataclasses import dataclass, replace
 
 import klayout.db as kdb
@@ -98,6 +100,11 @@ from .rppd import PS, RSH, Rppd
 
 RATIO_MAX = tech.FINGERS_MAX - 4   # the strip's N + 4 gates within HvMos's finger bound
 VGS_EST = 0.88          # V, |VGS| at 1 uA per 1/1 um finger (ngspice, tt 27 C; docstring)
+# |VGS| of a diode-connected 1/1 um hv PMOS finger at 1 uA and 2 uA, tt 27 C, 3.3 V: a
+# schematic-level ngspice operating point (issue 17, a scratch deck, not committed; it read
+# 0.7938, 0.8756, 0.9357, 0.9853, 1.0285 and 1.0674 V at 0.5 to 3 uA in 0.5 uA steps). The
+# square law through the two points, |VGS| = VT + K sqrt(I), meets the other four within 5 mV.
+VGS_POINTS = ((1e-6, 0.8756), (2e-6, 0.9853))
 VDD_NOM = 3.3           # V
 BODY_M1 = (640, 900)    # the dummies' Metal1 line above the Activ top (their contacts 690..850)
 RING_GAP = 1400         # n-well ring outer Activ to the rppd's substrate ring outer Activ
@@ -220,6 +227,30 @@ class CurrentMirror(Primitive):
     def i_out(self, vdd: float = VDD_NOM, vgs: float = VGS_EST, corner: str = "typ") -> float:
         """I_OUT = I_REF / N, A."""
         return self.i_ref(vdd, vgs, corner) / self.ratio
+
+    def vgs_at(self, i_finger: float) -> float:
+        """|VGS| of one unit finger at the current i_finger (A), tt 27 C: the square law through
+        VGS_POINTS, taken on 1/1 um fingers (so only for w_unit = l = 1 um)."""
+        if (self.w_unit, self.l) != (1.0, 1.0):
+            raise ValueError(f"vgs_at: VGS_POINTS are for 1/1 um fingers, not "
+                             f"{self.w_unit:g}/{self.l:g} um")
+        if not (isinstance(i_finger, (int, float)) and math.isfinite(i_finger) and i_finger > 0):
+            raise ValueError(f"vgs_at: {i_finger!r} A is not a positive current")
+        (i1, v1), (i2, v2) = VGS_POINTS
+        k = (v2 - v1) / (math.sqrt(i2) - math.sqrt(i1))
+        return v1 - k * math.sqrt(i1) + k * math.sqrt(i_finger)
+
+    def i_out_solved(self, vdd: float = VDD_NOM, corner: str = "typ") -> float:
+        """I_OUT = I_REF / N with I_REF = (VDD - |VGS|) / R and |VGS| the finger's own at its
+        current I_REF / N (vgs_at): the fixed point, from |VGS| = VGS_EST (typical models;
+        corner sets R only). A, to 1e-12 A relative; fails if it does not settle in 50 steps."""
+        i = self.i_out(vdd, VGS_EST, corner)
+        for _ in range(50):
+            nxt = self.i_ref(vdd, self.vgs_at(i), corner) / self.ratio
+            if abs(nxt - i) <= 1e-12 * abs(i):
+                return nxt
+            i = nxt
+        raise ValueError("i_out_solved: the operating point did not settle in 50 steps")
 
     # the strip
     @property

@@ -31,7 +31,7 @@ memory by its own generator.
 | part | cell | w (um) | h (um) | area (um2) | measured by |
 |---|---|---|---|---|---|
 | capacitor array | `caparray9` | 23.035 | 24.435 | 562.86 | build/gds |
-| ramp mirror, folded rppd | `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring` | 22.400 | 19.260 | 431.42 | build/gds |
+| ramp mirror, folded rppd | `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring` (issue 17: with its reset, `mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring`, the same size) | 22.400 | 19.260 | 431.42 | build/gds |
 | CNCI | `cnci` | 8.620 | 10.860 | 93.61 | build/gds |
 | MNREF, in its own rings | `hvnmos_w2_l0p6_f1_ring` | 3.540 | 4.900 | 17.35 | `HvMos(..., ring=True)`, in memory |
 | MPG0, in its own rings | `hvpmos_w1_l0p5_f1_ring` | 4.500 | 4.890 | 22.00 | `HvMos(..., ring=True)`, in memory |
@@ -89,7 +89,7 @@ A row's height is its deepest NMOS half and its highest PMOS half, slot to ring 
 | NANDCK | `nand2_n0p5x0p6_p0p5x0p5_noring` | 2.420 | 2.865 | 1.955 |
 | SET | `aoi31_n0p5x0p6_p0p5x0p5_noring` | 4.350 | 2.865 | 1.955 |
 | INVSW2, INVSW2D, INVRAMP, BUF1, BUF2, BUFD | `inv_n0p5x0p6_p0p5x0p5_noring` | 1.540 | 2.865 | 1.955 |
-| DEC | `inv_n0p5x1p2_p0p3x1_noring` | 2.040 | 2.865 | 1.955 |
+| DEC | `inv_n0p5x1p2_p0p3x1_noring` (issue 17: the DEC is now `inv_n0p5x0p6_p1x0p5`; this row was not re-read) | 2.040 | 2.865 | 1.955 |
 | DLY1, DLY2 | `inv_n0p3x4_p0p3x4_noring` | 5.040 | 2.865 | 1.955 |
 | SWG0 | NMOS and PMOS halves of `swtg_w1_l0p6_dummy` | 3.720 | 3.120 | 2.370 |
 | MPSW4b | `hvpmos_w1_l0p5_f1`, turned | 1.930 | 0 | 1.980 |

@@ -200,8 +200,9 @@ at ss_85, 3.0 V. The same figures as the scratch runs above.
 
 ## The folded mirror (issue 10)
 
-The cell `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring`
-(`CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref())`) is the detector's ramp mirror
+The cell `mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring`
+(`CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref(), reset=True)`; before issue 17,
+without the reset, `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring`) is the detector's ramp mirror
 (the `mirror` field of `Detector`, `cotmatchgen/cells/detector.py`). It is 10:1: about 2.1 uA
 out of the same reference of about 21 uA, twice the ramp current of the 20:1 cell above. Its two
 strips and the folded rppd make it near square, so that it fits under `caparray9` (*cotmatchgen —
@@ -251,7 +252,7 @@ the effect of a gradient on the ratio.
 
 ![the folded mirror](img/mirror_folded.png)
 
-*Drawn by `klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring.gds
+*Drawn by `klayout -zz -rd gds=build/gds/mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring.gds
 -rd png=docs/img/mirror_folded.png -r cotmatchgen/views/picture.py`.*
 
 Size 22.40 um x 19.26 um, 431.42 um2 (signoff figure `area_um2`). The folded rppd's ring sets

@@ -295,7 +295,7 @@ Ports: `VDD OUT REF`, and `RB VSS` with `rref`.
 |---|---|---|---|---|
 | `mirrorp_w1_l1_r20_ring` | w_unit 1.0, l 1.0, 20:1 | 211.622 | 17.405 | 36.74 x 5.76 |
 | `mirrorp_w1_l1_r20_rppd_w0p5_l111p4_b1_ring` | the same with `default_rref()` | 1135.840 | 44.687 | 115.08 x 9.87 |
-| `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring` (issue 10, the detector's) | 10:1, two rows with `folded_rref()` | 431.424 | 28.441 | 22.4 x 19.26 |
+| `mirrorp_w1_l1_r10_rows2_rppd_w0p5_l6p75_b29_ring` (issue 10, the detector's until issue 17, which added the reset RST: `mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring`, 431.42 um2 in the LVS run of issue 17) | 10:1, two rows with `folded_rref()` | 431.424 | 28.441 | 22.4 x 19.26 |
 | `mirrorp_w1_l1_r20_rows2_rppd_w0p5_l6p75_b29_ring` (issue 10; no longer listed) | 20:1, two rows with `folded_rref()` | 441.82 | 35.778 | 22.94 x 19.26 |
 
 Runs. The mirror bench (`benches/mirror.sp`) on the extracted mirror with its rppd: figures in

@@ -38,8 +38,8 @@ PHASES: tuple[tuple[str, float, str], ...] = (
     ("bias", 15.0, "G0 rises to VDD through the pull-up and GF follows"),
     ("compare", 40.0, "SW3 rises; CK rises COMPARE_CK_NS later, once the G_i settle; a DH = 0 "
                       "search decides before the end"),
-    ("ramp", 380.0, "SW4B falls; the window holds t(8) at ss, 3.0 V, 85 C (254.6 ns on the "
-                    "schematic with the 10:1 mirror) with 1.49 times margin"),
+    ("ramp", 380.0, "SW4B falls; the window holds t(8) at ss, 3.0 V, 85 C (284.6 ns on the "
+                    "extracted cell with MOUT's reset, issue 17) with 1.34 times margin"),
     ("restore", 40.0, "SW4B rises; SW1 rises RESTORE_SW1_NS later and the inverter holds GF; "
                       "SW3 falls and SW2B rises only after"),
 )

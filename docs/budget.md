@@ -12,6 +12,27 @@ Issue 16 sets a bound of its own: the whole `.ci/run` at most 100 minutes of CPU
 `/usr/bin/time` on a clean clone of this machine, with every row's figure held, and the 2-core
 wall time projected with step 7's sense and latch benches (design review, finding 24).
 
+## Issue 17: the search bench after MOUT's reset and the DEC change
+
+The clean-clone `.ci/run` of commit `d98b99c` (issue 17's design), `../shared` beside it, an
+empty HOME, `/usr/bin/time -v bash .ci/run` on all 8 cores (one 30 s trip-bench run beside it):
+exit 0; signoff's last line `SIGNOFF OPEN cotmatch (not signed off): 7 passed; open: spec; not
+applicable: goals`; faults 6 of 6 (972 s). **User 10,259 s, system 93 s: 172.5 min of CPU; 33.8
+min of wall time** (against 189.8 min and 36.3 min for the 8-core run of issue 16 below).
+
+| bench | CPU s per run, mean (least to greatest) | runs | CPU s |
+|---|---|---|---|
+| search, 7 corners and ss_85 at 3.0 V | 131.2 (122.8 to 139.4) | 8 | 1,049 |
+| search, 40 samples at tt | 129.6 (111.0 to 169.0) | 40 | 5,183 |
+| charge, 40 samples at tt | 39.1 (32.9 to 57.8) | 40 | 1,564 |
+
+The search bench's CPU per run is about that of issue 16 (131 against 124 s at the corners on
+two cores, 130 against 151 s for the samples on 8 cores): MOUT's reset adds no time points of
+note. Three of the 40 sample runs stopped once (`miss:own:ngspice_stops`) and ran again at
+1.7 ns; their second attempt is in their figure. The 100 us idle gap of issue 17 (run S17-gap,
+`docs/cotmatch8.md`, Section 11.1) took 127 s for three searches and the gap, outside CI. The
+2-core measurement of issue 16 was not repeated: `miss:own:ci_budget` stands as it was.
+
 ## Issue 16: the whole CI, measured
 
 **The run.** A clean clone of commit `d0de47a` with `../shared` beside it and an empty HOME:

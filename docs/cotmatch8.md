@@ -37,9 +37,9 @@ MPCKb).
 | capacitor array (`caparray9`, issue 3) | nine 3.215 um cap_cmim units C0..C8, 16 dummy-ring units on VSS | C = 16.02 fF each; the ring is C_P, 256.3 fF at typical |
 | XOR array, 8 x `xorsw` | 7 NMOS 0.5/0.6 um, 7 PMOS 0.5/0.5 um each | G_i = NOT (SW3 . (A_i XOR B_i)): NOR2, AOI21, NAND2 |
 | bias step | transmission gate 1/0.6 um with half-size dummies (`swtg_w1_l0p6_dummy`), pull-up MPG0 1/0.5 um, two inverters | G0 = GF while SW2B is high, VDD after |
-| ramp | 10:1 rppd-biased PMOS mirror with the 115 kohm rppd (20:1 in issue 9; Section 8), MPSW4b 1/0.5 um, MNREF 2/0.6 um, NOR2 and inverter | ramp current into GF and reference on while RAMP = NOT (SW4B + QD) |
+| ramp | 10:1 rppd-biased PMOS mirror with the 115 kohm rppd (20:1 in issue 9; Section 8) and its reset RST (issue 17), MPSW4b 1/0.5 um, MNREF 2/0.6 um, MNRST 0.5/0.6 um on MOUT, NOR2 and inverter | ramp current into GF and reference on while RAMP = NOT (SW4B + QD); between ramps REF held at VDD and MOUT at VSS (Section 11) |
 | clock gate | NOR2, NAND2 | CKG = NOT (CKB + QD) on MNCK, CKBG = NOT (CK . QN) on MPCKb: MPCKb off one gate before MNCK (Section 8; issue 9: CKBG = NOT CKG) |
-| output stage | DEC inverter (NMOS 0.5/1.2, PMOS 0.3/1.0 um; issue 9: 2/0.6 and 0.3/2), CKD delay (two inverters 0.3/4 um), AOI31 + NOR2 latch, three inverters | set by DEC . SW3 . CKD, cleared by SW1 (reset wins); OUT = Q buffered; QD = Q delayed |
+| output stage | DEC inverter (NMOS 0.5/0.6, PMOS 1/0.5 um since issue 17, Section 11; issue 10: 0.5/1.2 and 0.3/1.0; issue 9: 2/0.6 and 0.3/2), CKD delay (two inverters 0.3/4 um), AOI31 + NOR2 latch, three inverters | set by DEC . SW3 . CKD, cleared by SW1 (reset wins); OUT = Q buffered; QD = Q delayed |
 
 The XOR gate is laid out (`cotmatchgen/cells/xor.py`; picture `docs/img/xorsw_n0p5x0p6_p0p5x0p5.png`,
 made by `make pictures`): 12.23 x 8.18 um = 100.0 um2 in its own rings, 40.7 um2 without (signoff
@@ -70,7 +70,7 @@ The timing table is `PHASES` in `cotmatchgen/model/phases.py`; every control edg
 | 2 hold | 50 | 10 | SW1 falls; CK falls 4 ns later; SW2B only after SW1 is off |
 | 3 bias step | 60 | 15 | G0 rises to VDD, GF follows |
 | 4 compare | 75 | 40 | SW3 rises; CK rises 12 ns later (G_i settled); a DH = 0 search decides |
-| 5 ramp | 115 | 380 | SW4B falls; holds t(8) at ss, 3.0 V, 85 C (254.6 ns on the schematic with the 10:1 mirror, 1.49 times; issue 9: 640 ns for 488 ns) |
+| 5 ramp | 115 | 380 | SW4B falls; holds t(8) at ss, 3.0 V, 85 C (284.6 ns on the extracted cell with MOUT's reset, 1.34 times, CI of `d98b99c`; issue 10: 254.6 ns on the schematic, 1.49 times; issue 9: 640 ns for 488 ns) |
 | 6 restore | 495 | 40 | SW4B rises; SW1 at +2 ns; SW3 falls at +25 ns, SW2B rises at +30 ns, CK falls at +35 ns |
 
 A search lasts 535 ns (815 ns in issue 9). Reading points: V(GF) "open" 10 ns into compare (G_i settled, clock
@@ -698,5 +698,244 @@ lvs, `cap_spacing` by drc, `ring_deleted` by the ring check.
 - No grounded shield under GF's crossings (none is needed by the router's keep-away; couplings
   above).
 - Ports are labelled inside the cell on their terminals' metal, not at its edge.
-- The trip bench (cnci_trip) was not rerun.
-- A long idle gap before a search (MOUT drifting to VDD) is not simulated by any bench.
+- The trip bench (cnci_trip) was not rerun (issue 17 reran it: Section 11.4).
+- A long idle gap before a search (MOUT drifting to VDD) is not simulated by any bench (issue 17:
+  MOUT is reset before every ramp, and one 100 us gap was run outside CI: Section 11.1).
+
+## 11. Every ramp from the same state, and the offset study (issue 17)
+
+Step 5(b) of *cotmatchgen — architecture*, Section 8; design review, findings 19, 21 and 23.
+Runs named here: `S17-*` are search-bench runs outside signoff on the extracted, reduced
+netlist of this issue's layouts (a scratch driver under `build/`, not committed, that writes
+signoff's corner header for the corner, the kit's `.spiceinit`, and runs
+`python3 -m cotmatchgen.benches.search_run` as signoff's `command` bench runs it: the same
+deck, the same largest-step list, the same post-processor); `B07` are the same runs on the
+layout before this issue (commit `07bee28`, rebuilt with `make build`); `CI17` is the
+clean-clone `.ci/run` of this landing (Section 11.6). Every figure is at 3.3 V unless named.
+
+### 11.1 The reset (item 1)
+
+Between ramps the mirror's output MOUT, its gate node REF and the node RB between the rppd and
+MNREF are held at fixed levels, with no static current:
+
+- REF at VDD: the mirror's reference dummy MDR takes its gate from the new port RST (field
+  `reset` of `CurrentMirror`, cell `mirrorp_w1_l1_r10_rows2_rst_rppd_w0p5_l6p75_b29_ring`);
+  RST is RAMP, so while the ramp is off MDR ties REF to VDD. With MNREF off no current flows;
+  RB follows REF through the rppd to VDD.
+- MOUT at VSS: MNRST (NMOS 0.5/0.6 um, gate SW4B) from MOUT to VSS, drawn in the column of
+  MPSW4b (`detector_plan.COLUMNS`). It turns off as SW4B falls, two gate delays before MPSW4b
+  turns on (RAMPB is SW4B through the NOR2 and the inverter): break before make.
+
+The operating point is the infinite-idle state (reference off, REF = RB = VDD, MOUT = VSS), so
+the search bench's first ramp after it is the long-idle case. The bench prints V(MOUT), V(REF)
+and V(RB) at every ramp's start and their spreads over the searches of DH >= 1. Area 1451.9
+um2, the same as before (signoff's LVS run of this landing, `area_um2`): MNRST took a free
+place under MPSW4b.
+
+**What the reset costs.** MOUT now starts each ramp at 0 V. MPSW4b (PMOS, body at VDD) conducts
+only once MOUT has risen to about its threshold with body effect, so the ramp current first
+charges MOUT alone (for about 15 ns at tt) and then GF, with MOUT 0.07 to 0.3 V above GF (S17-new1
+at tt, DH = 3: MOUT 1.59 V, GF 1.52 V at the decision). C_MOUT is 18.4 fF (gfcap, extracted:
+15.2 fF of wiring, the rest junctions and overlaps of MNRST, the mirror's output, its dummy and
+MPSW4b). Each ramp is longer by about C_MOUT V_trip / I, 14 ns at tt, the same at every DH, so
+the steps do not change; t(1) went from 15.0 ns (B07) to 36.6 ns (S17-new1) at tt. The reference also starts
+each ramp from REF = VDD; the output current reaches its level in about 3 ns (REF settles to
+2.31 V), worth about 1.2 ns of ramp.
+
+**First ramp against the line** (`first_ramp_err_steps`: t(1) of the up order against the line
+through t(2)..t(8), in steps; negative is early):
+
+| corner | B07 (before) | after (CI17) | step_hi B07 | step_hi after (CI17) |
+|---|---|---|---|---|
+| tt | -0.186 | -0.0096 | 1.156 | 1.0062 |
+| ss_85 (3.3 V) | -0.160 | -0.0064 | 1.134 | 1.0037 |
+| ff_m40 | -0.097 | -0.0090 | 1.082 | 1.0055 |
+
+**100 us idle gap** (run S17-gap, outside CI as finding 23 asks: the deck up0, up1, then 100 us
+with every control at its idle level, then up1 again; tt, extracted): t(1) 36.626 ns after a
+search, 36.553 ns after the gap, 0.073 ns early, 0.0027 of the mean step (aim 0.02). V(MOUT) at
+the ramp's start 0.9 nV in both, V(REF) and V(RB) at VDD within 7 nV. The run took 127 s of CPU
+(three searches and the gap) against about 115 s for the whole search bench.
+
+### 11.2 The offset's parts (item 2)
+
+The search bench reads V(GF) of each DH = 1 search at the points where one event has acted
+(`offset_parts` in `cotmatchgen/benches/search.py`; they add up to `offset_mv`): sw1, GF as CK
+starts to fall in the hold less V_INV (SW1's charge injection and feedthrough at its turn-off);
+ckoff, the clock's turn-off in the hold (MNCK's and MPCKb's gates CKG and CKBG coupling in);
+bias, the bias step less C0 / C_TOT x dV(G0); compare, the inputs' step less C_i / C_TOT x VDD;
+ckon, the clock's turn-on in compare; read, V_INV - V_trip (the output stage's set level).
+Runs that change one thing each, on the extracted netlist, up1, mV:
+
+| run | what changed | corner | sw1 | ckoff | bias | compare | ckon | read | offset |
+|---|---|---|---|---|---|---|---|---|---|
+| S17-base | (the reset drawn, DEC 0.5/1.2 / 0.3/1.0, commit b66fe78) | tt | -6.41 | -4.80 | -1.20 | -1.07 | +7.70 | -27.05 | -32.83 |
+| S17-base | | ff_85 | -7.20 | -5.16 | -1.65 | -1.14 | +8.25 | -34.03 | -41.05 |
+| S17-base | | ss_m40 | -6.19 | -4.42 | -0.95 | -1.12 | +7.18 | -21.30 | -26.81 |
+| S17-nouthalf | NOUT's wiring capacitors halved in the netlist | tt, ff_85, ss_m40 | | | | | | | -29.7, -37.4, -24.0 |
+| S17-dec7 | DEC 0.5/0.6 / 1/0.5 um (the set level) | tt | -6.43 | -5.01 | -1.13 | -1.07 | +7.67 | -13.38 | -19.46 |
+| S17-dec7 | | ff_85 | -7.18 | -5.38 | -1.68 | -1.14 | +8.22 | -15.54 | -22.71 |
+| S17-dec7 | | ss_m40 | -6.25 | -4.62 | -0.88 | -1.12 | +7.14 | -11.43 | -17.32 |
+| S17-new1 | DEC 0.5/0.6 / 1/0.5 um and the clock nets re-routed away from GF (this landing) | tt | -6.25 | -1.04 | -2.24 | -0.72 | +3.52 | -12.98 | -19.72 |
+| S17-new1 | | ff_85 | -6.87 | -0.58 | -3.32 | -0.69 | +3.18 | -15.09 | -23.36 |
+| S17-new1 | | ss_m40 | -5.71 | -1.09 | -1.81 | -0.81 | +3.46 | -10.96 | -16.91 |
+
+What the table says:
+- **The readout** was the largest part: with the DEC of issue 10 the latch took the decision
+  when NOUT had fallen to about 1.0 V in the ramp (`v_set_up1` 1.00 to 1.03 V), far below
+  V_INV, and GF had to rise 21 to 34 mV past V_INV for that. The static set level of the same
+  DEC (trip bench, 1.22 to 1.26 V) is higher than the transient one: NOUT falls while GF ramps,
+  and DEC's input and NOUT's wiring lag. NOUT's wiring halved moved the offset by 2.6 to 3.6
+  mV only. The set level is the lever (11.4).
+- **SW1** gives -5.7 to -7.2 mV at its turn-off (charge injection of MNSW1, 0.5/0.6 um, and its
+  gate's coupling, 0.49 fF of wiring from SW1 to GF). Not changed in this issue (11.4).
+- **The clock's edges** nearly cancel: turn-off and turn-on differ by +2.5 to +3.1 mV, as
+  CKG and CKBG couple into GF with opposite swings at both edges. In the layout of commit
+  b66fe78 CKG ran along GF's drop for several um (1.27 fF, CKBG 0.66 fF); the router now
+  charges other nets for running beside the floating gate's wiring (11.3) and the couplings are
+  0.41 and 0.13 fF: the two parts fell from about -5 and +8 mV to -1 and +3.5 mV.
+- **The bias step** gives -0.8 to -3.3 mV: G0's switch and pull-up add charge that C0 / C_TOT
+  x dV(G0) does not count; it grew by 1 to 1.7 mV with the re-route. **Compare** gives -0.7 to
+  -1.1 mV.
+- **The latch's delay** (trip to OUT, 1.40 to 1.56 ns) does not enter `offset_mv`, which reads
+  V_trip at NOUT's crossing of the set level; it enters only the intercept reading (11.5).
+- Not run: a change of SW1's size or type, a half-size dummy on SW1, and a change of the
+  clock edges' order (MNCK against MPCKb); their parts are read above but no run changed them.
+
+### 11.3 The router's band beside the floating gate (issue 17)
+
+`cotmatchgen/route.py`: beyond the guard around GF's wiring, a band 1 um wide on the same metal
+costs every net but the supplies (the shield nets) 4 more per grid step, so a switching wire
+runs beside GF only where no other way is short. `tests/test_route.py` routes a net whose pads
+lie 1.2 um beside a guarded net's: its area within 1.5 um of the guarded wiring is 0.27 um2
+with the band's cost against 1.09 um2 without; a supply pays nothing. In the detector, GF's
+wiring couplings to the clock gate nets fell (CKG 1.27 to 0.41 fF, CKBG 0.66 to 0.13 fF, SW4B
+0.80 to 0.59 fF; gfcap on the extracted netlist). DRC and LVS clean in CI17.
+
+### 11.4 The offset reduced (item 3): attempts
+
+The aim is 25 mV at the seven corners and 40 samples on the extracted cell (the limit stays
+50 mV). Each attempt changes the DEC inverter's sizes (NMOS w/l / PMOS w/l, um), the set level,
+in a copy of the extracted, reduced netlist (only the two devices' w and l edited); runs S17-*:
+
+| attempt | DEC | tt | ff_85 | ss_m40 | set level, tt (V) | CPU per run (s) |
+|---|---|---|---|---|---|---|
+| base | 0.5/1.2 / 0.3/1.0 | -32.83 | -41.05 | -26.81 | 1.02 | 105 to 116 |
+| dec1 | 1/0.6 / 0.6/0.5 | -29.2 | -35.2 | -24.6 | | |
+| dec2 | 1/0.6 / 1/0.5 | -26.0 | -30.7 | -22.4 | | |
+| dec3 | 0.5/0.6 / 0.5/0.5 | -24.6 | -29.4 | -21.1 | | |
+| dec4 | 0.5/0.6 / 0.6/0.5 | -23.51 | -27.74 | -20.19 | 1.31 | 113 to 120 |
+| dec5 | 0.5/0.6 / 0.8/0.5 | -21.46 | -24.90 | -18.61 | 1.40 | 109 to 120 |
+| dec6 | 1/0.6 / 1.5/0.5 | -23.27 | -26.90 | -20.35 | 1.40 | 111 to 115 |
+| **dec7 (taken)** | 0.5/0.6 / 1/0.5 | -19.46 | -22.71 | -17.32 | 1.46 | 108 to 117 |
+| dec8 | 1/0.6 / 2/0.5 | -21.09 | -24.11 | -18.72 | 1.49 | 107 to 122 |
+| dec9 | 0.5/0.6 / 1.5/0.5 | -16.08 | -18.47 | -14.85 | 1.59 | 126 to 130 |
+| dec10 | 0.5/0.6 / 2/0.5 | -13.83 | -15.37 | -13.00 | 1.69 | 125 to 131 |
+
+(dec1 to dec3 were run in the session before this landing's runs, on the same layout; their
+set levels were not kept.) Every attempt had 0 false flags, no missing decision, step_hi at
+most 1.006 and one ngspice attempt per run. dec7 is taken: the DEC cell grows by 0.7 um of
+PMOS width inside the stack's row (area unchanged), its CPU is that of the base, and its set
+level in the ramp (1.43 to 1.50 V) stays below V_INV at the three corners run (1.43 against 1.44 V at ss_m40). dec9 and
+dec10 read lower offsets, but their set levels, 1.55 to 1.74 V, lie above V_INV in the ramp as
+well as by DC, their runs took 10 % more CPU, and the DC set level of dec7 is already above
+V_INV (trip bench below); they were not taken without a mismatch study of the DH = 1 compare
+margin. Result with dec7 and the re-route: in CI17 the worst offset over the seven corners is -23.35 mV (ff_85) and
+over the 40 samples at tt -20.78 mV (sample 8; mean +- 3 sigma -21.63 to -17.97 mV): the aim of
+25 mV is met. Before this issue: -41.91 mV (ff_85) and -34.17 mV (tt sample 27), CI of `d0de47a`.
+
+The trip bench with dec7 (run `signoff sim -j 3 --out build/sim/trip2 signoff/cotmatch.toml
+cnci_trip`): set level by DC 1.518 to 1.585 V, V_INV 1.443 to 1.557 V, `offset_dc_mv` +0.85
+to +1.60 mV (was -4.3 to -10.8 mV with the DEC before). By DC the set level lies above V_INV,
+so with the clock on and GF at V_INV the latch would be set: issue 10 recorded this as
+"decides at DH = 0 in hold". The set enable (SW3 . CKD) opens only in compare, after NOUT has
+settled; in compare GF lies a bias step above V_INV at DH = 0 and at least 57 mV below it at
+DH = 1 (`nout_settled_up1` 2.59 to 2.67 V in S17-new1), so neither search sees the set level
+near V_INV. The false-flag rows (`false_match`, `false_match_mc`) judge it in CI17.
+
+### 11.5 The reading stable (item 4) and the phase model
+
+| reading (tt, extracted, this landing) | offset (mV) | run |
+|---|---|---|
+| `offset_mv`, largest step 2 ns | -19.72 | S17-new1 |
+| `offset_mv`, largest step 1 ns | -19.89 | S17-half (CPU 125 s) |
+| `offset_dc_mv`, trip bench, DC | +1.15 | trip2 |
+| `offset_fit_up_mv`, intercept of t(DH), 2 ns / 1 ns | -49.99 / -50.28 | S17-new1 / S17-half |
+
+Half the largest step moves the offset by 0.17 mV (aim 1 mV) and the intercept by 0.29 mV.
+The DC reading differs from the transient one by the readout's dynamics (11.2): in the ramp
+NOUT crosses the set level later than by DC. The intercept now counts MOUT's charge
+(`offset_fit` solves for V_trip with C_MOUT / C_TOT, from the netlist; a hand calculation in
+`tests/test_search_post.py`); it still includes the output stage's delay (1.48 ns at tt, about
+-7 mV) and the mirror's start (about 1.2 ns, -6 mV), and reads 30 mV below `offset_mv`.
+
+**The phase model** (rows `model_vgf`, `model_t3`, at tt): the reset made t(3) 29 % longer
+than the model's C_TOT (V_trip - V''_F) / I (S17-base), and the clock nets' couplings put V(GF)
+in compare 11 % of a step below equation (8). Three changes to the model, each a term of the
+circuit it left out, not a change of limit:
+1. C_MOUT: t(DH) = (C_TOT (V_trip - V''_F) + C_MOUT V_trip) / I, C_MOUT read from the netlist
+   (`gfcap.read_node`, hand calculation in `tests/test_gfcap.py`); the model test in
+   `tests/test_phases.py`.
+2. The hold's end level: V(GF) after SW1 and the clock turn off (the offset's sw1 and ckoff
+   parts), read in the DH = 3 search, in place of V_INV in equations (4) to (8)
+   (`Model.v_hold`). Equation (3) leaves SW1's charge injection out; in the layouts before
+   this issue the clock nets' couplings happened to cancel it.
+3. The ramp current with the mirror finger's own |VGS|: `CurrentMirror.i_out_solved` solves
+   I_REF = (VDD - |VGS|(I_REF / N)) / R with the square law through two ngspice operating
+   points of a 1/1 um finger (0.8756 V at 1 uA, 0.9853 V at 2 uA); it gives 2.011 uA at tt
+   against 2.104 uA from |VGS| = 0.88 V (the 20:1 design's), and 2.03 uA read from the
+   step in S17-new1 (16.56 fF x 3.3 V / 26.87 ns). Hand calculation in `tests/test_pair_mirror.py`.
+The row compares the decision's instant (NOUT through the set level, where V_trip is read)
+with the model; OUT rises 1.48 ns later at tt (the output stage), which the model does not
+describe. S17-new1, tt: model_vgf -2.16 %, model_t3 +4.61 % (limits 5 % and 10 %); with
+changes 1 and 3 only, model_t3 read +11.4 % and model_vgf -7.75 %.
+
+### 11.6 The rows in the clean-clone CI (CI17)
+
+CI17 is the clean-clone `.ci/run` of commit `d98b99c` on 8 cores (the design of this landing;
+the landing commit adds documents, a row of `signoff/pending` and the t8 note of `phases.py` only, and its own clean-clone
+run, quoted in the closing note of issue 17, repeats these figures). Every row met at every
+corner and sample. Worst figure of each row against the CI of `d0de47a` (issue 16, the table
+above), with the change of margin:
+
+| row | CI of `d0de47a` | CI17, worst (where) | margin lost (share of the margin before) | limit |
+|---|---|---|---|---|
+| step_lo | 0.9721 (tt) | 0.9946 (tt_m40) | none | >= 0.6 |
+| step_lo_mc | 0.9641 | 0.9891 (tt sample 15) | none | >= 0.6 |
+| step_hi | 1.155 (tt) | 1.0076 (ss_m40) | none | <= 1.4 |
+| step_hi_mc | 1.174 | 1.0142 (tt sample 19) | none | <= 1.4 |
+| offset | -41.91 mV (ff_85) | -23.35 mV (ff_85) | none | -50 to 50 |
+| offset_mc | -34.17 mV | -20.78 mV (tt sample 8) | none | -50 to 50 |
+| offset_3sigma (stretch) | | -21.63 to -17.97 mV | | -50 to 50 |
+| t8 | 264.5 ns (ss_85, 3.0 V) | 284.6 ns (ss_85, 3.0 V) | 20.1 ns (2.7 %) | <= 1000 |
+| fg_step | 1.312 % | 1.062 % (ff_m40) | none | <= 15 |
+| fg_step_mc | 1.884 % | 1.623 % (tt sample 21) | none | <= 15 |
+| gf_range | 0.4963 V | 0.4891 V (ss_m40) | 0.0072 V (1.5 %) | >= 0 |
+| gf_range_mc | 0.5522 V | 0.5437 V (tt sample 40) | 0.0085 V (1.5 %) | >= 0 |
+| charge | 0.4590 | 0.4709 (tt_85) | 0.0119 (8.4 %) | <= 0.6 |
+| charge_mc | 0.4845 | 0.4866 (tt sample 24) | 0.0021 (1.8 %) | <= 0.6 |
+| false_match, false_match_mc | 0 | 0 | none | <= 0 |
+| model_vgf | -1.531 % | -2.308 % (tt) | 0.777 points (22 %) | -5 to 5 |
+| model_t3 | 5.664 % | 4.650 % (tt) | none | -10 to 10 |
+
+Row `model_vgf` lost more than a tenth of its margin (item 3 allows a tenth). Its figure is now
+the bias and compare parts over the step (-2.20 and -0.73 mV at tt, Section 11.2): the bias part
+grew from -1.2 to -2.2 mV with the re-route of 11.3, and the GF couplings that changed by more
+than 0.03 fF (CKG, CKBG, RAMP, RAMPB, RB, SW4B, VDD) do not switch in the bias step; the cause
+was not found. Before this issue the figure was -1.5 % because SW1's injection (-6 mV) and the
+clock nets' couplings happened to cancel. Listed as `miss:own:model_vgf_margin`.
+
+First ramp and the ramp-start state in CI17 (the search bench, extracted): `first_ramp_err_steps`
+-0.0055 to -0.0096 at every corner (ss_85 at 3.0 V included); the spreads of V(MOUT), V(REF) and
+V(RB) at the ramps' starts at most 1.4 uV, 0.17 uV and 1.2 uV. Each run took one ngspice
+attempt. The phase model away from tt (printed, not judged): model_t3 +16.7 to +17.2 % at ss,
+-6.5 % at ff (the formula's rppd at typical), model_vgf -2.0 to -3.1 %. The intercept reading
+`offset_fit_up_mv` -45.3 to -58.4 mV.
+
+### 11.7 Not run, and open
+
+- SW1's injection (-5.7 to -7.2 mV) is the largest part left besides the readout; no
+  half-size dummy or smaller SW1 was tried.
+- dec9 and dec10 (lower offsets) were not taken: no mismatch study of the compare margin with
+  a set level above V_INV.
+- The long idle gap was run once at tt only (finding 23 asks for one run).

@@ -520,48 +520,36 @@ def test_hull_keeps_the_wide_line_space_from_other_nets(gap_b, hull_drawn):
 
 
 # ---- the band beside a guarded net (issue 17) ----------------------------------------------
-def _parallel_run(near_cost, monkeypatch):
-    """A guarded net G and a net A whose pads lie 1.2 um beside G's, both 5 um apart in y: the
-    Metal3/Metal4 area that A draws within 1.5 um of G's wiring (nm2)."""
+def _beside(other, near_cost, monkeypatch):
+    """A guarded net G and a net `other` whose pads lie 1.2 um beside G's, both 5 um apart in
+    y, routed with the band's cost near_cost: the router."""
     monkeypatch.setattr(route, "NEAR_COST", near_cost)
     ly, cell = new_cell()
     g = [pad(cell, "G", 0, -2000, size=400), pad(cell, "G", 0, 3000, size=400)]
-    a = [pad(cell, "A", 1200, -2000, size=400), pad(cell, "A", 1200, 3000, size=400)]
+    a = [pad(cell, other, 1200, -2000, size=400), pad(cell, other, 1200, 3000, size=400)]
     r = Router(cell, AREA_BOX)
     r.add_net("G", g, guard=True)
-    r.add_net("A", a)
-    r.route(["G", "A"])
+    r.add_net(other, a)
+    r.route(["G", other])
     assert joined(cell, g) and joined(cell, a)
-    band = kdb.Region()
-    for m in ("Metal3", "Metal4"):
-        band += drawn_region(r, "G", m).sized(1500)
-    near = sum((drawn_region(r, "A", m) & band).area() for m in ("Metal3", "Metal4"))
-    return near
+    return r
+
+
+def _upper(r, net):
+    return kdb.Region([b for m, b in r.drawn.get(net, []) if m in ("Metal3", "Metal4")]).merged()
 
 
 def test_a_net_keeps_off_the_band_beside_a_guarded_net(monkeypatch):
-    # with the band's extra cost A leaves the guarded net where it can; without it, A runs
-    # straight beside G's wiring
-    assert _parallel_run(route.NEAR_COST, monkeypatch) < _parallel_run(0, monkeypatch)
+    # with the band's extra cost A leaves the guarded net where it can (0.27 um2 within 1.5 um
+    # of G's wiring); without it, A runs straight beside G's wiring (1.09 um2)
+    near = []
+    for cost in (route.NEAR_COST, 0):
+        r = _beside("A", cost, monkeypatch)
+        near.append((_upper(r, "A") & _upper(r, "G").sized(1500)).area())
+    assert near[0] < near[1]
 
 
 def test_a_shield_net_pays_nothing_in_the_band(monkeypatch):
-    # VSS (a shield net) may run beside the guarded net at no extra cost: same path either way
-    monkeypatch.setattr(route, "NEAR_COST", route.NEAR_COST)
-    ly, cell = new_cell()
-    g = [pad(cell, "G", 0, -2000, size=400), pad(cell, "G", 0, 3000, size=400)]
-    v = [pad(cell, "VSS", 1200, -2000, size=400), pad(cell, "VSS", 1200, 3000, size=400)]
-    r = Router(cell, AREA_BOX)
-    r.add_net("G", g, guard=True)
-    r.add_net("VSS", v)
-    r.route(["G", "VSS"])
-    drawn = sum(drawn_region(r, "VSS", m).area() for m in ("Metal3", "Metal4"))
-    ly2, cell2 = new_cell()
-    g2 = [pad(cell2, "G", 0, -2000, size=400), pad(cell2, "G", 0, 3000, size=400)]
-    v2 = [pad(cell2, "VSS", 1200, -2000, size=400), pad(cell2, "VSS", 1200, 3000, size=400)]
-    monkeypatch.setattr(route, "NEAR_COST", 0)
-    r2 = Router(cell2, AREA_BOX)
-    r2.add_net("G", g2, guard=True)
-    r2.add_net("VSS", v2)
-    r2.route(["G", "VSS"])
-    assert drawn == sum(drawn_region(r2, "VSS", m).area() for m in ("Metal3", "Metal4"))
+    # VSS (a shield net) may run beside the guarded net at no extra cost: the same path either way
+    drawn = [_upper(_beside("VSS", cost, monkeypatch), "VSS").area() for cost in (route.NEAR_COST, 0)]
+    assert drawn[0] == drawn[1]

@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/cotmatch.toml
 DEPS := build/.deps-stamp
 
-.PHONY: all build layout views test checks pytest pcells rings cuts signoff pending clean pictures charge-pictures deps floorplan
+.PHONY: all build layout views test checks pytest pcells rings cuts signoff pending clean pictures charge-pictures deps floorplan verilog datasheet
 
 all: views
 
@@ -42,6 +42,7 @@ views: build
 	cp build/lef/*.lef views/lef/
 	cp build/benches/search.sp benches/search.sp
 	cp build/benches/cnci_trip.sp benches/cnci_trip.sp
+	mkdir -p views/symbol && rm -f views/symbol/*.spice && cp build/symbol/*.spice views/symbol/
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q
@@ -102,5 +103,17 @@ pictures: build
 
 # The charge bench's pictures, from the tt run of the last `signoff run` (generated; committed
 # with this generator).
+# The Verilog model (views/verilog/) and the datasheet (docs/datasheet.md, docs/img/ds_*.png)
+# from a named signoff run's folder: RUN, the folder `signoff run` leaves (or a copy of it);
+# NAME, the run's name that the files carry. Not part of `make test`: they need a whole run.
+RUN ?= build/signoff/cotmatch
+verilog:
+	@test -n "$(NAME)" || { echo "make verilog: give NAME=, the run's name" >&2; exit 2; }
+	$(PYTHON) -m cotmatchgen.views.verilog $(RUN) --name "$(NAME)"
+
+datasheet: verilog
+	$(PYTHON) -m cotmatchgen.views.datasheet $(RUN) --name "$(NAME)"
+
 charge-pictures:
-	$(PYTHON) -m cotmatchgen.views.charge_plot build/signoff/cotmatch/spec/charge/tt --out docs/img
+	$(PYTHON) -m cotmatchgen.views.charge_plot build/signoff/cotmatch/spec/charge/tt --out docs/img \
+	  --title "cotmatch8 extracted, tt, 27 C, 3.3 V"

@@ -1,6 +1,7 @@
 """python -m cotmatchgen build [OUT]: every listed cell's GDS, SPICE and LEF under OUT (build/),
-the SPICE netlist of each cell without a layout yet, and the generated bench decks
-(OUT/benches/search.sp, OUT/benches/cnci_trip.sp).
+the SPICE netlist of each cell without a layout yet, the generated bench decks
+(OUT/benches/search.sp, OUT/benches/cnci_trip.sp) and the symbol netlist of the detector
+(OUT/symbol/cotmatch8.spice).
 python -m cotmatchgen check pcells [--device SPEC] [--gds PATH]: the drawn devices against the
 kit's SG13_dev PCells (cotmatchgen/checks/pcell_compare.py, run in klayout -zz -r).
 python -m cotmatchgen check rings [GDS ...]: every MOS gate and every rppd body in a closed
@@ -41,6 +42,9 @@ def build(out: Path) -> list[str]:
     (out / "benches" / "search.sp").write_text(search_deck(8))
     from .cells.detector import Detector
     (out / "benches" / "cnci_trip.sp").write_text(trip_deck(Detector().dec))
+    from .views.symbol import symbol_netlist
+    (out / "symbol").mkdir(parents=True, exist_ok=True)
+    (out / "symbol" / f"{Detector().name}.spice").write_text(symbol_netlist(8, HEAD))
     return names
 
 

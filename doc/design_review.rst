@@ -43,8 +43,8 @@ Figures marked "hand calculation" were computed for this note.
    * - 4
      - the Verilog model has no delay for DH = 0 in compare
      - yes
-     - not built yet
-     - ``miss:own:review2_4``
+     - built (issue 18): ``views/verilog/cotmatch8.v``
+     - none (``miss:own:review2_4`` dropped)
 
 
 Case 1: the decision is not latched
@@ -182,6 +182,11 @@ does. The model's generator refuses a table in which any delay is not positive. 
 test has a DH = 0 search and checks that OUT rises in compare, before SW4B falls, at the
 measured delay.
 
-**State.** Not built yet: the views come in *cotmatchgen — architecture*, Section 8, step 6.
-Listed in ``signoff/pending`` as ``miss:own:review2_4``. Not run: there is no model, no fit
-and no Icarus test yet.
+**State.** Built in issue 18 (step 6): the search bench prints ``t_ck_up0_ns`` and
+``t_ck_down0_ns``, OUT's rise after CK's rise in compare in the DH = 0 search of each order
+(``search.dh0_delay``, which fails for OUT rising before CK); the generator
+``cotmatchgen/views/verilog.py`` writes their mean per corner beside the fitted line and refuses
+a delay or step that is not positive (``tests/test_verilog.py``); the model raises OUT that
+delay after CK rises while SW3 is high, and the Icarus test checks that OUT rises after CK's
+rise and before SW4B's fall, at the tabled delay, at every corner of the model.
+``miss:own:review2_4`` dropped.

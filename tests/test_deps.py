@@ -28,7 +28,8 @@ def write(tmp_path, text):
 
 
 def test_project_pins_are_read():
-    assert deps.pins(ROOT / "pyproject.toml") == [("klayout", "0.30.12"), ("pytest", "8.3.4")]
+    assert deps.pins(ROOT / "pyproject.toml") == [("klayout", "0.30.12"), ("matplotlib", "3.10.8"),
+                                                  ("numpy", "2.4.6"), ("pytest", "8.3.4")]
 
 
 def test_pins_of_a_file(tmp_path):

@@ -371,3 +371,27 @@ def test_offset_parts_refuse_a_search_without_a_trip():
     r1 = search.SearchRead("up1", 1, 1.438, 1.439, 3.0, 1.5, 1.8, 45e-9, False, 1.515, 1.0)
     with pytest.raises(ValueError, match="no reading"):
         search.offset_parts(r1, CAPS, 1, VDD)
+
+
+def test_dh0_delay_from_the_clocks_rise_by_hand():
+    # CK rises from compare + 12 ns to + 13 ns (50 % at + 12.5 ns); OUT's rise of up0 is set at
+    # compare + 16 ns (synth.Plan.dh0_rise): 16 - 12.5 = 3.5 ns
+    f = figures(build(plans_linear()), CAPS, VDD, M)
+    assert f["t_ck_up0_ns"] == pytest.approx(3.5, abs=1e-6)
+    assert f["t_ck_down0_ns"] == pytest.approx(3.5, abs=1e-6)
+
+
+def test_dh0_delay_never_negative():
+    # OUT rising 0.5 ns before the clock (at compare + 12 ns): no delay, the search fails
+    early = plans_linear(up0=Plan(v_open=1.57, v_settled=1.571, delay=None, dh0_rise=12.0))
+    tr = build(early)
+    up0 = phases.search_list(M)[0]
+    with pytest.raises(ValueError, match="before CK"):
+        search.dh0_delay(tr, up0, phases.LEAD_IN_NS * 1e-9, VDD)
+    assert math.isnan(figures(tr, CAPS, VDD, M)["t_ck_up0_ns"])
+
+
+def test_dh0_delay_refuses_a_search_at_dh1():
+    s = next(s for s in phases.search_list(M) if s.label == "up1")
+    with pytest.raises(ValueError, match="DH = 1"):
+        search.dh0_delay(build(plans_linear()), s, phases.LEAD_IN_NS * 1e-9, VDD)

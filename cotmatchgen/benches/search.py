@@ -57,6 +57,8 @@ cotmatchgen/model/phases.py's):
   steps of that line (negative: early); first_ramp_vs_dh1_steps: t(1) of the up order against
   the mean of the other DH = 1 searches on the same word (bit2..bitm, each after a search), in
   steps of the up order's mean step.
+- t_ck_up0_ns, t_ck_down0_ns: OUT's rise in compare after CK's rise there, in the DH = 0
+  search of each order (dh0_delay; the Verilog model's DH = 0 delay), printed, not judged.
 - model_vgf_err_pct, model_t3_err_pct: the phase model (Model in phases.py) with C, C_TOT and
   C_MOUT from the netlist (gfcap.read_gf, gfcap.read_node), V_INV read at the end of the up
   search of DH = 0's auto-zero, the hold's end level of the DH = 3 search (model_check) and
@@ -285,6 +287,24 @@ def offset_parts(r: SearchRead, caps: Caps, bit: int, vdd: float) -> dict[str, f
             "read": r.v_inv - r.v_trip}
 
 
+def dh0_delay(tr: Trace, s: phases.Search, t0: float, vdd: float) -> float:
+    """OUT's first rise in compare after CK's rise there, for a DH = 0 search starting at t0, in
+    s (the Verilog model's DH = 0 delay; second review of the plan, case 4: it is measured from
+    the clock's rise and is never negative). Fails for DH >= 1, for no rise of CK or OUT in
+    compare, and for OUT rising before CK."""
+    if s.dh != 0:
+        raise ValueError(f"DH = 0 delay: {s.label} is a search at DH = {s.dh}")
+    p = phases.phase_starts()
+    half = vdd / 2
+    c0, c1 = t0 + p["compare"] * NS, t0 + p["ramp"] * NS
+    t_ck = _first(tr.crossings("v(ck)", half, c0, c1, True), f"{s.label}: CK does not rise in compare")
+    t_out = _first(tr.crossings("v(out)", half, c0, c1, True),
+                   f"{s.label}: OUT does not rise in compare")
+    if t_out < t_ck:
+        raise ValueError(f"{s.label}: OUT rises {(t_ck - t_out) / NS:.3f} ns before CK in compare")
+    return t_out - t_ck
+
+
 def worst_signed(values: list[float]) -> float:
     """The value of greatest magnitude, with its sign (the first of equal magnitudes)."""
     if not values:
@@ -396,6 +416,12 @@ def figures(tr: Trace, caps: Caps, vdd: float, m: int = 8, i_ua: float | None = 
             out["first_ramp_err_steps"] = math.nan
         mean_dh1 = sum(dh1) / len(dh1) / NS
         out["first_ramp_vs_dh1_steps"] = (ups[0] - mean_dh1) / out["step_mean_up_ns"]
+    for lab in ("up0", "down0"):
+        s0 = next(s for s in searches if s.label == lab)
+        try:
+            out[f"t_ck_{lab}_ns"] = dh0_delay(tr, s0, starts[searches.index(s0)], vdd) / NS
+        except ValueError:      # no decision in compare: false_flags counts that search
+            out[f"t_ck_{lab}_ns"] = math.nan
     out["v_inv"] = reads["up0"].v_inv
     out["dv_g0"] = reads["up1"].dv_g0
     # floating-gate range over the whole run from the first search

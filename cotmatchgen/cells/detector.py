@@ -33,8 +33,8 @@ Blocks:
   is, off from the decision until SW1 clears the latch. QN falls one gate before QD rises, so
   MPCKb turns off before MNCK: with MNCK off first, MPneu and MPCKb lifted NOUT from about
   1.0 V to 2.6 V within 0.3 ns at the decision (issue 10, tt) and NOUT then floated high.
-- Output stage: DEC = NOT NOUT through an inverter whose trip point lies below V_INV (about
-  1.2 V against 1.44 to 1.56 V); the
+- Output stage: DEC = NOT NOUT through an inverter whose set level lies near V_INV (issue 17:
+  1.35 to 1.50 V in the ramp, 1.52 to 1.59 V by DC, against V_INV of 1.44 to 1.56 V); the
   latch Q is set while DEC, SW3 and CKD are high and cleared while SW1 is high (reset wins):
   QB = NOT (DEC . SW3 . CKD + Q), Q = NOT (SW1 + QB). CKD is CK delayed by two long-channel
   inverters, so the latch can be set only once NOUT has settled after the clock turns on in
@@ -165,7 +165,7 @@ class Detector(Primitive):
             "* QN, one gate before CKG from QD), so that NOUT is not pulled up once MNCK is off",
             f"XNORCK CKB QD CKG VDD VSS {nor2}",
             f"XNANDCK CK QN CKBG VDD VSS {nand2}",
-            "* output stage: low-trip inverter, set enable CKD, latch (reset wins), buffer",
+            "* output stage: DEC inverter, set enable CKD, latch (reset wins), buffer",
             f"XDEC NOUT DEC VDD VSS {self.dec.name}",
             f"XDLY1 CK CKD1 VDD VSS {self.delay.name}",
             f"XDLY2 CKD1 CKD VDD VSS {self.delay.name}",

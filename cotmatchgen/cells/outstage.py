@@ -2,7 +2,7 @@
 two CKD delay inverters, the AOI31 + NOR2 latch and the three buffer inverters, connected as
 the detector's netlist connects them (cells/detector.py, the lines from "output stage" on):
 
-    XDEC  NOUT -> DEC                 low-trip inverter (Detector.dec)
+    XDEC  NOUT -> DEC                 the set level's inverter (Detector.dec)
     XDLY1 CK -> CKD1, XDLY2 CKD1 -> CKD   long-channel inverters (Detector.delay)
     XSET  QB = NOT (DEC . SW3 . CKD + Q)  aoi31 (Detector.gates()["aoi31"])
     XRST  Q = NOT (SW1 + QB)              nor2 (Detector.gates()["nor2"])

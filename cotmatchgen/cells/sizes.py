@@ -1,5 +1,5 @@
 """The default sizes of the detector's static gates that the output stage draws as well: the
-glue gates' sizes (given as an inverter's), the low-trip DEC inverter and the long-channel
+glue gates' sizes (given as an inverter's), the DEC inverter (the set level) and the long-channel
 CKD delay inverter (cells/detector.py, the fields `logic`, `dec` and `delay`; cells/outstage.py,
 its defaults). Both cells import this module; the output stage imports nothing of the
 detector, and OutputStage.of(detector) takes a resized detector's gates.

@@ -12,7 +12,7 @@ data coincidence detector" (Sections 2.1 and 2.2), for m = 8 bits.
     make          # installs the pinned packages where missing, then every GDS, netlist and LEF
     make test     # pytest and the own checks beside signoff on what was built, then the open items
 
-`make` installs klayout and pytest at the versions pinned in `pyproject.toml` where they are
+`make` installs klayout, matplotlib, numpy and pytest at the versions pinned in `pyproject.toml` where they are
 missing (`scripts/deps.py`, with the same Python as `PYTHON`, default `python3`), then builds
 into `build/` and renews the committed views. `make test` is the test command; CI (`.ci/run`)
 checks the tools it calls, runs `make deps` and `make test`, and never `make`, which would
@@ -79,8 +79,13 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   capacitor at half size: rows `step_lo` and `fg_step`), `clocks_on` (row `charge`) and
   `gf_short` (lvs).
 - Committed views (generated; each file names its generator): `views/spice/`, `views/lef/`,
-  and the layout pictures `docs/img/cnci.png` and `docs/img/xorsw_n0p5x0p6_p0p5x0p5.png`
-  (`make pictures`).
+  the symbol netlist `views/symbol/cotmatch8.spice` (`make views`; signoff holds these three
+  equal to the rebuilt ones), the Verilog model `views/verilog/cotmatch8.v` for Icarus with
+  its fit `views/verilog/cotmatch8_fit.csv` and the datasheet `docs/datasheet.md` (both from a
+  named signoff run's folder: `make datasheet RUN=FOLDER NAME=RUN_NAME`; Icarus checks the
+  model in `make test`), and the layout pictures `docs/img/cnci.png` and
+  `docs/img/xorsw_n0p5x0p6_p0p5x0p5.png` (`make pictures`). Pictures are drawn with
+  matplotlib (`cotmatchgen/views/plot.py`, no display).
 - Design notes: `docs/` (review table, CI budget, cell notes); the cases of the second review
   of the plan: `doc/design_review.rst`.
 

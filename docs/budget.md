@@ -33,6 +33,12 @@ note. Three of the 40 sample runs stopped once (`miss:own:ngspice_stops`) and ra
 `docs/cotmatch8.md`, Section 11.1) took 127 s for three searches and the gap, outside CI. The
 2-core measurement of issue 16 was not repeated: `miss:own:ci_budget` stands as it was.
 
+The clean-clone `.ci/run` of commit `f77c0a3` (the same design; one test refactored), 8 cores,
+other work on the host beside it (a rebuild, the pytest suite and layout trials of issue 18):
+exit 0, the same last line, faults 6 of 6 (888 s); user 10,090 s, system 89 s: **169.7 min of
+CPU, 32.9 min of wall time**. Issue 18 adds the Icarus test of the Verilog model (18 cases,
+under 1 s) and the datasheet and symbol tests to pytest.
+
 ## Issue 16: the whole CI, measured
 
 **The run.** A clean clone of commit `d0de47a` with `../shared` beside it and an empty HOME:

@@ -297,10 +297,11 @@ renewed here.
 
 ## 7. Pictures
 
-Both pictures are drawn from run E's tt waveforms by
-`python3 -m cotmatchgen.views.charge_plot build/signoff/cotmatch/spec/charge/tt --out docs/img`
-(`cotmatchgen/views/charge_plot.py`). matplotlib is not installed, and the project does not
-import it, so the module draws lines and a 5 x 7 pixel font into a PNG itself.
+Both pictures are drawn by `make charge-pictures` (`python3 -m cotmatchgen.views.charge_plot
+build/signoff/cotmatch/spec/charge/tt --out docs/img --title ...`, `cotmatchgen/views/charge_plot.py`,
+with matplotlib through `cotmatchgen/views/plot.py`, issue 18) from the tt waveforms of the
+clean-clone CI of commit `f77c0a3` (issue 17's design, extracted). Before issue 18 they were drawn
+from run E's tt waveforms by the module itself (lines and a 5 x 7 pixel font into a PNG).
 
 - `docs/img/charge_energy.png`: energy per search from the VDD and VDDI pins against DH,
   clocked and held on.

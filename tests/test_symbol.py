@@ -1,6 +1,6 @@
 """The symbol netlist and pin table of cotmatch8 (cotmatchgen/views/symbol.py): the ports in the
 schematic's order, each with a direction; the controls' levels per phase against the timing
-table of the architecture, Section 2 (read by hand); a pin table out of order fails."""
+table of the architecture, Section 2 (its levels written out below); a pin table out of order fails."""
 
 from __future__ import annotations
 

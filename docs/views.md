@@ -13,7 +13,7 @@
 The pin table (direction, level, role of each port in the schematic's order) is written once,
 in `cotmatchgen/views/symbol.py`; the symbol netlist, the Verilog model's port list and the
 datasheet take it from there. The controls' levels per phase are read from the timing table
-(`cotmatchgen/model/phases.py`) and checked by hand against the architecture's phase table in
+(`cotmatchgen/model/phases.py`) and checked against the architecture's phase table, written out in
 `tests/test_symbol.py`.
 
 ## The Verilog model

@@ -197,3 +197,14 @@ def test_garbled_log_figures_fail(tmp_path):
     p.write_text("nothing here\n")
     with pytest.raises(ValueError, match="no figure"):
         runs.log_figures(p)
+
+
+def test_corners_come_from_the_locked_file(tmp_path):
+    got = runs.corners()
+    assert got[0] == "tt" and len(got) == 7 and "ff_85" in got
+    (tmp_path / "x.toml").write_text('name = "x"\n')
+    with pytest.raises(ValueError, match="no \\[\\[corner\\]\\]"):
+        runs.corners(tmp_path / "x.toml")
+    (tmp_path / "y.toml").write_text("[[corner]\n")
+    with pytest.raises(ValueError, match="cannot be read"):
+        runs.corners(tmp_path / "y.toml")

@@ -234,8 +234,10 @@ def ramp_stop_devices(cell: _Cell) -> dict[str, list[str]]:
     takers = [d for d in cell.mos if cell.is_net(d.nets[1], RAMP_ENABLE)]
     # the ramp stop is a CMOS gate: its group has an NMOS and a PMOS on RAMP_ENABLE; a lone
     # device that RAMP_ENABLE gates too (MOUT's reset MNRST, issue 17) is not a logic gate
-    groups = {cell.group_of(d) for d in takers
-              if {_polarity(t) for t in takers if cell.group_of(t) == cell.group_of(d)} == {"n", "p"}}
+    kinds: dict[object, set[str]] = {}
+    for d in takers:
+        kinds.setdefault(cell.group_of(d), set()).add(_polarity(d))
+    groups = {g for g, k in kinds.items() if k == {"n", "p"}}
     if len(groups) != 1 or None in groups:
         raise ValueError(f"{cell.path}: {RAMP_ENABLE} gates {len(takers)} devices in "
                          f"{len(groups)} CMOS channel groups; the ramp stop should be the one "

@@ -198,7 +198,7 @@ def magic_version(run: runs.Run) -> str:
 def document(run: runs.Run, name: str, out: Path) -> str:
     img = out / "img"
     fits = verilog.read_fits(run)
-    figs = {c: runs.search_figures(run, c) for c in runs.CORNERS}
+    figs = {c: runs.search_figures(run, c) for c in runs.corners()}
     charge = runs.log_figures(run.bench_dir("charge", "tt") / "command.log")
     e = {"clocked": runs.need(charge, [f"e_clk_dh{k}_pj" for k in range(9)], "charge bench at tt"),
          "clock devices held on": runs.need(charge, [f"e_held_dh{k}_pj" for k in range(9)],

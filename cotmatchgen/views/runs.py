@@ -14,14 +14,26 @@ from __future__ import annotations
 
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches import raw, search
 from ..cells.detector import Detector
 
-CORNERS = ("tt", "tt_m40", "tt_85", "ss_m40", "ss_85", "ff_m40", "ff_85")
-T8_CORNER = "ss_85_vdd_3.0"        # the t8 row's run: ss_85 at 3.0 V
+LOCKED = Path(__file__).resolve().parents[2] / "signoff" / "cotmatch.limits.toml"
+T8_CORNER = "ss_85_vdd_3.0"        # the t8 row's run: ss_85 at 3.0 V (signoff's folder name)
+
+
+def corners(path: Path = LOCKED) -> tuple[str, ...]:
+    """The specification's corners, by name, in the locked file's order (its [[corner]]s)."""
+    try:
+        got = tuple(c["name"] for c in tomllib.loads(path.read_text()).get("corner", []))
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
+        raise ValueError(f"{path.name}: the corners cannot be read: {e}") from None
+    if not got:
+        raise ValueError(f"{path.name}: no [[corner]]")
+    return got
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 

@@ -76,7 +76,7 @@ def fit_corner(corner: str, points: list[tuple[str, int, float]], dh0_ns: float)
 
 def read_fits(run: runs.Run) -> list[CornerFit]:
     out = []
-    for corner in runs.CORNERS + (runs.T8_CORNER,):
+    for corner in runs.corners() + (runs.T8_CORNER,):
         figs = runs.search_figures(run, corner)
         where = f"search bench at {corner}"
         pts = []

@@ -87,7 +87,8 @@ NS = 1e-9
 @dataclass(frozen=True)
 class Caps:
     """What the figures need from the netlist: each input's capacitance to GF, C_TOT and the
-    capacitance on the ramp mirror's output MOUT (0 where a netlist has none), fF."""
+    capacitance on the ramp mirror's output MOUT, fF (caps_from_netlist reads MOUT and fails
+    when the netlist has none; the default 0 serves the synthetic cases of the tests)."""
     inputs: dict[str, float]
     c_tot_ff: float
     c_mout_ff: float = 0.0

@@ -25,6 +25,13 @@ Beyond the guard, a band NEAR wide on its metal costs every other net but the sh
 NEAR_COST more per step, so that a wire runs along the floating gate's wiring only where no
 other way is short.
 
+A terminal on Metal3 (a pin at the cell's edge) is reached on its own metal. The terminals
+may be reached in another order than the nets are routed (route(order, access)). Terminals on
+one polygon of the cell's own metal (the pieces of a long supply bar) are joined already: when
+one joins a net's tree, the others join it without a wire, and an access that no path reached
+gets its way out drawn (Metal3 least area). A terminal that finds no path waits and is tried
+again once the tree has grown; the net fails when a whole pass joins none.
+
 All coordinates are integer nm on the 5 nm grid. A net that cannot be routed raises
 RouteError naming the net and the terminal.
 """
@@ -74,6 +81,8 @@ class Access:
     p: tuple[int, int]
     node: tuple[int, int, int]        # (metal index, i, j)
     shapes: list[tuple[str, kdb.Box]]
+    term: draw.Term | None = None     # the terminal reached
+    way: kdb.Box | None = None        # the way out held for it on Metal3 (two grid steps)
 
 
 @dataclass
@@ -111,6 +120,7 @@ class Router:
         # the cell's shapes so far, merged, by layer (Metal1..Metal4, Via1)
         self.cell_reg = {m: kdb.Region(cell.begin_shapes_rec(draw.layer(self.ly, m))).merged()
                          for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Via1")}
+        self.cell0 = {m: r.dup() for m, r in self.cell_reg.items() if m != "Via1"}
         for name, boxes in (keepout or {}).items():
             k = METALS.index(name)
             for b in boxes:
@@ -308,6 +318,8 @@ class Router:
         if t.metal == "Metal2":
             base = [("Via2", cut), ("Metal3", pad)]
             return [base if encl else base + [("Metal2", pad)]]
+        if t.metal == "Metal3":
+            return [[("Metal3", pad)]]     # a pin drawn on the grid's own metal
         if t.metal == "Metal4":
             base = [("Via3", cut), ("Metal3", pad)]
             return [base if encl else base + [("Metal4", pad)]]
@@ -400,7 +412,7 @@ class Router:
                     held = kdb.Box(min(x1, x2) - hw, min(y1, y2) - hw, max(x1, x2) + hw, max(y1, y2) + hw)
                     self._mark(1, held, self.ids[net.name], SPACE)
                     self.held.setdefault(net.name, []).append(("Metal3", held))
-                    a = Access(net.name, p, (1, ni, nj), shapes)
+                    a = Access(net.name, p, (1, ni, nj), shapes, t, held)
                     net.access.append(a)
                     return a
         return None
@@ -516,9 +528,13 @@ class Router:
                     self._draw(net.name, METALS[kk], kdb.Box(x - p, y - p, x + p, y + p), True)
                 net.vias.add((k, a[1], a[2]))
 
-    def route(self, order: list[str] | None = None) -> None:
-        """Access every terminal, then connect each net (in `order`, or as added)."""
+    def route(self, order: list[str] | None = None, access: list[str] | None = None) -> None:
+        """Access every terminal (the nets in `access`, or in `order`), then connect each net
+        (in `order`, or as added). Both orders name every net once."""
         names = order or list(self.nets)
+        first = access or names
+        if sorted(first) != sorted(names):
+            raise ValueError("the access order and the route order name other nets")
         missing = [n for n in self.nets if n not in names]
         if missing:
             raise ValueError(f"route order leaves out {', '.join(missing)}")
@@ -529,7 +545,7 @@ class Router:
         if twice:
             raise ValueError(f"route order names {', '.join(twice)} more than once")
         self.block_cell()
-        for name in names:
+        for name in first:
             net = self.nets[name]
             c = _centre(net.terms)
             for g in net.groups:
@@ -544,7 +560,34 @@ class Router:
         tree: dict[tuple[int, int, int], bool] = {net.access[0].node: True}
         net.nodes.add(net.access[0].node)
         rest = list(net.access[1:])
-        while rest:
+        # terminals on one polygon of the cell (pieces of a long supply ring) are joined
+        # already: when one of them joins the tree, the others' nodes join it too
+        one = self._conductors(net)
+
+        waiting: list[tuple[Access, RouteError]] = []
+
+        def joined(a: Access) -> None:
+            for b in one.get(id(a), []):
+                if b in rest or b in [w[0] for w in waiting]:
+                    rest[:] = [c for c in rest if c is not b]
+                    waiting[:] = [w for w in waiting if w[0] is not b]
+                    tree[b.node] = True
+                    net.nodes.add(b.node)
+
+        joined(net.access[0])
+        # a terminal that finds no path to the tree waits and is tried again once the tree
+        # has grown by the other terminals; the net fails when a whole pass joins none
+        grown = False
+        wired: set[tuple[int, int, int]] = set()
+        while rest or waiting:
+            if not rest:
+                if not grown:
+                    a, e = waiting[0]
+                    raise RouteError(f"{e}, from its terminal at {a.p} to the "
+                                     f"{len(tree)} nodes drawn so far")
+                rest[:] = [w[0] for w in waiting]
+                waiting[:] = []
+                grown = False
             # the remaining terminal nearest the tree first
             def dist(a):
                 return min(abs(a.node[1] - n[1]) + abs(a.node[2] - n[2]) for n in tree)
@@ -555,12 +598,42 @@ class Router:
             try:
                 path = self._search(net, [(1, a.node[1], a.node[2], 0, 4)], tree)
             except RouteError as e:
-                raise RouteError(f"{e}, from its terminal at {a.p} to the "
-                                 f"{len(tree)} nodes drawn so far") from None
+                waiting.append((a, e))
+                continue
             self._draw_path(net, path)
             for node in path:
                 tree.setdefault(node, False)
             tree[path[0]] = True
+            wired.update(path)
+            grown = True
+            joined(a)
+        # an access that no path reached (joined through its bar, or the first one when only
+        # its bar's other pieces were reached): its way out is drawn, so that its Metal3 (pad,
+        # jog and the two steps) is larger than the least area (M3.d)
+        for a in net.access:
+            if a.node not in wired and a.way is not None:
+                self._draw(net.name, "Metal3", a.way)
+
+    def _conductors(self, net: Net) -> dict[int, list[Access]]:
+        """For each access of `net` (by id), the net's other accesses whose terminals lie on
+        the same merged polygon of the cell's metal (the cell's own shapes as read when the
+        router was made, not the router's)."""
+        key: dict[int, tuple[str, int]] = {}
+        polys: dict[str, list[kdb.Polygon]] = {}
+        for a in net.access:
+            t = a.term
+            if t is None or t.metal not in self.cell0:
+                continue
+            ps = polys.setdefault(t.metal, list(self.cell0[t.metal].each()))
+            hit = [n for n, p in enumerate(ps) if p.bbox().overlaps(t.box)
+                   and not (kdb.Region(p) & kdb.Region(t.box)).is_empty()]
+            if len(hit) == 1:
+                key[id(a)] = (t.metal, hit[0])
+        out: dict[int, list[Access]] = {}
+        for a in net.access:
+            if id(a) in key:
+                out[id(a)] = [b for b in net.access if b is not a and key.get(id(b)) == key[id(a)]]
+        return out
 
     def fill_notches(self) -> int:
         """Fill what the space rule would find between shapes of one net on one metal (a pad

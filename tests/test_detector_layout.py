@@ -4,7 +4,11 @@ benches find (GF, NOUT, G0, DEC, CKG, CKBG) are labelled, the bounding box stays
 1500 um2, every block lies inside it and the transistor blocks keep the 0.86 um channel
 (TGO.e) apart, the written GDS passes the own ring and cut checks, the routed metals pass
 width, space and least area, and the ROWS table places every instance of the netlist once: a
-table with a name left out, doubled or unknown fails, and a doubled name is named."""
+table with a name left out, doubled or unknown fails, and a doubled name is named. Issue 18:
+every port's pin is a Metal3 box at the edge and place that PINS gives, the LEF directions are
+the pin table's, a pin table with a port left out, an unknown side, a place off the grid or
+past an end, or two pins of one side nearer than 500 nm fails (500 nm passes, in either
+order), and a long supply bar is cut into pieces that tile it."""
 
 from __future__ import annotations
 
@@ -202,3 +206,109 @@ def test_doubled_row_entry_is_named(monkeypatch):
     monkeypatch.setattr(dl, "ROWS", (dl.ROWS[0] + ("XOR1",),) + dl.ROWS[1:])
     with pytest.raises(ValueError, match="XOR1"):
         Detector().gds(draw.new_layout())
+
+
+# ---- pins at the edge (issue 18, item 1) ---------------------------------------------------
+def test_every_pin_lies_at_its_edge_on_metal3(det):
+    """Each port's pin shape is one Metal3 box inside the bounding box that touches the edge
+    PINS names at the position it names (x on the bottom and top, y on the left and right)."""
+    ly, cell = det
+    bb = cell.bbox()
+    pins = kdb.Region(cell.shapes(draw.layer(ly, "Metal3.pin")))
+    found = texts(cell)
+    assert pins.count() == len(Detector().ports)
+    for port in Detector().ports:
+        layer, p = found[port][0]
+        assert layer == "Metal3.text", (port, layer)
+        (box,) = [b.bbox() for b in pins.each() if b.bbox().contains(p)]
+        assert bb.contains(box.p1) and bb.contains(box.p2), (port, box)
+        side, pos = dl.PINS[port]
+        edge = {"bottom": box.bottom == bb.bottom, "top": box.top == bb.top,
+                "left": box.left == bb.left, "right": box.right == bb.right}
+        assert [s for s, hit in edge.items() if hit] == [side], (port, box)
+        centre = box.center().x if side in ("bottom", "top") else box.center().y
+        assert centre == pos, (port, centre, pos)
+
+
+def test_pins_of_the_detector_are_the_lefs_directions():
+    """The LEF directions come from the pin table: the bits and controls INPUT, OUT OUTPUT,
+    the supplies INOUT."""
+    d = Detector().pin_directions()
+    assert d["A1"] == d["B8"] == d["SW4B"] == d["CKB"] == "INPUT"
+    assert d["OUT"] == "OUTPUT"
+    assert d["VDD"] == d["VSS"] == d["VDDI"] == "INOUT"
+    assert list(d) == Detector().ports
+
+
+BB = kdb.Box(0, 0, 10000, 8000)
+
+
+def one_pin(side, pos):
+    return {"P": (side, pos)}
+
+
+@pytest.mark.parametrize("table,says", [
+    ({}, r"no pin for \['P'\]"),
+    ({"P": ("bottom", 1000), "Q": ("top", 1000)}, r"a pin for no port \['Q'\]"),
+    (one_pin("under", 1000), "not bottom, top, left or right"),
+    (one_pin("bottom", 1005), "off the 250 nm grid"),
+    (one_pin("bottom", 250), "outside the bottom edge"),          # 500 nm kept at the ends
+    (one_pin("left", 7750), "outside the left edge"),             # 8000 - 250
+], ids=["port-without-pin", "pin-without-port", "unknown-side", "off-grid", "at-the-corner",
+        "past-the-top"])
+def test_bad_pin_table_fails(monkeypatch, table, says):
+    monkeypatch.setattr(dl, "PINS", table)
+    with pytest.raises(ValueError, match=says):
+        dl.edge_pins(BB, ["P"])
+
+
+@pytest.mark.parametrize("gap,ok", [(500, True), (250, False)])
+@pytest.mark.parametrize("order", [("P", "Q"), ("Q", "P")])
+def test_pins_on_one_side_two_grid_steps_apart(monkeypatch, gap, ok, order):
+    """Two pins of one side 500 nm apart pass, 250 nm apart fail, in either order."""
+    monkeypatch.setattr(dl, "PINS", {order[0]: ("right", 2000), order[1]: ("right", 2000 + gap)})
+    if ok:
+        out = dl.edge_pins(BB, ["P", "Q"])
+        assert {t.box.right for t in out.values()} == {BB.right}
+    else:
+        with pytest.raises(ValueError, match="250 nm apart"):
+            dl.edge_pins(BB, ["P", "Q"])
+
+
+def test_pin_box_reaches_the_grid_node_inside(monkeypatch):
+    """A pin runs from its edge to the grid node PIN_DEPTH inside (and half a wire past it),
+    WIRE wide, centred on its position; the last row and column of nodes of an edge off the
+    grid are used (33690 nm: the node at 33000 nm, 690 nm in)."""
+    from cotmatchgen.route import WIRE
+    bb = kdb.Box(0, 0, 33690, 43095)
+    table = {"B": ("bottom", 1000), "T": ("top", 1000), "L": ("left", 1000), "R": ("right", 1000)}
+    h = WIRE // 2
+    monkeypatch.setattr(dl, "PINS", table)
+    got = dl.edge_pins(bb, list(table))
+    assert got["B"].box == kdb.Box(1000 - h, 0, 1000 + h, dl.PIN_DEPTH + h)
+    assert got["L"].box == kdb.Box(0, 1000 - h, dl.PIN_DEPTH + h, 1000 + h)
+    assert got["R"].box == kdb.Box(33000 - h, 1000 - h, 33690, 1000 + h)
+    assert got["T"].box == kdb.Box(1000 - h, 42500 - h, 1000 + h, 43095)
+    assert {t.metal for t in got.values()} == {"Metal3"}
+
+
+@pytest.mark.parametrize("length,pieces", [(8995, 1), (9000, 2), (33150, 6)])
+def test_long_supply_bar_is_cut_into_pieces(length, pieces):
+    """A supply bar shorter than 1.5 x SUPPLY_PIECE stays whole (8995 nm); 9000 nm gives two
+    pieces; the pieces tile the bar exactly, on the 5 nm grid, in both directions."""
+    for box in (kdb.Box(100, 0, 100 + length, 360), kdb.Box(0, 100, 360, 100 + length)):
+        got = dl._pieces(draw.Term("VSS", "Metal1", box))
+        assert len(got) == pieces
+        reg = kdb.Region([t.box for t in got])
+        assert (kdb.Region(box) ^ reg).is_empty()
+        assert sum(t.box.area() for t in got) == box.area()
+        assert all(v % 5 == 0 for t in got for v in (t.box.left, t.box.right, t.box.bottom, t.box.top))
+        assert {t.net for t in got} == {"VSS"}
+
+
+@pytest.mark.parametrize("row", [("bottom", 500), ("left", 7500), ("top", 9500)],
+                         ids=["bottom-first-node", "left-last-node", "top-last-node"])
+def test_pin_at_the_last_allowed_node_passes(monkeypatch, row):
+    """A pin PIN_DEPTH from a corner, just inside the limit, is drawn."""
+    monkeypatch.setattr(dl, "PINS", {"P": row})
+    assert dl.edge_pins(BB, ["P"])["P"].metal == "Metal3"

@@ -83,3 +83,24 @@ def test_hand_cell_reads_back():
     assert "SIZE 1.000 BY 1.200 ;" in text
     assert "RECT 0.000 1.000 1.000 1.200 ;" in text
     assert "USE GROUND ;" in text
+
+
+def test_directions_are_written_and_the_rest_is_inout():
+    """A direction given for a port is written; a port left out is INOUT."""
+    ly, c = _cell()
+    _with_pin(c, "A")
+    _with_pin(c, "Y", (0, 1000, 1000, 1200))
+    _with_pin(c, "Z", (0, 2000, 1000, 2200))
+    text = lef_macro(c, ["A", "Y", "Z"], {"A": "INPUT", "Y": "OUTPUT"})
+    got = dict(re.findall(r"PIN (\S+)\n        DIRECTION (\S+) ;", text))
+    assert got == {"A": "INPUT", "Y": "OUTPUT", "Z": "INOUT"}
+
+
+@pytest.mark.parametrize("directions", [{"A": "IN"}, {"A": "input"}, {"B": "INPUT"}],
+                         ids=["not-lef", "lower-case", "no-such-port"])
+def test_bad_direction_raises(directions):
+    """A direction outside INPUT, OUTPUT, INOUT, or one for a name that is no port, raises."""
+    ly, c = _cell()
+    _with_pin(c, "A")
+    with pytest.raises(ValueError, match="directions"):
+        lef_macro(c, ["A"], directions)

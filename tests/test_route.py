@@ -9,7 +9,10 @@ gap alone and draws the hull up to 1.5 um2 exactly, and only where it keeps 240 
 another net. A boxed-in terminal, a terminal on a metal
 the router does not reach or outside its area, a polygon under two nets' terminals, a net
 without terminal or added twice, a route order that leaves out a net and a keep-out on an
-unknown metal each fail."""
+unknown metal each fail. Issue 18: a Metal3 pin is reached on its own metal; the terminals may
+be reached in another order than the nets are routed (an access order naming other nets
+fails); a terminal that finds no path waits until the tree has grown, here through a Metal1
+bar given as two pieces that join without a wire, and fails when it never joins."""
 
 from __future__ import annotations
 
@@ -553,3 +556,95 @@ def test_a_shield_net_pays_nothing_in_the_band(monkeypatch):
     # VSS (a shield net) may run beside the guarded net at no extra cost: the same path either way
     drawn = [_upper(_beside("VSS", cost, monkeypatch), "VSS").area() for cost in (route.NEAR_COST, 0)]
     assert drawn[0] == drawn[1]
+
+
+# ---- pins on Metal3, the access order, bars in pieces (issue 18) ------------------------------
+def test_metal3_terminal_is_reached_on_its_own_metal():
+    """A Metal3 pin drawn in the cell is joined to a Metal2 pad; no Via2 lies on the pin."""
+    ly, cell = new_cell()
+    a = pad(cell, "A", 0, 0)
+    pin = draw.Term("A", "Metal3", draw.box(cell, "Metal3", 7900, -100, 8500, 100))
+    r = Router(cell, AREA_BOX)
+    r.add_net("A", [a, pin])
+    r.route()
+    assert joined(cell, [a, pin])
+    assert (layer_region(cell, "Via2") & kdb.Region(pin.box)).is_empty()
+
+
+@pytest.mark.parametrize("access", [["A", "B"], ["B", "A"]])
+def test_access_order_apart_from_the_route_order(access):
+    """The terminals may be reached in another order than the nets are routed: both join."""
+    ly, cell = new_cell()
+    r = Router(cell, AREA_BOX)
+    terms = {"A": [pad(cell, "A", 0, 0), pad(cell, "A", 4000, 0)],
+             "B": [pad(cell, "B", 0, 2000), pad(cell, "B", 4000, 2000)]}
+    for n, ts in terms.items():
+        r.add_net(n, ts)
+    r.route(["A", "B"], access=access)
+    assert joined(cell, terms["A"]) and joined(cell, terms["B"])
+
+
+@pytest.mark.parametrize("access", [["A"], ["A", "B", "C"], ["A", "A"]],
+                         ids=["leaves-out", "unknown", "twice"])
+def test_access_order_naming_other_nets_fails(access):
+    """An access order that leaves out a net, names an unknown one or names one twice raises
+    ValueError before anything is drawn."""
+    ly, cell, r = two_nets()
+    before = shape_count(ly, cell)
+    with pytest.raises(ValueError, match="access order"):
+        r.route(["A", "B"], access=access)
+    assert shape_count(ly, cell) == before
+
+
+def bar_case(outside_piece: bool):
+    """A Metal1 bar of net A cut into two terminals: one inside a box walled on Metal2..Metal4
+    (with A's first terminal), one outside; A's third terminal lies outside, nearer to the
+    first terminal than the inner piece is, so it is tried first and cannot reach the tree
+    until the bar's pieces have joined it. Without the outer piece the third terminal
+    cannot be joined at all."""
+    ly, cell = new_cell()
+    walls = [kdb.Box(-3000, -3000, 3000, -2500), kdb.Box(-3000, 2500, 3000, 3000),
+             kdb.Box(-3000, -3000, -2500, 3000), kdb.Box(2500, -3000, 3000, 3000)]
+    for m in METALS:
+        for b in walls:
+            draw.add(cell, m, b)
+    root = pad(cell, "A", -1750, 1750, size=500)
+    right = 7000 if outside_piece else 2000
+    bar = draw.box(cell, "Metal1", 0, -2000, right, -1640)
+    inner = draw.Term("A", "Metal1", kdb.Box(0, -2000, 2000, -1640))
+    terms = [root, inner]
+    if outside_piece:
+        terms.append(draw.Term("A", "Metal1", kdb.Box(5000, -2000, 7000, -1640)))
+    outer = pad(cell, "A", -1750, 4500, size=500)
+    terms.append(outer)
+    del bar
+    r = Router(cell, kdb.Box(-4000, -4000, 9000, 6000))
+    r.add_net("A", terms)
+    return ly, cell, r, terms, outer
+
+
+def test_terminal_waits_until_the_bar_joins_the_tree():
+    """The outer terminal finds no path at first, waits, and joins through the bar's outer
+    piece once the inner piece is on the tree; no wire runs between the two pieces."""
+    ly, cell, r, terms, outer = bar_case(True)
+    r.route()
+    root, inner, piece, _ = terms
+    # the first terminal and the outer one meet only through the bar's Metal1: no wire
+    # joins them on Metal2..Metal4, and each side is joined to its own piece's access
+    assert not joined(cell, [root, outer])
+    acc = {id(x.term): x for x in r.nets["A"].access}
+    wiring = drawn_region(r, "A", "Metal3")
+    for t in (inner, piece):
+        x, y = acc[id(t)].p
+        assert not (wiring & kdb.Region(kdb.Box(x - 150, y - 150, x + 150, y + 150))).is_empty()
+    for m in ("Metal3", "Metal4"):
+        small = [p.bbox() for p in drawn_region(r, "A", m).each() if p.area() < AREA]
+        assert small == [], m
+
+
+def test_terminal_that_never_reaches_the_tree_fails():
+    """Without the bar's outer piece the outer terminal waits, no other terminal joins after
+    it, and RouteError names the net and the terminal."""
+    ly, cell, r, terms, outer = bar_case(False)
+    with pytest.raises(RouteError, match=r"^A: no path found .* from its terminal at \(-1\d\d\d, 4\d\d\d\)"):
+        r.route()

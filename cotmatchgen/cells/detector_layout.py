@@ -23,8 +23,10 @@ below. The dummy ring's Metal5 (DUM) drops to VSS through a Via4 - Metal4 - Via3
 array's edge, outside the Metal4 lines of the inputs.
 
 Wiring: Metal2 to Metal4 by the grid router, Metal4 kept out of the array's footprint (the
-array's own Metal4 lines run there); the supplies are nets like the others. Ports are labelled
-on the metal of one of their terminals (inside the cell; the LEF lists them there).
+array's own Metal4 lines run there); the supplies are nets like the others, their long bars
+given to the router in pieces (SUPPLY_PIECE). Each port has a Metal3 pin at an edge of the
+bounding box (PINS, issue 18), routed as one more terminal of its net; the label and pin shape
+lie on it, and the LEF gives it there.
 """
 
 from __future__ import annotations
@@ -48,7 +50,30 @@ TV1 = 420              # TopVia1 (TV1.a)
 TV1_M5 = 100           # Metal5 enclosure of TopVia1 (TV1.c)
 TV1_TM1 = 420          # TopMetal1 enclosure of TopVia1 (TV1.d)
 GF_DROP_DX = 1000      # the GF stack's Metal5 pad this far right of the array's Metal5
-# inner nets the benches probe or find
+# Where each port leaves the cell (issue 18, item 1): the side of the cell's bounding box and
+# the position along it in nm (x on the bottom and top edges, y on the left and right edges),
+# a node of the router's grid. The pin is a Metal3 box from the edge to the grid node PIN_DEPTH
+# inside; it is one more terminal of the port's net, which the router joins to the others
+# before the inner nets. The sides follow the floorplan: the words' bits A1 and A2 under the
+# capacitor array leave at the bottom over the mirror (which has no Metal3) and the array
+# keeps Metal4 out above them; the floating gate's guarded wiring (from the CNCI up beside the
+# array and up the stack's right end to the bias-step switch) is crossed by no other net, so
+# the ports left of it leave at the left or top edge and those right of it at the right edge.
+PINS: dict[str, tuple[str, int]] = {
+    "A1": ("bottom", 7000), "A2": ("bottom", 14250),
+    "CKB": ("top", 3250), "CK": ("top", 7000), "SW1": ("top", 8750), "B7": ("top", 10000),
+    "SW3": ("top", 12250), "B8": ("top", 15500),
+    "A3": ("top", 22750), "A6": ("top", 23500), "B3": ("top", 24250), "B6": ("top", 25000),
+    "OUT": ("top", 29000),
+    "B1": ("left", 25000), "B2": ("left", 25500), "B4": ("left", 26500), "B5": ("left", 27000),
+    "A4": ("left", 30500), "A5": ("left", 31000), "A7": ("left", 32500), "A8": ("left", 33000),
+    "VSS": ("left", 20500), "VDD": ("left", 35000),
+    "SW2B": ("right", 33750), "SW4B": ("right", 22250), "VDDI": ("right", 7750),
+}
+PIN_DEPTH = 500        # nm from the edge to the grid node where a pin meets the router
+SUPPLY_PIECE = 6000    # nm: a supply bar longer than 1.5 times this is given to the router as
+                       # pieces of about this length, each reached on its own (route.py joins
+                       # the pieces of one bar without a wire)
 LABELLED = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG", "MOUT", "REF", "RB")
 
 
@@ -217,25 +242,34 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
     draw.add(cell, "Metal4", dpad)
     add("VSS", [draw.Term("VSS", "Metal4", dpad)])
 
-    # ---- wiring ------------------------------------------------------------------------
+    # ---- pins at the edge, wiring -------------------------------------------------------
     bb = kdb.Box()
     for b in (mbb, cbb, sbb, abb, strap):
         bb += b
+    for net in ("VDD", "VSS"):
+        terms[net] = [piece for t in terms[net] for piece in _pieces(t)]
+    pins = edge_pins(bb, det.ports)
+    for t in pins.values():
+        draw.add(cell, t.metal, t.box)
+        add(t.net, [t])
     r = Router(cell, bb.enlarged(0, 0), keepout={"Metal4": [abb.enlarged(300, 300)]})
-    order = ["GF"] + sorted((n for n in terms if n not in ("GF", "VDD", "VSS")),
-                            key=lambda n: _hpwl(terms[n])) + ["VSS", "VDD"]
+    inner = [n for n in terms if n not in ("GF", "VDD", "VSS")]
+    # the floating gate first (guarded), then the ports' nets (each to its pin at the edge),
+    # then the inner nets, each group shortest first; the supplies last
+    order = (["GF"] + sorted((n for n in inner if n in pins), key=lambda n: _hpwl(terms[n]))
+             + sorted((n for n in inner if n not in pins), key=lambda n: _hpwl(terms[n]))
+             + ["VSS", "VDD"])
     multi = [n for n in order if len(terms[n]) > 1]
     for n in multi:
         r.add_net(n, terms[n], guard=(n == "GF"))
-    r.route(multi)
+    # the terminals of the inner nets are reached first, the shortest first (a port's access
+    # would otherwise take the room of an inner net's terminal beside its own); the pins'
+    # nets are routed first
+    by_span = ["GF"] + sorted((n for n in multi if n not in ("GF", "VDD", "VSS") and n not in pins),
+                              key=lambda n: _hpwl(terms[n]))
+    r.route(multi, access=by_span + [n for n in multi if n not in by_span])
     # ---- ports and labels ----------------------------------------------------------------
-    out = []
-    for port in det.ports:
-        ts_ = terms.get(port)
-        if not ts_:
-            raise ValueError(f"port {port}: no terminal in the layout")
-        t = min(ts_, key=lambda tm: ({"Metal2": 0, "Metal1": 1}.get(tm.metal, 2), tm.box.area()))
-        out.append(draw.Term(port, t.metal, t.box))
+    out = [pins[port] for port in det.ports]
     for net in LABELLED:
         t = next((tm for tm in terms[net] if tm.metal != "Metal4"), terms[net][0])
         x, y = tech.snap((t.box.left + t.box.right) / 2), tech.snap((t.box.bottom + t.box.top) / 2)
@@ -248,3 +282,64 @@ def _hpwl(ts) -> int:
     for t in ts:
         b += t.box
     return b.width() + b.height()
+
+
+def edge_pins(bb: kdb.Box, ports: list[str]) -> dict[str, draw.Term]:
+    """The Metal3 pin of each port (PINS) at the edge of the cell's box `bb`: WIRE wide, from
+    the edge to the grid node PIN_DEPTH inside and half a wire past it. A port without a row,
+    a row for no port, an unknown side, a position off the grid or outside the edge, or two
+    pins on one side nearer than two grid steps raise."""
+    from ..route import PITCH, WIRE
+    missing = [p for p in ports if p not in PINS]
+    extra = [p for p in PINS if p not in ports]
+    if missing or extra:
+        raise ValueError(f"PINS: no pin for {missing}, a pin for no port {extra}")
+    h = WIRE // 2
+    out: dict[str, draw.Term] = {}
+    along: dict[str, list[tuple[int, str]]] = {}
+    for port in ports:
+        side, pos = PINS[port]
+        if side in ("bottom", "top"):
+            lo, hi, origin = bb.left, bb.right, bb.left
+        elif side in ("left", "right"):
+            lo, hi, origin = bb.bottom, bb.top, bb.bottom
+        else:
+            raise ValueError(f"PINS: {port} on side {side!r}, not bottom, top, left or right")
+        if (pos - origin) % PITCH or not lo + PIN_DEPTH <= pos <= hi - PIN_DEPTH:
+            raise ValueError(f"PINS: {port} at {pos} nm is off the {PITCH} nm grid or outside "
+                             f"the {side} edge ({lo} to {hi} nm, {PIN_DEPTH} nm kept at the ends)")
+        if side == "bottom":
+            b = kdb.Box(pos - h, bb.bottom, pos + h, bb.bottom + PIN_DEPTH + h)
+        elif side == "top":
+            node = bb.bottom + ((bb.top - PIN_DEPTH - bb.bottom) // PITCH) * PITCH
+            b = kdb.Box(pos - h, node - h, pos + h, bb.top)
+        elif side == "left":
+            b = kdb.Box(bb.left, pos - h, bb.left + PIN_DEPTH + h, pos + h)
+        else:
+            node = bb.left + ((bb.right - PIN_DEPTH - bb.left) // PITCH) * PITCH
+            b = kdb.Box(node - h, pos - h, bb.right, pos + h)
+        out[port] = draw.Term(port, "Metal3", b)
+        along.setdefault(side, []).append((pos, port))
+    for side, ps in along.items():
+        ps.sort()
+        for (p1, n1), (p2, n2) in zip(ps, ps[1:]):
+            if p2 - p1 < 2 * PITCH:
+                raise ValueError(f"PINS: {n1} and {n2} on the {side} edge {p2 - p1} nm apart, "
+                                 f"less than {2 * PITCH} nm")
+    return out
+
+
+def _pieces(t: draw.Term) -> list[draw.Term]:
+    """A long horizontal or vertical supply bar as pieces of about SUPPLY_PIECE nm on the 5 nm
+    grid, or the bar itself when it is shorter than 1.5 pieces."""
+    b = t.box
+    along = max(b.width(), b.height())
+    if along < 1.5 * SUPPLY_PIECE:
+        return [t]
+    n = round(along / SUPPLY_PIECE)
+    cuts = [tech.snap(i * along / n) for i in range(n + 1)]
+    if b.width() >= b.height():
+        return [draw.Term(t.net, t.metal, kdb.Box(b.left + c0, b.bottom, b.left + c1, b.top))
+                for c0, c1 in zip(cuts, cuts[1:])]
+    return [draw.Term(t.net, t.metal, kdb.Box(b.left, b.bottom + c0, b.right, b.bottom + c1))
+            for c0, c1 in zip(cuts, cuts[1:])]

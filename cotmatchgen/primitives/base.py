@@ -107,4 +107,9 @@ class Primitive:
 
     def lef(self, layout: kdb.Layout | None = None) -> str:
         ly = layout if layout is not None else draw.new_layout()
-        return lef_macro(self.gds(ly), self.ports)
+        return lef_macro(self.gds(ly), self.ports, self.pin_directions())
+
+    def pin_directions(self) -> dict[str, str]:
+        """Each port's LEF direction (INPUT, OUTPUT, INOUT); a port left out is INOUT. A cell
+        without a pin table (the primitives) gives none."""
+        return {}

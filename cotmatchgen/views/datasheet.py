@@ -25,6 +25,7 @@ from pathlib import Path
 from ..benches import raw
 from ..model import phases
 from . import plot, runs, verilog
+from ..cells.detector_layout import PINS
 from .symbol import pins
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -216,8 +217,14 @@ def document(run: runs.Run, name: str, out: Path) -> str:
          "designer who puts it into a lookup tile.", "",
          f"Every figure below is from the run **{name}** (signoff's folder of that run, read by "
          "`make datasheet`), on the extracted, reduced netlist, unless a line says otherwise.", "",
-         "## Pins", "", "| pin | direction | level | role |", "|---|---|---|---|"]
-    L += [f"| {p.name} | {p.direction} | {p.level} | {p.role} |" for p in pins(8)]
+         "## Pins", "",
+         "Each pin is a Metal3 box at an edge of the cell, 0.2 um wide and reaching 0.6 um in; "
+         "the LEF (`views/lef/cotmatch8.lef`) gives the pins and, as OBS, every other shape "
+         "of Metal1 to TopMetal1. The place is the pin's centre: x along the bottom and top "
+         "edges, y along the left and right edges, from the lower left corner.", "",
+         "| pin | direction | level | edge, place (um) | role |", "|---|---|---|---|---|"]
+    L += [f"| {p.name} | {p.direction} | {p.level} | {PINS[p.name][0]}, "
+          f"{PINS[p.name][1] / 1000:.2f} | {p.role} |" for p in pins(8)]
     L += ["", "The symbol netlist is `views/symbol/cotmatch8.spice`; the schematic "
           "`views/spice/cotmatch8.spice`; the LEF `views/lef/cotmatch8.lef`; the Verilog model "
           "`views/verilog/cotmatch8.v`.", "",
@@ -262,8 +269,6 @@ def document(run: runs.Run, name: str, out: Path) -> str:
           "`sa_offset_3sigma`): not built (issue 19).",
           "- Samples at corners other than tt; the 40 samples run at tt only, as the "
           "specification asks.",
-          "- The ports reach the cell's edge in no LEF yet: they are labelled on their terminals' "
-          "metal inside the cell (issue 18, item 1, open).",
           "- A long idle gap before a search: run once outside CI (`docs/cotmatch8.md`, Section "
           "11.1), not in this run.", ""]
     return "\n".join(L)

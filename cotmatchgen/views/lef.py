@@ -26,7 +26,18 @@ def _rects(region: kdb.Region) -> list[kdb.Box]:
     return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
-def lef_macro(cell: kdb.Cell, ports: list[str]) -> str:
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+
+
+def lef_macro(cell: kdb.Cell, ports: list[str], directions: dict[str, str] | None = None) -> str:
+    """The MACRO of `cell` with a PIN for each of `ports` in their order. `directions` gives a
+    port's LEF DIRECTION (INPUT, OUTPUT or INOUT); a port it leaves out is INOUT. A direction
+    outside DIRECTIONS, or one for a name that is not a port, raises."""
+    directions = directions or {}
+    bad = {p: d for p, d in directions.items() if p not in ports or d not in DIRECTIONS}
+    if bad:
+        raise ValueError(f"cell {cell.name}: directions {bad} name no port or no LEF direction "
+                         f"({', '.join(DIRECTIONS)})")
     ly = cell.layout()
     bb = cell.bbox()
     if bb.empty():
@@ -57,7 +68,7 @@ def lef_macro(cell: kdb.Cell, ports: list[str]) -> str:
              "    ORIGIN 0.000 0.000 ;",
              f"    SIZE {_um(bb.width())} BY {_um(bb.height())} ;", "    SYMMETRY X Y ;"]
     for p in ports:
-        lines += [f"    PIN {p}", "        DIRECTION INOUT ;"]
+        lines += [f"    PIN {p}", f"        DIRECTION {directions.get(p, 'INOUT')} ;"]
         if p in SUPPLY:
             lines.append(f"        USE {SUPPLY[p]} ;")
         lines.append("        PORT")

@@ -697,7 +697,8 @@ lvs, `cap_spacing` by drc, `ring_deleted` by the ring check.
 
 - No grounded shield under GF's crossings (none is needed by the router's keep-away; couplings
   above).
-- Ports are labelled inside the cell on their terminals' metal, not at its edge.
+- Ports are labelled inside the cell on their terminals' metal, not at its edge (issue 18
+  put each on a Metal3 pin at the edge: `docs/views.md`).
 - The trip bench (cnci_trip) was not rerun (issue 17 reran it: Section 11.4).
 - A long idle gap before a search (MOUT drifting to VDD) is not simulated by any bench (issue 17:
   MOUT is reset before every ramp, and one 100 us gap was run outside CI: Section 11.1).

@@ -25,7 +25,7 @@ One row per finding of *cotmatchgen — design review of the plan* (findings 1 t
 | 19 | The first ramp after an idle period is early. | The search bench's first ramp after the operating point (the long-idle case) counts in the step rows; MOUT, REF and RB reset before every ramp (MNRST on MOUT, the mirror's RST on REF; issue 17); the bench prints V(MOUT), V(REF) and V(RB) at each ramp's start, their spreads and `first_ramp_err_steps` (tests in `tests/test_search_post.py`). | Built (issue 17): first ramp -0.0064 to -0.0096 of a step from the line at tt, ss_85 and ff_m40 in the clean-clone CI (before: -0.097 to -0.186, runs B07); step_hi at most 1.0076 at the corners and 1.0142 on the 40 samples (aim 1.05), CI of commit `d98b99c`; `docs/cotmatch8.md`, Section 11.1. `miss:own:mout_precharge` dropped. |
 | 20 | An NMOS input pair cannot decide at high k. | A PMOS input pair in the sense amplifier; sense bench `flag_errors` at k = 1 and k = 7; the latch bench at the common modes of k = 0, 4 and 7; the strobe window from the slowest decision (step 7, issue 19). | Not built yet: step 7. Its benches' CPU is in the 2-core projection of `docs/budget.md`. |
 | 21 | Holding MOUT through a dump branch needs the reference on between searches, and REF drifts too. | No dump branch: MOUT held at VSS by MNRST (gate SW4B), REF at VDD by the mirror's reference dummy (RST = RAMP), RB through the rppd at VDD; no static current between searches; one run outside CI with a 100 us gap. | Built (issue 17): ramp-start spreads of V(MOUT), V(REF), V(RB) printed by every search run; the 100 us gap at tt (run S17-gap) put t(1) 0.0027 step from t(1) after a search (`docs/cotmatch8.md`, Section 11.1). |
-| 22 | Boundary pins or a supply ring break the met area row. | Every pin and strap inside the present bounding box (33.690 x 43.095 um); pins at the edge on Metal3 where they can reach it, open from above where they cannot; the area read from the landing's own LVS run (row `area`; signoff's `lef` check) (step 6, issue 18). | Area row met (1451.9 um2, run `full2` of issue 11); ports are labelled inside the cell on their terminals' metal, not yet at its edge: issue 18. Issue 18: routing the ports to the edge was tried three ways and not landed (`docs/views.md`); `unbuilt:view:lef` stays. |
+| 22 | Boundary pins or a supply ring break the met area row. | Every pin and strap inside the present bounding box (33.690 x 43.095 um); pins at the edge on Metal3 where they can reach it, open from above where they cannot; the area read from the landing's own LVS run (row `area`; signoff's `lef` check) (step 6, issue 18). | Built (issue 18): every port has a Metal3 pin at an edge of the unchanged bounding box (33.690 x 43.095 um, 1451.9 um2 in the landing's LVS run); none is left open from above only; `tests/test_detector_layout.py` holds each pin at its edge; the fourth routing attempt landed (`docs/views.md`); `unbuilt:view:lef` dropped. |
 | 23 | A long idle-gap search costs a whole search bench. | No long gap in CI: the operating point is the infinite-idle state and the search bench's first ramp after it is the long-idle case; a 100 us gap is run once outside CI (issue 17, item 1). | Built (issue 17): the bench runs no gap; the one outside-CI run (S17-gap, tt, 127 s of CPU for three searches and the gap) is recorded in `docs/cotmatch8.md`, Section 11.1. |
 | 24 | A budget of 100 CPU-minutes leaves no room for step 7. | `docs/budget.md`: CPU per bench per run, runs per CI, the serial part, and the 2-core wall time projected with the sense (47 runs) and latch (40 runs) benches, beside one whole clean-clone `.ci/run` measured on two cores (`taskset -c 0,1`). Serial part cut: pytest and the own checks run beside signoff (`make test`). | Measured (issue 16): the clean-clone `.ci/run` of `d0de47a` took 186.0 min of CPU and 94.0 min on two cores, with about 2 min of serial part; projected with step 7 about 164 min on two cores (`docs/budget.md`). Over the bound: `miss:own:ci_budget`. |
 

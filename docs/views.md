@@ -34,30 +34,64 @@ rise; t(3) at tt from the model lies within 0.01 step of the ngspice delay it wa
 (second simulation). The run that the committed model and datasheet come from is named in
 both files.
 
-## Pins at the edge (item 1): not landed
+## Pins at the edge (item 1)
 
-The LEF still gives the ports on their terminals inside the cell, under other wiring
-(`unbuilt:view:lef` in `signoff/pending`). Tried in issue 18 with the grid router
-(`cotmatchgen/route.py`), each attempt a full placement and routing of `cotmatch8` outside CI,
-none landed:
+Every port of `cotmatch8` has one pin: a Metal3 box, 0.2 um wide, from an edge of the bounding
+box to the router's grid node 0.5 um inside (0.6 um in all), on the router's 0.25 um grid. The
+table `PINS` in `cotmatchgen/cells/detector_layout.py` gives each port its edge and place; the
+layout adds each pin to its port's net as one more terminal and the router joins it to the
+others. The label and pin shape lie on the pin, so the LEF's pins are these boxes and its OBS
+every other shape; the LEF gives the inputs DIRECTION INPUT, OUT OUTPUT and the supplies INOUT
+(from the pin table). The bounding box did not move: 33.690 x 43.095 um, 1451.9 um2 (signoff's
+LVS run of the landing).
 
-1. A Metal3 pin at the cell's edge for every port, added to the port's net as one more
-   terminal; the words' bits and OUT at the top edge, the controls and supplies at the left or
-   right edge nearer their terminal, the top pins spread evenly in the terminals' order. With
-   every net in the order of its span, QN's terminal lost its access to OUT's new access pad;
-   with the port nets routed after the inner nets and before the supplies, VDD found no path from a
-   ring terminal at (23.75, 23.40) um; with the supplies first, A3 found none from its pin.
-2. The top pins of one column of terminals (A1, A4, A7, B1, B4, B7 and so on) placed inside the
-   terminals' common x span, so that each port runs straight down on Metal3: routed before the
-   inner nets, they boxed in QB's terminal in the stack's top row; routed after, B5 and then A3
-   found no path.
+| edge | pins (place in um) |
+|---|---|
+| bottom | A1 (7.00), A2 (14.25) |
+| top | CKB (3.25), CK (7.00), SW1 (8.75), B7 (10.00), SW3 (12.25), B8 (15.50), A3 (22.75), A6 (23.50), B3 (24.25), B6 (25.00), OUT (29.00) |
+| left | VSS (20.50), B1 (25.00), B2 (25.50), B4 (26.50), B5 (27.00), A4 (30.50), A5 (31.00), A7 (32.50), A8 (33.00), VDD (35.00) |
+| right | VDDI (7.75), SW4B (22.25), SW2B (33.75) |
+
+Why these edges (the floorplan, `docs/floorplan.md`): the words' bits A1 and A2 have their
+terminals under the capacitor array, where Metal4 is kept out; the mirror below them has no
+Metal3, so they leave straight down on Metal3 to the bottom edge. The floating gate's guarded
+wiring runs from the CNCI up beside the array and up the stack's right end to the bias-step
+switch, and no other net crosses it; so the ports left of it leave at the left edge (Metal4
+across the stack, then Metal3) or at the top, and SW2B, SW4B and VDDI, right of it, at the right
+edge. No port is left open from above only: every one reached an edge.
+
+What changed in the router (`cotmatchgen/route.py`, with tests in `tests/test_route.py`):
+
+- a terminal on Metal3 (the pin) is reached on its own metal;
+- the terminals are reached in another order than the nets are routed: the inner nets'
+  terminals first, shortest net first, then the ports' (in the first attempts, OUT's access
+  took the room of QN's terminal beside it); the nets are routed GF first, then the ports'
+  nets, then the inner nets, then the supplies;
+- the supplies' long Metal1 bars (the stack's rings, the mirror's and the CNCI's bars) are
+  given as pieces of about 6 um (`SUPPLY_PIECE`); pieces of one drawn polygon join a net's tree
+  together, without a wire, and a piece that no path reached gets its way out drawn (Metal3
+  least area, M3.d); a terminal that finds no path waits until the tree has grown (the G0
+  pull-up's VDD, boxed in right of the floating gate's wiring, reaches the ring's right end).
+
+Runs of the landing (the work tree, before its commit): `signoff run signoff/cotmatch.toml
+--only drc` PASS 29 of 29; `--only lvs,lef,pex` PASS (lvs 29 of 29, lef 87 of 87, pex 29 of
+29), `cotmatch8.area_um2=1451.9`.
+
+### Earlier attempts (issue 18, first session)
+
+Each a full placement and routing of `cotmatch8` outside CI, none landed:
+
+1. A Metal3 pin at the cell's edge for every port, the words' bits and OUT at the top edge, the
+   controls and supplies at the left or right edge nearer their terminal: with every net in
+   the order of its span, QN's terminal lost its access to OUT's new access pad; with the port
+   nets routed after the inner nets and before the supplies, VDD found no path from a ring
+   terminal at (23.75, 23.40) um; with the supplies first, A3 found none from its pin.
+2. The top pins of one column of terminals placed inside the terminals' common x span, so
+   that each port runs straight down on Metal3: routed before the inner nets, they boxed in
+   QB's terminal in the stack's top row; routed after, B5 and then A3 found no path.
 3. The ports that found no path moved one at a time to a pin over their own terminal, open
-   from above (Metal4 kept out over it): A3, A2 and B3 moved, then A2's pin over its terminal
-   found no path either. The terminals of A1 to A3 lie under the capacitor array, where Metal4
-   is kept out and the array's own metal lies above, and the floating gate's guarded drop from
-   its strap to the CNCI runs between the third column's terminals and the right edge; no
-   non-supply net may cross it.
+   from above: A2's pin over its terminal, under the capacitor array, found no path.
 
-What the attempts point to: the words' inputs need their own channel out of the stack, drawn
-with the floorplan (for example the XOR row under the array moved up a row, or the input
-pins taken to the left edge on Metal4 above the array's rows), not a router setting.
+The fourth attempt (above) took the edges from the floorplan instead of the terminals' order:
+the bits under the array to the bottom, the rest to the edge on their side of the floating
+gate's wiring, with the three router changes listed.

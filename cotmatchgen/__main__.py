@@ -28,19 +28,23 @@ def build(out: Path) -> list[str]:
         for old in (out / sub).glob(f"*.{sub}"):
             old.unlink()  # a cell dropped from the catalogue leaves no stale view
     names = []
+    from .cells.detector import Detector
+    from .views.symbol import lef_directions
+    # the detector's LEF takes its pins' directions from the pin table; the rest are INOUT
+    directions = {Detector().name: lef_directions(8)}
     for prim in listed():
         ly = draw.new_layout()
         cell = prim.gds(ly)
         ly.write(str(out / "gds" / f"{prim.name}.gds"))
         (out / "spice" / f"{prim.name}.spice").write_text(f"* {HEAD}\n" + prim.spice())
-        (out / "lef" / f"{prim.name}.lef").write_text(f"# {HEAD}\n" + lef_file([prim.lef(ly)]))
+        lef = prim.lef(ly, directions.get(prim.name))
+        (out / "lef" / f"{prim.name}.lef").write_text(f"# {HEAD}\n" + lef_file([lef]))
         names.append(cell.name)
     for prim in schematic_only():
         (out / "spice" / f"{prim.name}.spice").write_text(f"* {HEAD}\n" + prim.spice())
         names.append(prim.name)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "benches" / "search.sp").write_text(search_deck(8))
-    from .cells.detector import Detector
     (out / "benches" / "cnci_trip.sp").write_text(trip_deck(Detector().dec))
     from .views.symbol import symbol_netlist
     (out / "symbol").mkdir(parents=True, exist_ok=True)

@@ -233,7 +233,8 @@ def test_every_pin_lies_at_its_edge_on_metal3(det):
 def test_pins_of_the_detector_are_the_lefs_directions():
     """The LEF directions come from the pin table: the bits and controls INPUT, OUT OUTPUT,
     the supplies INOUT."""
-    d = Detector().pin_directions()
+    from cotmatchgen.views.symbol import lef_directions
+    d = lef_directions(8)
     assert d["A1"] == d["B8"] == d["SW4B"] == d["CKB"] == "INPUT"
     assert d["OUT"] == "OUTPUT"
     assert d["VDD"] == d["VSS"] == d["VDDI"] == "INOUT"

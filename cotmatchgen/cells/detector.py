@@ -177,13 +177,6 @@ class Detector(Primitive):
         ]
         return lines
 
-    def pin_directions(self) -> dict[str, str]:
-        """The LEF direction of each port from the pin table (views/symbol.py): the inputs
-        INPUT, OUT OUTPUT, the supplies INOUT."""
-        from ..views.symbol import pins
-        lef = {"input": "INPUT", "output": "OUTPUT", "supply": "INOUT", "ground": "INOUT"}
-        return {p.name: lef[p.direction] for p in pins(self.m)}
-
     def draw(self, cell: kdb.Cell) -> list[draw.Term]:
         from .detector_layout import draw_detector
         return draw_detector(self, cell)

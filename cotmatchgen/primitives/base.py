@@ -105,11 +105,9 @@ class Primitive:
             out.setdefault(t.net, []).append(t.moved(trans))
         return out
 
-    def lef(self, layout: kdb.Layout | None = None) -> str:
+    def lef(self, layout: kdb.Layout | None = None,
+            directions: dict[str, str] | None = None) -> str:
+        """The LEF macro; `directions` gives ports' LEF directions (views/lef.py), the rest
+        INOUT."""
         ly = layout if layout is not None else draw.new_layout()
-        return lef_macro(self.gds(ly), self.ports, self.pin_directions())
-
-    def pin_directions(self) -> dict[str, str]:
-        """Each port's LEF direction (INPUT, OUTPUT, INOUT); a port left out is INOUT. A cell
-        without a pin table (the primitives) gives none."""
-        return {}
+        return lef_macro(self.gds(ly), self.ports, directions)

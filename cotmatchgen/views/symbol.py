@@ -69,6 +69,15 @@ def phase_levels(name: str) -> str:
     return " ".join(out)
 
 
+LEF_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "supply": "INOUT", "ground": "INOUT"}
+
+
+def lef_directions(m: int = 8) -> dict[str, str]:
+    """The LEF direction of each port of cotmatch<m> from the pin table: the inputs INPUT, OUT
+    OUTPUT, the supplies INOUT."""
+    return {p.name: LEF_DIRECTION[p.direction] for p in pins(m)}
+
+
 def symbol_netlist(m: int = 8, head: str = "") -> str:
     from ..cells.detector import Detector
     det = Detector(m=m)

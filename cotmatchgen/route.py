@@ -91,6 +91,8 @@ class Net:
     terms: list[draw.Term]            # every terminal shape, the alternatives included
     groups: list[list[draw.Term]] = field(default_factory=list)   # one access per group
     guard: bool = False
+    quiet: bool = False               # pays NEAR_COST beside a noisy net's wiring
+    noisy: bool = False               # marks a band that quiet nets pay to run in
     access: list[Access] = field(default_factory=list)
     nodes: set = field(default_factory=set)          # (k, i, j) of its drawn grid nodes
     vias: set = field(default_factory=set)           # (cut index, i, j)
@@ -113,6 +115,7 @@ class Router:
         self.own_v = [[0] * (self.nx * self.ny) for _ in METALS]   # for a via's pad at the node
         self.guarded = [bytearray(self.nx * self.ny) for _ in METALS]
         self.near = [bytearray(self.nx * self.ny) for _ in METALS]
+        self.noisy_band = [bytearray(self.nx * self.ny) for _ in METALS]
         self.shield = shield
         self.nets: dict[str, Net] = {}
         self.ids: dict[str, int] = {}
@@ -172,6 +175,14 @@ class Router:
                     for j in range(j0, j1 + 1):
                         self.near[kk][i * self.ny + j] = 1
 
+    def _band(self, band: bytearray, b: kdb.Box, h: int) -> None:
+        """Mark the nodes within h of box b in `band`."""
+        i0, i1 = self._span(b.left - h, b.right + h, self.x0, self.nx)
+        j0, j1 = self._span(b.bottom - h, b.top + h, self.y0, self.ny)
+        for i in range(i0, i1 + 1):
+            for j in range(j0, j1 + 1):
+                band[i * self.ny + j] = 1
+
     def free(self, net: Net, k: int, i: int, j: int, via: bool = False) -> bool:
         if not (0 <= i < self.nx and 0 <= j < self.ny):
             return False
@@ -188,14 +199,21 @@ class Router:
         return True
 
     # ---- nets and the cell's shapes ------------------------------------------------------
-    def add_net(self, name: str, terms: list[draw.Term], guard: bool = False) -> None:
+    def add_net(self, name: str, terms: list[draw.Term], guard: bool = False,
+                quiet: bool = False, noisy: bool = False) -> None:
+        """A net and its terminals. A guarded net keeps every other net off (GUARD) and
+        charges them NEAR_COST in a band beside it; a quiet net pays NEAR_COST in the band
+        beside a noisy net's wiring (a node that is tied to the floating gate in part of the
+        search, beside a net that switches then)."""
+        if quiet and noisy:
+            raise ValueError(f"net {name} is given as quiet and noisy")
         if name in self.nets:
             raise ValueError(f"net {name} given twice")
         if not terms:
             raise ValueError(f"net {name} has no terminal")
         self.ids[name] = len(self.ids) + 1
         groups = [self._alternatives(t) + [t] for t in terms]
-        self.nets[name] = Net(name, [t for g in groups for t in g], groups, guard)
+        self.nets[name] = Net(name, [t for g in groups for t in g], groups, guard, quiet, noisy)
 
     def _alternatives(self, t: draw.Term) -> list[draw.Term]:
         """For a Metal1 terminal: the cell's Metal2 shapes joined to it by a Via1 inside its box
@@ -245,6 +263,8 @@ class Router:
             self._mark(k, b, self.ids[net], SPACE)
             if path and self.nets[net].guard:
                 self._guard(k, b)
+            elif path and self.nets[net].noisy:
+                self._band(self.noisy_band[k], b, PAD // 2 + SPACE + NEAR)
 
     def _clear(self, net: str, metal: str, b: kdb.Box, space: int) -> bool:
         """True when box b on `metal` keeps `space` from every shape of another net: the cell's
@@ -474,6 +494,8 @@ class Router:
                     pref = (dj == 0) == HORIZONTAL[k]
                     c = STEP_COST[k] if pref else TURN_COST[k]
                     if near and self.near[k][ni * self.ny + nj]:
+                        c += NEAR_COST
+                    if net.quiet and self.noisy_band[k][ni * self.ny + nj]:
                         c += NEAR_COST
                     moves.append(((k, ni, nj, min(sv + 1, 2), d), c))
             if sv >= 2:

@@ -12,7 +12,10 @@ without terminal or added twice, a route order that leaves out a net and a keep-
 unknown metal each fail. Issue 18: a Metal3 pin is reached on its own metal; the terminals may
 be reached in another order than the nets are routed (an access order naming other nets
 fails); a terminal that finds no path waits until the tree has grown, here through a Metal1
-bar given as two pieces that join without a wire, and fails when it never joins."""
+bar given as two pieces that join without a wire, and fails when it never joins; a quiet net
+keeps off a noisy net's wiring when the band costs more, and only then (a quiet net beside a
+plain one, or a plain one beside a noisy one, routes the same either way); a net both quiet
+and noisy fails."""
 
 from __future__ import annotations
 
@@ -648,3 +651,47 @@ def test_terminal_that_never_reaches_the_tree_fails():
     ly, cell, r, terms, outer = bar_case(False)
     with pytest.raises(RouteError, match=r"^A: no path found .* from its terminal at \(-1\d\d\d, 4\d\d\d\)"):
         r.route()
+
+
+# ---- quiet and noisy nets (issue 18: G0 beside the delayed clock) ----------------------------
+def _quiet_beside_noisy(quiet, noisy, near_cost, monkeypatch):
+    """A net N and a net Q whose pads lie 1.2 um beside N's, 5 um apart in y; N routed first:
+    the router."""
+    monkeypatch.setattr(route, "NEAR_COST", near_cost)
+    ly, cell = new_cell()
+    n = [pad(cell, "N", 0, -2000, size=400), pad(cell, "N", 0, 3000, size=400)]
+    q = [pad(cell, "Q", 1200, -2000, size=400), pad(cell, "Q", 1200, 3000, size=400)]
+    r = Router(cell, AREA_BOX)
+    r.add_net("N", n, noisy=noisy)
+    r.add_net("Q", q, quiet=quiet)
+    r.route(["N", "Q"])
+    assert joined(cell, n) and joined(cell, q)
+    return r
+
+
+@pytest.mark.parametrize("flags", [(True, True), (True, False), (False, True)],
+                         ids=["quiet-beside-noisy", "quiet-beside-plain", "plain-beside-noisy"])
+def test_a_quiet_net_pays_only_beside_a_noisy_net(monkeypatch, flags):
+    """Q beside N: with the band's cost Q's wiring runs farther from N's than without it, only
+    when Q is quiet and N is noisy; otherwise the cost changes nothing."""
+    quiet, noisy = flags
+    far = []
+    for cost in (route.NEAR_COST, 0):
+        r = _quiet_beside_noisy(quiet, noisy, cost, monkeypatch)
+        # the least distance of Q's upper wiring from N's path, away from the pads
+        mid = kdb.Region(kdb.Box(-3000, -1000, 5000, 2000))
+        qreg, nreg = _upper(r, "Q") & mid, _upper(r, "N") & mid
+        far.append(min(nb.bbox().left - qb.bbox().right if qb.bbox().right < nb.bbox().left
+                       else qb.bbox().left - nb.bbox().right
+                       for qb in qreg.each() for nb in nreg.each()))
+    if quiet and noisy:
+        assert far[0] > far[1], far
+    else:
+        assert far[0] == far[1], far
+
+
+def test_a_net_both_quiet_and_noisy_fails():
+    ly, cell = new_cell()
+    r = Router(cell, AREA_BOX)
+    with pytest.raises(ValueError, match="quiet and noisy"):
+        r.add_net("A", [pad(cell, "A", 0, 0)], quiet=True, noisy=True)

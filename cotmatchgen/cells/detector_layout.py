@@ -75,6 +75,13 @@ SUPPLY_PIECE = 6000    # nm: a supply bar longer than 1.5 times this is given to
                        # pieces of about this length, each reached on its own (route.py joins
                        # the pieces of one bar without a wire)
 LABELLED = ("GF", "NOUT", "G0", "DEC", "CKG", "CKBG", "MOUT", "REF", "RB")
+# G0 is tied to the floating gate through the bias-step switch in auto-zero and hold: a net
+# that switches then (the clocks, their gated and delayed copies, SW1) moves GF through it. The
+# router charges G0 for running beside those nets' wiring (route.py, quiet and noisy nets): in
+# the first routing with the pins at the edge, G0 ran along CKD for 1.3 fF and the hold's
+# clock part of the offset grew from -1.1 to -8.1 mV at ss -40 C (issue 18, docs/views.md).
+QUIET = ("G0",)
+NOISY = ("CK", "CKB", "CKG", "CKBG", "CKD1", "CKD", "SW1")
 
 
 def _ports(line: str, ports: list[str]) -> tuple[str, dict[str, str]]:
@@ -261,7 +268,7 @@ def draw_detector(det, cell: kdb.Cell) -> list[draw.Term]:
              + ["VSS", "VDD"])
     multi = [n for n in order if len(terms[n]) > 1]
     for n in multi:
-        r.add_net(n, terms[n], guard=(n == "GF"))
+        r.add_net(n, terms[n], guard=(n == "GF"), quiet=(n in QUIET), noisy=(n in NOISY))
     # the terminals of the inner nets are reached first, the shortest first (a port's access
     # would otherwise take the room of an inner net's terminal beside its own); the pins'
     # nets are routed first

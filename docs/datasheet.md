@@ -4,38 +4,40 @@
 
 A clocked neuron-CMOS Hamming-distance detector for m = 8 bits on IHP SG13G2, 3.3 V devices: OUT rises t0 + DH x step after the ramp starts, DH the number of bits where the stored word A and the search word B differ (DH = 0: in compare). Read first by a designer who puts it into a lookup tile.
 
-Every figure below is from the run **ci-f77c0a3 (clean-clone .ci/run of commit f77c0a3)** (signoff's folder of that run, read by `make datasheet`), on the extracted, reduced netlist, unless a line says otherwise.
+Every figure below is from the run **ci-105972b (clean-clone .ci/run of commit 105972b)** (signoff's folder of that run, read by `make datasheet`), on the extracted, reduced netlist, unless a line says otherwise.
 
 ## Pins
 
-| pin | direction | level | role |
-|---|---|---|---|
-| VDD | supply | 3.3 V | 3.3 V supply of every block but the clocked inverter |
-| VSS | ground | 0 V | ground, substrate and the dummy capacitors' plates |
-| VDDI | supply | 3.3 V | the clocked inverter's own supply, tied to VDD outside the cell |
-| A1 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 1 |
-| A2 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 2 |
-| A3 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 3 |
-| A4 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 4 |
-| A5 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 5 |
-| A6 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 6 |
-| A7 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 7 |
-| A8 | input | 3.3 V CMOS (0 / VDD) | stored word, bit 8 |
-| B1 | input | 3.3 V CMOS (0 / VDD) | search word, bit 1 |
-| B2 | input | 3.3 V CMOS (0 / VDD) | search word, bit 2 |
-| B3 | input | 3.3 V CMOS (0 / VDD) | search word, bit 3 |
-| B4 | input | 3.3 V CMOS (0 / VDD) | search word, bit 4 |
-| B5 | input | 3.3 V CMOS (0 / VDD) | search word, bit 5 |
-| B6 | input | 3.3 V CMOS (0 / VDD) | search word, bit 6 |
-| B7 | input | 3.3 V CMOS (0 / VDD) | search word, bit 7 |
-| B8 | input | 3.3 V CMOS (0 / VDD) | search word, bit 8 |
-| SW1 | input | 3.3 V CMOS (0 / VDD) | auto-zero switch: GF tied to NOUT while high; at the end of each phase (idle autozero hold bias compare ramp restore): H H L L L L H |
-| SW2B | input | 3.3 V CMOS (0 / VDD) | bias step: G0 tied to GF while high, pulled to VDD after it falls; at the end of each phase (idle autozero hold bias compare ramp restore): H H H L L L H |
-| SW3 | input | 3.3 V CMOS (0 / VDD) | compare: the XOR outputs G_i follow A_i XOR B_i while high, at VDD while low; at the end of each phase (idle autozero hold bias compare ramp restore): L L L L H H L |
-| SW4B | input | 3.3 V CMOS (0 / VDD) | ramp: the ramp current runs while low (until OUT rises); at the end of each phase (idle autozero hold bias compare ramp restore): H H H H H L H |
-| CK | input | 3.3 V CMOS (0 / VDD) | clock of the clocked inverter (MNCK), high in auto-zero, compare and ramp; at the end of each phase (idle autozero hold bias compare ramp restore): L H L L H H L |
-| CKB | input | 3.3 V CMOS (0 / VDD) | complement of CK (MPCKb); at the end of each phase (idle autozero hold bias compare ramp restore): H L H H L L H |
-| OUT | output | 3.3 V CMOS (0 / VDD) | match flag: rises t0 + DH x step after SW4B falls (DH >= 1), in compare for DH = 0; low again in restore |
+Each pin is a Metal3 box at an edge of the cell, 0.2 um wide and reaching 0.6 um in; the LEF (`views/lef/cotmatch8.lef`) gives the pins and, as OBS, every other shape of Metal1 to TopMetal1. The place is the pin's centre: x along the bottom and top edges, y along the left and right edges, from the lower left corner.
+
+| pin | direction | level | edge, place (um) | role |
+|---|---|---|---|---|
+| VDD | supply | 3.3 V | left, 35.00 | 3.3 V supply of every block but the clocked inverter |
+| VSS | ground | 0 V | left, 20.50 | ground, substrate and the dummy capacitors' plates |
+| VDDI | supply | 3.3 V | right, 7.75 | the clocked inverter's own supply, tied to VDD outside the cell |
+| A1 | input | 3.3 V CMOS (0 / VDD) | bottom, 7.00 | stored word, bit 1 |
+| A2 | input | 3.3 V CMOS (0 / VDD) | bottom, 14.25 | stored word, bit 2 |
+| A3 | input | 3.3 V CMOS (0 / VDD) | top, 22.75 | stored word, bit 3 |
+| A4 | input | 3.3 V CMOS (0 / VDD) | left, 30.50 | stored word, bit 4 |
+| A5 | input | 3.3 V CMOS (0 / VDD) | left, 31.00 | stored word, bit 5 |
+| A6 | input | 3.3 V CMOS (0 / VDD) | top, 23.50 | stored word, bit 6 |
+| A7 | input | 3.3 V CMOS (0 / VDD) | left, 32.50 | stored word, bit 7 |
+| A8 | input | 3.3 V CMOS (0 / VDD) | left, 33.00 | stored word, bit 8 |
+| B1 | input | 3.3 V CMOS (0 / VDD) | left, 25.00 | search word, bit 1 |
+| B2 | input | 3.3 V CMOS (0 / VDD) | left, 25.50 | search word, bit 2 |
+| B3 | input | 3.3 V CMOS (0 / VDD) | top, 24.25 | search word, bit 3 |
+| B4 | input | 3.3 V CMOS (0 / VDD) | left, 26.50 | search word, bit 4 |
+| B5 | input | 3.3 V CMOS (0 / VDD) | left, 27.00 | search word, bit 5 |
+| B6 | input | 3.3 V CMOS (0 / VDD) | top, 25.00 | search word, bit 6 |
+| B7 | input | 3.3 V CMOS (0 / VDD) | top, 10.00 | search word, bit 7 |
+| B8 | input | 3.3 V CMOS (0 / VDD) | top, 15.50 | search word, bit 8 |
+| SW1 | input | 3.3 V CMOS (0 / VDD) | top, 8.75 | auto-zero switch: GF tied to NOUT while high; at the end of each phase (idle autozero hold bias compare ramp restore): H H L L L L H |
+| SW2B | input | 3.3 V CMOS (0 / VDD) | right, 33.75 | bias step: G0 tied to GF while high, pulled to VDD after it falls; at the end of each phase (idle autozero hold bias compare ramp restore): H H H L L L H |
+| SW3 | input | 3.3 V CMOS (0 / VDD) | top, 12.25 | compare: the XOR outputs G_i follow A_i XOR B_i while high, at VDD while low; at the end of each phase (idle autozero hold bias compare ramp restore): L L L L H H L |
+| SW4B | input | 3.3 V CMOS (0 / VDD) | right, 22.25 | ramp: the ramp current runs while low (until OUT rises); at the end of each phase (idle autozero hold bias compare ramp restore): H H H H H L H |
+| CK | input | 3.3 V CMOS (0 / VDD) | top, 7.00 | clock of the clocked inverter (MNCK), high in auto-zero, compare and ramp; at the end of each phase (idle autozero hold bias compare ramp restore): L H L L H H L |
+| CKB | input | 3.3 V CMOS (0 / VDD) | top, 3.25 | complement of CK (MPCKb); at the end of each phase (idle autozero hold bias compare ramp restore): H L H H L L H |
+| OUT | output | 3.3 V CMOS (0 / VDD) | top, 29.00 | match flag: rises t0 + DH x step after SW4B falls (DH >= 1), in compare for DH = 0; low again in restore |
 
 The symbol netlist is `views/symbol/cotmatch8.spice`; the schematic `views/spice/cotmatch8.spice`; the LEF `views/lef/cotmatch8.lef`; the Verilog model `views/verilog/cotmatch8.v`.
 
@@ -61,26 +63,26 @@ signoff's table of the run, with each row's margin (distance of the worst figure
 
 | row | limit | worst | unit | where | margin | status |
 |---|---|---|---|---|---|---|
-| step_lo | at least 0.6 | 0.99212 |  | ss_m40 | 0.3921 | met |
-| step_hi | at most 1.4 | 1.0077 |  | ff_85 | 0.3923 | met |
-| step_lo_mc | at least 0.6 | 0.98804 |  | tt sample 6 | 0.388 | met |
-| step_hi_mc | at most 1.4 | 1.015 |  | tt sample 19 | 0.385 | met |
-| offset | at least -50, at most 50 | -23.286 | mV | ff_85 | 26.71 | met |
-| offset_mc | at least -50, at most 50 | -20.733 | mV | tt sample 36 | 29.27 | met |
-| t8 | at most 1000 | 284.57 | ns | ss_85 vdd=3.0 | 715.4 | met |
-| charge | at most 0.6 | 0.47651 |  | tt_85 | 0.1235 | met |
-| charge_mc | at most 0.6 | 0.48661 |  | tt sample 24 | 0.1134 | met |
-| fg_step | at most 15 | 1.3019 | % | tt | 13.7 | met |
-| fg_step_mc | at most 15 | 1.6831 | % | tt sample 19 | 13.32 | met |
+| step_lo | at least 0.6 | 0.99744 |  | ff_85 | 0.3974 | met |
+| step_hi | at most 1.4 | 1.003 |  | tt_m40 | 0.397 | met |
+| step_lo_mc | at least 0.6 | 0.98976 |  | tt sample 32 | 0.3898 | met |
+| step_hi_mc | at most 1.4 | 1.0098 |  | tt sample 19 | 0.3902 | met |
+| offset | at least -50, at most 50 | -29.528 | mV | ff_m40 | 20.47 | met |
+| offset_mc | at least -50, at most 50 | -24.297 | mV | tt sample 8 | 25.7 | met |
+| t8 | at most 1000 | 282.61 | ns | ss_85 vdd=3.0 | 717.4 | met |
+| charge | at most 0.6 | 0.4744 |  | tt_85 | 0.1256 | met |
+| charge_mc | at most 0.6 | 0.48356 |  | tt sample 24 | 0.1164 | met |
+| fg_step | at most 15 | 1.1911 | % | ss_m40 | 13.81 | met |
+| fg_step_mc | at most 15 | 1.7963 | % | tt sample 21 | 13.2 | met |
 | area | at most 1500 | 1451.9 | um2 | the bounding box of cotmatch8 | 48.1 | met |
 | sa_flags | at most 0 |  |  |  |  | not measured |
 | sa_flags_mc | at most 0 |  |  |  |  | not measured |
-| gf_range | at least 0 | 0.48864 | V | ss_m40 | 0.4886 | met |
-| gf_range_mc | at least 0 | 0.54401 | V | tt sample 40 | 0.544 | met |
+| gf_range | at least 0 | 0.48326 | V | ss_m40 | 0.4833 | met |
+| gf_range_mc | at least 0 | 0.54171 | V | tt sample 40 | 0.5417 | met |
 | false_match | at most 0 | 0 |  | tt | 0 | met |
 | false_match_mc | at most 0 | 0 |  | tt sample 1 | 0 | met |
 | area16 | at most 1500 |  | um2 |  |  | not measured (stretch) |
-| offset_3sigma | at least -50, at most 50 | -21.458 | mV | tt, 3sigma of 40 samples | 28.54 | met (stretch) |
+| offset_3sigma | at least -50, at most 50 | -25.024 | mV | tt, 3sigma of 40 samples | 24.98 | met (stretch) |
 | sa_offset_3sigma | at least -50, at most 50 |  | mV |  |  | not measured (stretch) |
 | cnci_vinv_check | at least -10, at most 10 | -0.017 | mV | ff_m40 | 9.983 | met |
 | caparray_spread | at most 0.5 | 0.18119 | % | ff_m40 | 0.3188 | met |
@@ -90,8 +92,8 @@ signoff's table of the run, with each row's margin (distance of the worst figure
 | mirror_folded_i_min | at least 0.4 | 1.8367 | uA | ss_m40 | 1.437 | met |
 | mirror_folded_i_min_3v0 | at least 0.4 | 1.6204 | uA | ss_85 vdd=3.0 | 1.22 | met |
 | xor_levels | at most 50 | 0.012 | mV | ss_85 | 49.99 | met |
-| model_vgf | at least -5, at most 5 | -2.265 | % | tt | 2.735 | met |
-| model_t3 | at least -10, at most 10 | 4.639 | % | tt | 5.361 | met |
+| model_vgf | at least -5, at most 5 | -2.0884 | % | tt | 2.912 | met |
+| model_t3 | at least -10, at most 10 | 0.70507 | % | tt | 9.295 | met |
 
 ## Extraction
 
@@ -103,16 +105,16 @@ The benches ran on `cotmatch8` extracted by Magic 8.3 revision 629 through signo
 
 | corner | t0 (ns) | step (ns) | DH = 0 delay after CK (ns) | worst residual (step) |
 |---|---|---|---|---|
-| tt | 9.839 | 26.865 | 5.889 | 0.0051 |
-| tt_m40 | 8.309 | 26.833 | 4.561 | 0.0045 |
-| tt_85 | 11.228 | 26.881 | 7.110 | 0.0045 |
-| ss_m40 | 7.994 | 32.929 | 5.010 | 0.0064 |
-| ss_85 | 10.938 | 32.904 | 7.731 | 0.0040 |
-| ff_m40 | 8.629 | 21.479 | 4.206 | 0.0042 |
-| ff_85 | 11.292 | 21.578 | 6.585 | 0.0063 |
-| ss_85_vdd_3.0 | 12.467 | 34.020 | 8.581 | 0.0044 |
+| tt | 8.616 | 26.811 | 6.181 | 0.0011 |
+| tt_m40 | 8.108 | 26.775 | 4.808 | 0.0022 |
+| tt_85 | 9.738 | 26.822 | 7.464 | 0.0014 |
+| ss_m40 | 7.578 | 32.879 | 5.297 | 0.0017 |
+| ss_85 | 9.351 | 32.842 | 8.133 | 0.0008 |
+| ff_m40 | 8.421 | 21.426 | 4.420 | 0.0009 |
+| ff_85 | 9.910 | 21.529 | 6.898 | 0.0025 |
+| ss_85_vdd_3.0 | 10.853 | 33.970 | 9.029 | 0.0008 |
 
-The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORNER); every fitted delay and its residual is in `views/verilog/cotmatch8_fit.csv`; both were written by `python3 -m cotmatchgen.views.verilog` from run ci-f77c0a3 (clean-clone .ci/run of commit f77c0a3).
+The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORNER); every fitted delay and its residual is in `views/verilog/cotmatch8_fit.csv`; both were written by `python3 -m cotmatchgen.views.verilog` from run ci-105972b (clean-clone .ci/run of commit 105972b).
 
 ## Steps of both orders
 
@@ -128,8 +130,8 @@ The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORN
 
 | DH | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| clocked (pJ) | 30.0 | 44.5 | 49.4 | 53.0 | 90.3 | 83.0 | 60.4 | 62.2 | 85.7 |
-| clock devices held on (pJ) | 110.3 | 139.3 | 130.3 | 132.6 | 122.7 | 122.2 | 113.2 | 111.2 | 104.1 |
+| clocked (pJ) | 30.5 | 44.9 | 73.1 | 53.4 | 56.5 | 58.7 | 60.7 | 62.6 | 64.5 |
+| clock devices held on (pJ) | 110.6 | 130.6 | 127.0 | 127.6 | 125.0 | 116.2 | 114.2 | 112.5 | 105.8 |
 
 ## Mismatch: 40 samples at tt
 
@@ -145,5 +147,4 @@ The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORN
 
 - The sense amplifier `cotflag8` and its rows (`sa_flags`, `sa_flags_mc`, `sa_offset_3sigma`): not built (issue 19).
 - Samples at corners other than tt; the 40 samples run at tt only, as the specification asks.
-- The ports reach the cell's edge in no LEF yet: they are labelled on their terminals' metal inside the cell (issue 18, item 1, open).
 - A long idle gap before a search: run once outside CI (`docs/cotmatch8.md`, Section 11.1), not in this run.

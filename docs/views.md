@@ -67,15 +67,57 @@ What changed in the router (`cotmatchgen/route.py`, with tests in `tests/test_ro
   terminals first, shortest net first, then the ports' (in the first attempts, OUT's access
   took the room of QN's terminal beside it); the nets are routed GF first, then the ports'
   nets, then the inner nets, then the supplies;
+- G0 is a quiet net that keeps off the wiring of the nets that switch while it is tied to
+  the floating gate (next section);
 - the supplies' long Metal1 bars (the stack's rings, the mirror's and the CNCI's bars) are
   given as pieces of about 6 um (`SUPPLY_PIECE`); pieces of one drawn polygon join a net's tree
   together, without a wire, and a piece that no path reached gets its way out drawn (Metal3
   least area, M3.d); a terminal that finds no path waits until the tree has grown (the G0
   pull-up's VDD, boxed in right of the floating gate's wiring, reaches the ring's right end).
 
+### The offset moved with the re-route, and G0's wiring
+
+The clean-clone CI of commit `105972b` (the first routing with the pins) met every row, but
+`offset` lost 23.4 % of its margin (worst -29.53 mV at ff_m40 against -23.29 mV at ff_85 in
+run ci-f77c0a3), `offset_mc` 12.2 % and the stretch row `offset_3sigma` 12.5 %: more than the
+tenth that item 1 allows. The offset's parts (search bench, up1) put it in the hold's clock
+part, `ckoff`, at the cold corners: -10.66 mV at ff_m40 and -8.09 mV at ss_m40, against -1.12
+mV at ss_m40 on the layout of commit `c334b4d` (`signoff sim --corner ss_m40` on that commit,
+run old-ssm40). V(G0) fell by 13 mV in the last 2 ns of the hold at ss_m40 and pulled GF with
+it through the bias-step switch (on in auto-zero and hold). The extraction showed why: G0 now
+ran beside the delayed clock CKD for 1.29 fF and beside QD for 2.85 fF (before: neither above
+0.5 fF); CKD falls in the hold, later at the cold corners (the long-channel delay inverters).
+
+The mend is in the router, not in a pin's place: G0 is a quiet net and the nets that switch in
+auto-zero and hold (CK, CKB, CKG, CKBG, CKD1, CKD, SW1) are noisy nets; a quiet net pays
+NEAR_COST per step inside a band beside a noisy net's wiring (route.py; QUIET and NOISY in
+cotmatchgen/cells/detector_layout.py). Two other ways were tried and not taken: G0 routed
+right after GF (run G0-second: CKG then found no path; G0 before the inner nets and the pins
+after them: B6 or SW2B found none), and G0 after the pins, before the other inner nets (run
+modeG: routed, offset -25.94 mV at ff_85, within a tenth, but model_t3 6.31 % at tt against
+4.64 %, 31 % of its margin lost).
+
+With the quiet G0, G0's couplings to CKD and QD are under 0.56 fF, and the search bench at the
+seven corners on the landing's extraction (`signoff sim -j 6 --samples 0 signoff/cotmatch.toml
+search`, run quiet) gives:
+
+| corner | sw1 | ckoff | bias | compare | ckon | read | offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -6.64 | -2.02 | -1.03 | -1.05 | +4.65 | -14.40 | -20.49 |
+| tt_m40 | -6.65 | -1.85 | -1.24 | -0.92 | +4.44 | -12.48 | -18.70 |
+| tt_85 | -6.53 | -2.02 | -1.02 | -1.04 | +4.57 | -15.94 | -22.17 |
+| ss_m40 | -6.12 | -1.87 | -0.82 | -1.10 | +4.36 | -12.34 | -17.89 |
+| ss_85 | -5.95 | -1.85 | -0.79 | -0.98 | +4.18 | -15.76 | -21.15 |
+| ff_m40 | -7.48 | -1.10 | -1.92 | -0.64 | +3.76 | -12.72 | -20.10 |
+| ff_85 | -7.30 | -2.07 | -1.53 | -1.01 | +4.78 | -16.48 | -23.60 |
+
+In the same run: model_vgf -1.56 % and model_t3 +0.56 % at tt, step_hi 1.0028, t8 282.6 ns,
+gf_range 0.490 V, false_match 0. The mismatch rows come from the clean-clone CI of the landing
+(below and `docs/datasheet.md`).
+
 Runs of the landing (the work tree, before its commit): `signoff run signoff/cotmatch.toml
---only drc` PASS 29 of 29; `--only lvs,lef,pex` PASS (lvs 29 of 29, lef 87 of 87, pex 29 of
-29), `cotmatch8.area_um2=1451.9`.
+--only drc,lvs,lef,pex`: drc PASS 29 of 29, lvs 29 of 29, lef 87 of 87, pex 29 of 29,
+`cotmatch8.area_um2=1451.9`.
 
 ### Earlier attempts (issue 18, first session)
 

@@ -12,6 +12,28 @@ Issue 16 sets a bound of its own: the whole `.ci/run` at most 100 minutes of CPU
 `/usr/bin/time` on a clean clone of this machine, with every row's figure held, and the 2-core
 wall time projected with step 7's sense and latch benches (design review, finding 24).
 
+## Issue 18: the pins at the edge
+
+The clean-clone `.ci/run` of commit `b934d62` (the pins at the edge, G0 a quiet net), `../shared`
+beside it, an empty HOME, `/usr/bin/time -v bash .ci/run` on all 8 cores, with the sense and
+latch work of issue 19 on the same host beside it (at most 4 single ngspice runs): exit 0;
+signoff's last line `SIGNOFF OPEN cotmatch (not signed off): 7 passed; open: spec; not
+applicable: goals`; faults 6 of 6 (695 s). **User 7,703 s, system 74 s: 129.6 min of CPU; 25.6
+min of wall time.**
+
+| bench | CPU s per run, mean (least to greatest) | runs | CPU s | runs stopped once (run again at the next step) |
+|---|---|---|---|---|
+| search, 7 corners and ss_85 at 3.0 V | 123.7 (94.4 to 257.0) | 8 | 990 | ff_m40 |
+| search, 40 samples at tt | 96.7 (88.0 to 160.9) | 40 | 3,868 | samples 15 and 25 |
+| charge, tt, tt_m40, tt_85 | 29.3 (27.0 to 33.3) | 3 | 88 | none |
+| charge, 40 samples at tt | 27.0 (24.1 to 31.2) | 40 | 1,080 | none |
+
+The search runs took less CPU than in issue 17 (96.7 against 129.6 s on the samples) on a
+netlist of about the same size (814 merged capacitors against 780); the host's load differed
+(issue 17's CI ran beside a rebuild and layout trials), and CPU seconds on this host move by
+about 20 % with the load (issue 16, below); the two figures are not a measured speed-up. Still
+over the bound of 100 CPU-minutes: `miss:own:ci_budget` stays.
+
 ## Issue 17: the search bench after MOUT's reset and the DEC change
 
 The clean-clone `.ci/run` of commit `d98b99c` (issue 17's design), `../shared` beside it, an

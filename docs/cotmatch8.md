@@ -926,6 +926,12 @@ than 0.03 fF (CKG, CKBG, RAMP, RAMPB, RB, SW4B, VDD) do not switch in the bias s
 was not found. Before this issue the figure was -1.5 % because SW1's injection (-6 mV) and the
 clock nets' couplings happened to cancel. Listed as `miss:own:model_vgf_margin`.
 
+Issue 18 (the pins at the edge, with G0 re-routed as a quiet net, `docs/views.md`): in the
+clean-clone CI of commit `b934d62` model_vgf is -1.577 % at tt, with the bias part of the
+offset at -0.99 mV; within a tenth of the margin of -1.531 %, so `miss:own:model_vgf_margin`
+was dropped. G0's neighbours changed in both re-routes; that they caused the growth of issue 17
+was not shown by a run that changes G0's wiring alone.
+
 First ramp and the ramp-start state in CI17 (the search bench, extracted): `first_ramp_err_steps`
 -0.0055 to -0.0096 at every corner (ss_85 at 3.0 V included); the spreads of V(MOUT), V(REF) and
 V(RB) at the ramps' starts at most 1.4 uV, 0.17 uV and 1.2 uV. Each run took one ngspice

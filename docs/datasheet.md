@@ -4,7 +4,7 @@
 
 A clocked neuron-CMOS Hamming-distance detector for m = 8 bits on IHP SG13G2, 3.3 V devices: OUT rises t0 + DH x step after the ramp starts, DH the number of bits where the stored word A and the search word B differ (DH = 0: in compare). Read first by a designer who puts it into a lookup tile.
 
-Every figure below is from the run **ci-105972b (clean-clone .ci/run of commit 105972b)** (signoff's folder of that run, read by `make datasheet`), on the extracted, reduced netlist, unless a line says otherwise.
+Every figure below is from the run **ci-b934d62 (clean-clone .ci/run of commit b934d62)** (signoff's folder of that run, read by `make datasheet`), on the extracted, reduced netlist, unless a line says otherwise.
 
 ## Pins
 
@@ -63,26 +63,26 @@ signoff's table of the run, with each row's margin (distance of the worst figure
 
 | row | limit | worst | unit | where | margin | status |
 |---|---|---|---|---|---|---|
-| step_lo | at least 0.6 | 0.99744 |  | ff_85 | 0.3974 | met |
-| step_hi | at most 1.4 | 1.003 |  | tt_m40 | 0.397 | met |
-| step_lo_mc | at least 0.6 | 0.98976 |  | tt sample 32 | 0.3898 | met |
-| step_hi_mc | at most 1.4 | 1.0098 |  | tt sample 19 | 0.3902 | met |
-| offset | at least -50, at most 50 | -29.528 | mV | ff_m40 | 20.47 | met |
-| offset_mc | at least -50, at most 50 | -24.297 | mV | tt sample 8 | 25.7 | met |
-| t8 | at most 1000 | 282.61 | ns | ss_85 vdd=3.0 | 717.4 | met |
-| charge | at most 0.6 | 0.4744 |  | tt_85 | 0.1256 | met |
-| charge_mc | at most 0.6 | 0.48356 |  | tt sample 24 | 0.1164 | met |
-| fg_step | at most 15 | 1.1911 | % | ss_m40 | 13.81 | met |
-| fg_step_mc | at most 15 | 1.7963 | % | tt sample 21 | 13.2 | met |
+| step_lo | at least 0.6 | 0.99788 |  | tt_m40 | 0.3979 | met |
+| step_hi | at most 1.4 | 1.0029 |  | ff_m40 | 0.3971 | met |
+| step_lo_mc | at least 0.6 | 0.99022 |  | tt sample 32 | 0.3902 | met |
+| step_hi_mc | at most 1.4 | 1.0088 |  | tt sample 18 | 0.3912 | met |
+| offset | at least -50, at most 50 | -23.65 | mV | ff_85 | 26.35 | met |
+| offset_mc | at least -50, at most 50 | -21.928 | mV | tt sample 36 | 28.07 | met |
+| t8 | at most 1000 | 282.58 | ns | ss_85 vdd=3.0 | 717.4 | met |
+| charge | at most 0.6 | 0.47641 |  | tt_85 | 0.1236 | met |
+| charge_mc | at most 0.6 | 0.48261 |  | tt sample 24 | 0.1174 | met |
+| fg_step | at most 15 | 1.2181 | % | ss_m40 | 13.78 | met |
+| fg_step_mc | at most 15 | 1.6522 | % | tt sample 19 | 13.35 | met |
 | area | at most 1500 | 1451.9 | um2 | the bounding box of cotmatch8 | 48.1 | met |
 | sa_flags | at most 0 |  |  |  |  | not measured |
 | sa_flags_mc | at most 0 |  |  |  |  | not measured |
-| gf_range | at least 0 | 0.48326 | V | ss_m40 | 0.4833 | met |
-| gf_range_mc | at least 0 | 0.54171 | V | tt sample 40 | 0.5417 | met |
+| gf_range | at least 0 | 0.48973 | V | ss_m40 | 0.4897 | met |
+| gf_range_mc | at least 0 | 0.54441 | V | tt sample 40 | 0.5444 | met |
 | false_match | at most 0 | 0 |  | tt | 0 | met |
 | false_match_mc | at most 0 | 0 |  | tt sample 1 | 0 | met |
 | area16 | at most 1500 |  | um2 |  |  | not measured (stretch) |
-| offset_3sigma | at least -50, at most 50 | -25.024 | mV | tt, 3sigma of 40 samples | 24.98 | met (stretch) |
+| offset_3sigma | at least -50, at most 50 | -22.511 | mV | tt, 3sigma of 40 samples | 27.49 | met (stretch) |
 | sa_offset_3sigma | at least -50, at most 50 |  | mV |  |  | not measured (stretch) |
 | cnci_vinv_check | at least -10, at most 10 | -0.017 | mV | ff_m40 | 9.983 | met |
 | caparray_spread | at most 0.5 | 0.18119 | % | ff_m40 | 0.3188 | met |
@@ -92,8 +92,8 @@ signoff's table of the run, with each row's margin (distance of the worst figure
 | mirror_folded_i_min | at least 0.4 | 1.8367 | uA | ss_m40 | 1.437 | met |
 | mirror_folded_i_min_3v0 | at least 0.4 | 1.6204 | uA | ss_85 vdd=3.0 | 1.22 | met |
 | xor_levels | at most 50 | 0.012 | mV | ss_85 | 49.99 | met |
-| model_vgf | at least -5, at most 5 | -2.0884 | % | tt | 2.912 | met |
-| model_t3 | at least -10, at most 10 | 0.70507 | % | tt | 9.295 | met |
+| model_vgf | at least -5, at most 5 | -1.5768 | % | tt | 3.423 | met |
+| model_t3 | at least -10, at most 10 | 0.59861 | % | tt | 9.401 | met |
 
 ## Extraction
 
@@ -105,16 +105,16 @@ The benches ran on `cotmatch8` extracted by Magic 8.3 revision 629 through signo
 
 | corner | t0 (ns) | step (ns) | DH = 0 delay after CK (ns) | worst residual (step) |
 |---|---|---|---|---|
-| tt | 8.616 | 26.811 | 6.181 | 0.0011 |
-| tt_m40 | 8.108 | 26.775 | 4.808 | 0.0022 |
-| tt_85 | 9.738 | 26.822 | 7.464 | 0.0014 |
-| ss_m40 | 7.578 | 32.879 | 5.297 | 0.0017 |
-| ss_85 | 9.351 | 32.842 | 8.133 | 0.0008 |
-| ff_m40 | 8.421 | 21.426 | 4.420 | 0.0009 |
-| ff_85 | 9.910 | 21.529 | 6.898 | 0.0025 |
-| ss_85_vdd_3.0 | 10.853 | 33.970 | 9.029 | 0.0008 |
+| tt | 8.065 | 26.809 | 5.933 | 0.0014 |
+| tt_m40 | 6.337 | 26.775 | 4.623 | 0.0014 |
+| tt_85 | 9.549 | 26.826 | 7.163 | 0.0016 |
+| ss_m40 | 5.923 | 32.874 | 5.083 | 0.0010 |
+| ss_85 | 9.235 | 32.841 | 7.798 | 0.0007 |
+| ff_m40 | 6.767 | 21.425 | 4.244 | 0.0014 |
+| ff_85 | 9.677 | 21.529 | 6.609 | 0.0009 |
+| ss_85_vdd_3.0 | 10.822 | 33.968 | 8.639 | 0.0007 |
 
-The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORNER); every fitted delay and its residual is in `views/verilog/cotmatch8_fit.csv`; both were written by `python3 -m cotmatchgen.views.verilog` from run ci-105972b (clean-clone .ci/run of commit 105972b).
+The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORNER); every fitted delay and its residual is in `views/verilog/cotmatch8_fit.csv`; both were written by `python3 -m cotmatchgen.views.verilog` from run ci-b934d62 (clean-clone .ci/run of commit b934d62).
 
 ## Steps of both orders
 
@@ -130,8 +130,8 @@ The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORN
 
 | DH | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| clocked (pJ) | 30.5 | 44.9 | 73.1 | 53.4 | 56.5 | 58.7 | 60.7 | 62.6 | 64.5 |
-| clock devices held on (pJ) | 110.6 | 130.6 | 127.0 | 127.6 | 125.0 | 116.2 | 114.2 | 112.5 | 105.8 |
+| clocked (pJ) | 30.4 | 69.9 | 80.8 | 53.3 | 56.3 | 58.6 | 76.2 | 71.1 | 64.4 |
+| clock devices held on (pJ) | 110.3 | 128.3 | 130.9 | 123.1 | 122.6 | 122.3 | 112.9 | 111.1 | 104.0 |
 
 ## Mismatch: 40 samples at tt
 

@@ -112,8 +112,36 @@ search`, run quiet) gives:
 | ff_85 | -7.30 | -2.07 | -1.53 | -1.01 | +4.78 | -16.48 | -23.60 |
 
 In the same run: model_vgf -1.56 % and model_t3 +0.56 % at tt, step_hi 1.0028, t8 282.6 ns,
-gf_range 0.490 V, false_match 0. The mismatch rows come from the clean-clone CI of the landing
-(below and `docs/datasheet.md`).
+gf_range 0.490 V, false_match 0.
+
+### The landing's CI against the previous one
+
+The clean-clone `.ci/run` of commit `b934d62` (the pins and the quiet G0; `docs/budget.md`,
+issue 18: exit 0, `SIGNOFF OPEN cotmatch (not signed off): 7 passed; open: spec; not applicable:
+goals`, lock, rebuilt 61 of 61, lef 87 of 87, lvs 29 of 29, drc 29 of 29, pex 29 of 29, spec 26
+of 28, faults 6 of 6; 129.6 min of CPU, 25.6 min of wall time) against run ci-f77c0a3 (the
+design of commit `c334b4d`), each row's margin from the two datasheets' tables (the figures of
+`docs/datasheet.md`; a negative share is a gain):
+
+| row | before (ci-f77c0a3) | after (ci-b934d62) | margin lost |
+|---|---|---|---|
+| offset | -23.29 mV (ff_85) | -23.65 mV (ff_85) | 1.3 % |
+| offset_mc | -20.73 mV (sample 36) | -21.93 mV (sample 36) | 4.1 % |
+| offset_3sigma (stretch) | -21.46 mV | -22.51 mV | 3.7 % |
+| step_lo, step_hi | 0.9921, 1.0077 | 0.9979, 1.0029 | -1.5 %, -1.2 % |
+| step_lo_mc, step_hi_mc | 0.9880, 1.0150 | 0.9902, 1.0088 | -0.6 %, -1.6 % |
+| t8 | 284.57 ns | 282.58 ns | -0.3 % |
+| charge, charge_mc | 0.4765, 0.4866 | 0.4764, 0.4826 | -0.1 %, -3.5 % |
+| fg_step, fg_step_mc | 1.302 %, 1.683 % | 1.218 %, 1.652 % | -0.6 %, -0.2 % |
+| gf_range, gf_range_mc | 0.4886 V, 0.5440 V | 0.4897 V, 0.5444 V | -0.2 %, -0.1 % |
+| false_match, false_match_mc | 0, 0 | 0, 0 | none |
+| area | 1451.9 um2 | 1451.9 um2 | 0 |
+| model_vgf | -2.265 % | -1.577 % | -25.2 % |
+| model_t3 | 4.639 % | 0.599 % | -75.4 % |
+
+No row lost more than a tenth of its margin; the rows of the other cells (CNCI, XOR, mirrors,
+capacitor array) did not change. The Verilog model and the datasheet were written from this run
+(`make datasheet RUN=... NAME="ci-b934d62 (clean-clone .ci/run of commit b934d62)"`).
 
 Runs of the landing (the work tree, before its commit): `signoff run signoff/cotmatch.toml
 --only drc,lvs,lef,pex`: drc PASS 29 of 29, lvs 29 of 29, lef 87 of 87, pex 29 of 29,

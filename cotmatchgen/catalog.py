@@ -11,6 +11,7 @@ from __future__ import annotations
 from .primitives.base import Primitive
 from .cells.cnci import Cnci
 from .cells.detector import Detector
+from .cells.latch import StrobedLatch
 from .cells.logic import Gate
 from .cells.outstage import OutputStage
 from .primitives.caparray import CapArray
@@ -47,6 +48,7 @@ def listed() -> list[Primitive]:
         CurrentMirror(ratio=20, ring=True, rref=default_rref()),
         CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref(), reset=True),
         Detector(m=8),
+        StrobedLatch(),
     ]
 
 

@@ -16,7 +16,7 @@ Circuit (devices by instance; every device is sg13_hv_nmos or sg13_hv_pmos):
     XPIN    PMOS MatchedPair  A: gate INP, drain XA; B: gate INN, drain XB; source TAIL
     XNX     NMOS MatchedPair  A: drain XA, gate XB; B: drain XB, gate XA; source VSS
                               (the cross-coupled pair that regenerates)
-    XRST    NMOS MatchedPair  A: drain XA, B: drain XB, both gates STB, source VSS
+    XRST    NMOS MatchedPair  A: drain XA, B: drain XB, both gates STB, source VSS (AABB)
                               (the precharge: XA and XB held at VSS while STROBE is low)
     XB1A, XB2A   inverters    XA -> YA -> QB
     XB1B, XB2B   inverters    XB -> YB -> Q
@@ -35,7 +35,9 @@ into an offset: in a first schematic run (tt) the two dummies of an ABBA pair, b
 drain, moved the decision by 13 to 16 mV. Both pairs are therefore drawn in MatchedPair's
 AABB pattern (fingers in adjacent pairs, the pairs in ABBA order, common centroid), where each
 drain has f/2 columns and the dummies sit between two source columns. The precharge pair is
-ABAB with one finger each: its dummies sit one on each drain.
+AABB too, four fingers of the least width (0.3 um) each: its drains are then strapped on
+Metal2, where the wiring reaches them (a one-finger pair's drain is a lone Metal1 column
+between two gates).
 
 Output buffers. Each drain drives one first inverter of the same size, so that a load on Q or
 QB does not unbalance the regeneration; the first inverter's trip point is set above the
@@ -79,8 +81,8 @@ class StrobedLatch(Primitive):
     w_x: float = 2.0
     l_x: float = 1.0
     f_x: int = 4
-    # precharge NMOS pair (one finger each, ABAB)
-    w_rst: float = 0.5
+    # precharge NMOS pair (AABB, four fingers each)
+    w_rst: float = 1.2
     l_rst: float = 0.6
     # tail switch (PMOS)
     w_tail: float = 2.0
@@ -123,7 +125,7 @@ class StrobedLatch(Primitive):
                            ring=True, kit=self.kit)
 
     def rst_pair(self) -> MatchedPair:
-        return MatchedPair("n", self.w_rst, self.l_rst, fingers=1, pattern="ABAB", ring=True,
+        return MatchedPair("n", self.w_rst, self.l_rst, fingers=4, pattern="AABB", ring=True,
                            kit=self.kit)
 
     def tail(self) -> MosSwitch:

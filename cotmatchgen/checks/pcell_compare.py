@@ -21,7 +21,8 @@ netlist devices of such a cell are fingers of those strips and count as compared
 finger width and length are a strip's. A Gate is compared the same way, strip by strip
 (Gate.strips(): for xorsw one NMOS strip of 7 gates and PMOS strips of 4 and 3, cells/xor.py;
 for inv, nand2, nor2 and aoi31 one NMOS and one PMOS strip, cells/gates.py), and so is each
-gate of an OutputStage (its subcircuits). The strips' own wiring
+gate of an OutputStage (its subcircuits), and each part of a StrobedLatch (its subcircuits:
+gates, MatchedPairs and the tail's MosSwitch). The strips' own wiring
 (which gate joins which column) is not compared here: LVS judges it in signoff. A listed
 primitive of any other type still fails as
 unknown, even when an Rppd is found in it. Equal devices are compared once. Every kit device
@@ -255,6 +256,7 @@ def _catalog_devices(run: Run) -> list[Device]:
     from cotmatchgen.cells.logic import Gate
     from cotmatchgen.cells.outstage import OutputStage
     from cotmatchgen.cells.detector import Detector
+    from cotmatchgen.cells.latch import StrobedLatch
     from cotmatchgen.primitives.caparray import CapArray
     from cotmatchgen.primitives.base import Primitive
     from cotmatchgen.primitives.mirror import CurrentMirror
@@ -327,6 +329,10 @@ def _catalog_devices(run: Run) -> list[Device]:
                     strip_fingers.add((cell, "nmosHV" if kind == "n" else "pmosHV", l_nm, wf_nm))
         elif isinstance(prim, Rppd):
             pass  # added above
+        elif isinstance(prim, StrobedLatch):
+            # a composition of primitives and gates only: the devices of its subcircuits
+            for sub in prim.subckts():
+                add_prim(sub, cell)
         elif isinstance(prim, Detector):
             # a composition: the devices of its subcircuits and its own single devices
             for sub in prim.subckts():

@@ -41,7 +41,9 @@ Routing:
   column's Metal1.
 - Gates: adjacent fingers of one device are joined by a GatPoly bar and a Metal1 bar above the
   Activ; a device whose fingers are not all adjacent joins its bars on a Metal2 line above the
-  gates, which crosses the other device's Metal1 bars.
+  gates, which crosses the other device's Metal1 bars. In AABB with f = 4, B's one bar lies
+  under A's Metal2 line, so it rises on Metal1 to a Via1 and a Metal2 pad at the next level,
+  its terminal, where a composed cell can reach it.
 - Dummy gates: with `ring`, a Metal1 bar from each dummy gate out to the guard ring (the body);
   without, Metal1 risers to a Metal2 line above the gates, labelled with the body's name.
 
@@ -65,6 +67,7 @@ POLY_BAR = 300        # height of the GatPoly bar that joins adjacent gates (HvM
 COL_TWO_STRAPS = 840  # column length that holds two drain straps: 2 x 290 + 210 + margins
 LEVELS = (310, 820, 1330)  # Metal2 lines above the Activ top: gate lines, body line
 H = tech.VIA_PAD // 2
+M2_PAD_HALF = 260     # half the length of a lone gate pad on Metal2 (M2.d 0.144 um2 at 0.29 um)
 
 
 @dataclass
@@ -268,7 +271,7 @@ class MatchedPair(Primitive):
             bars.setdefault(net, []).append((a, gate_bar(cell, s, a, b)))
         levels = iter(LEVELS)
         for n in ("GA", "GB"):
-            if len(bars[n]) == 1:
+            if len(bars[n]) == 1 and not (self.pattern == "AABB" and len(bars["GA"]) > 1):
                 terms.append(draw.Term(n, "Metal1", bars[n][0][1]))
                 continue
             lv = next(levels)
@@ -276,8 +279,11 @@ class MatchedPair(Primitive):
             for x in xs:
                 level_via(cell, s, x, lv)
             y = d.wf + lv
-            terms.append(draw.Term(n, "Metal2", draw.box(cell, "Metal2", xs[0] - H, y - H,
-                                                         xs[-1] + H, y + H)))
+            # a lone pad is widened to the Metal2 least area (M2.d: 0.52 x 0.29 um)
+            half = max(H, (xs[-1] - xs[0]) // 2 + H, M2_PAD_HALF if len(xs) == 1 else 0)
+            xc = (xs[0] + xs[-1]) // 2
+            terms.append(draw.Term(n, "Metal2", draw.box(cell, "Metal2", min(xs[0] - H, xc - half),
+                                                         y - H, max(xs[-1] + H, xc + half), y + H)))
         dummies = bars[self.body]
         if self.ring:
             bb = draw.drawn_bbox(cell, ("Activ", "GatPoly", "Metal1", "Metal2", "pSD"))

@@ -97,6 +97,11 @@ the detector's devices): at most about 10 s per run, 400 s. Step 7 thus adds abo
 min against 60. Without step 7 the measured 94 min is already over. These are estimates from
 the plan's lengths; no sense or latch bench exists yet.
 
+**Latch bench, measured** (issue 19, branch `latch`; docs/latch.md, Section 5): 7.1 to 8.8 s of
+CPU a run on the extracted latch at tt (40 samples, `signoff sim -j 2`), about 320 s for the 40
+runs of a CI; the second reading `latch_ramp` 16.4 s, one run at tt. The estimate above (400 s)
+holds.
+
 **What would bring it within the bound.** The time is device evaluation (the PSP model, about
 75 % of ngspice's time) at the search's control edges, 62 search runs per CI, each of 25
 searches; the levers on settings are spent (below). This host takes 1.4 to 1.7 times as long

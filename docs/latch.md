@@ -47,9 +47,13 @@ device A. In a dynamic latch that is an offset: on the schematic at tt the two A
 dummies moved the decision by 12.7 to 16.5 mV (each pair's dummies alone by about 20 mV, of
 opposite signs). AABB puts each device's fingers in adjacent pairs that share a drain, the
 pairs in ABBA order (common centroid), with each dummy between two source columns; A and B
-then have f/2 drain columns each. With both pairs in AABB, the schematic offset was below the
-0.2 mV resolution at 1.5, 1.0 and 0.6 V common mode (tt, scratch run before the first
-commit).
+then have f/2 drain columns each. With both pairs in AABB, the schematic offset was within one 0.2 mV
+bracket of zero at 1.5, 1.0 and 0.6 V common mode (tt, scratch run before the first commit, and
+again with the committed sizes: brackets 0 to 0.2 mV, 0 to 0.2 mV and 0 to 0.2 mV at 1.5092,
+0.9972 and 0.6132 V). Decision time with 0.5 mV past the flip: 2.1, 1.6 and 1.5 ns after
+STROBE's rise (schematic, tt). Supply current while STROBE is high after the decision: 54, 95
+and 129 uA at those common modes (the losing side's input device into the cross-coupled NMOS);
+none while STROBE is low.
 
 **No current mirror.** The brief asks for the CurrentMirror primitive where it fits. A strobed
 latch has no place for it here: the tail is a switch on STB, so no current flows while STROBE

@@ -61,33 +61,43 @@ import klayout.db as kdb
 from .. import draw, tech
 from ..primitives.base import Primitive, check_int
 from ..primitives.pair import MatchedPair
-from ..primitives.switch import MosSwitch
 from .logic import Gate
 
 PORTS = ["VDD", "VSS", "INP", "INN", "STROBE", "Q", "QB"]
+ROWS_MAX = 8   # rows of one pair
 
 
 def _sz(w: float, l: float) -> str:
     return f"{tech.nm(w) / 1000:g}x{tech.nm(l) / 1000:g}".replace(".", "p")
 
 
+def row_swapped(k: int) -> bool:
+    """Row k (0 from the bottom) of a pair drawn in rows: False when its A device (left of the
+    axis) takes side A's nets, True when it takes side B's. Rows in ABBA order (k mod 4 in
+    1, 2 swapped), so that with an even row count each side's devices have one centroid."""
+    return k % 4 in (1, 2)
+
+
 @dataclass(frozen=True)
 class StrobedLatch(Primitive):
-    # input pair (PMOS): each device's total width, length, fingers (ABBA: even)
+    # input pair (PMOS): each device's total width, length, fingers; each finger is one row
+    # (a MatchedPair ABAB of one finger each), rows in ABBA order: an even count
     w_in: float = 4.0
     l_in: float = 1.0
-    f_in: int = 4
-    # cross-coupled NMOS pair
+    f_in: int = 2
+    # cross-coupled NMOS pair, drawn as the input pair
     w_x: float = 2.0
     l_x: float = 1.0
-    f_x: int = 4
-    # precharge NMOS pair (AABB, four fingers each)
+    f_x: int = 2
+    # precharge NMOS pair (one row, ABAB, one finger each): each device's width
     w_rst: float = 1.2
     l_rst: float = 0.6
-    # tail switch (PMOS)
+    # tail (PMOS): total width, drawn as two parallel fingers of half the width (MatchedPair
+    # ABAB of one finger each, both drains on TAIL), so that it is its own mirror image
     w_tail: float = 2.0
     l_tail: float = 0.5
-    # first output inverter (on XA and XB), second (Q, QB), strobe inverter
+    # first output inverter (on XA and XB), second (Q, QB), strobe inverter (two, one on each
+    # side of the axis, in parallel)
     buf1: Gate = field(default_factory=lambda: Gate("inv", wn=0.5, ln=1.0, wp=1.0, lp=0.5))
     buf2: Gate = field(default_factory=lambda: Gate("inv", wn=0.5, ln=0.6, wp=1.0, lp=0.5))
     sinv: Gate = field(default_factory=lambda: Gate("inv", wn=0.5, ln=0.6, wp=1.0, lp=0.5))
@@ -96,12 +106,16 @@ class StrobedLatch(Primitive):
 
     def __post_init__(self) -> None:
         tech.check_kit(self.kit)
-        check_int("f_in", self.f_in, 4, (tech.FINGERS_MAX - 2) // 2)
-        check_int("f_x", self.f_x, 4, (tech.FINGERS_MAX - 2) // 2)
+        check_int("f_in", self.f_in, 2, ROWS_MAX)
+        check_int("f_x", self.f_x, 2, ROWS_MAX)
         for label, f in (("f_in", self.f_in), ("f_x", self.f_x)):
-            if f % 4:
-                raise ValueError(f"{label}: {f} is not a multiple of 4; the common-centroid "
-                                 f"pairs (MatchedPair, pattern AABB) need one")
+            if f % 2:
+                raise ValueError(f"{label}: {f} is odd; the rows of a common-centroid pair "
+                                 f"(ABBA order of rows) need an even count")
+        for label, w, f in (("w_in", self.w_in, self.f_in), ("w_x", self.w_x, self.f_x),
+                            ("w_tail", self.w_tail, 2)):
+            if tech.nm(w, label) % (f * tech.GRID):
+                raise ValueError(f"{label}: {w} um in {f} fingers is off the {tech.GRID} nm grid")
         # each part against its own bounds (HvMos's ratings, the grid)
         self.pin_pair()
         self.cross_pair()
@@ -115,21 +129,25 @@ class StrobedLatch(Primitive):
                 raise ValueError(f"{label}: {g.name} has no rings; the latch places each gate "
                                  f"in its own rings")
 
-    # the parts
+    # the parts: every pair is a MatchedPair ABAB of one finger each, which is its own mirror
+    # image with A and B exchanged
     def pin_pair(self) -> MatchedPair:
-        return MatchedPair("p", self.w_in, self.l_in, fingers=self.f_in, pattern="AABB",
-                           ring=True, kit=self.kit)
+        """One row of the input pair."""
+        return MatchedPair("p", tech.nm(self.w_in) / self.f_in / 1000, self.l_in, fingers=1,
+                           pattern="ABAB", ring=True, kit=self.kit)
 
     def cross_pair(self) -> MatchedPair:
-        return MatchedPair("n", self.w_x, self.l_x, fingers=self.f_x, pattern="AABB",
-                           ring=True, kit=self.kit)
+        """One row of the cross-coupled pair."""
+        return MatchedPair("n", tech.nm(self.w_x) / self.f_x / 1000, self.l_x, fingers=1,
+                           pattern="ABAB", ring=True, kit=self.kit)
 
     def rst_pair(self) -> MatchedPair:
-        return MatchedPair("n", self.w_rst, self.l_rst, fingers=4, pattern="AABB", ring=True,
+        return MatchedPair("n", self.w_rst, self.l_rst, fingers=1, pattern="ABAB", ring=True,
                            kit=self.kit)
 
-    def tail(self) -> MosSwitch:
-        return MosSwitch("p", self.w_tail, self.l_tail, ring=True, kit=self.kit)
+    def tail(self) -> MatchedPair:
+        return MatchedPair("p", tech.nm(self.w_tail) / 2 / 1000, self.l_tail, fingers=1,
+                           pattern="ABAB", ring=True, kit=self.kit)
 
     @property
     def name(self) -> str:  # type: ignore[override]
@@ -160,14 +178,28 @@ class StrobedLatch(Primitive):
         return out
 
     def instances(self) -> list[tuple[str, Primitive, dict[str, str]]]:
-        """(instance, part, {part port: net}) of every part, in the netlist's order."""
-        return [
-            ("XSI", self.sinv, {"A": "STROBE", "Y": "STB"}),
-            ("XTAIL", self.tail(), {"A": "VDD", "B": "TAIL", "ENB": "STB"}),
-            ("XPIN", self.pin_pair(), {"DA": "XA", "DB": "XB", "GA": "INP", "GB": "INN",
-                                       "S": "TAIL"}),
-            ("XNX", self.cross_pair(), {"DA": "XA", "DB": "XB", "GA": "XB", "GB": "XA",
-                                        "S": "VSS"}),
+        """(instance, part, {part port: net}) of every part, in the netlist's order. Side A
+        (XA, INP, YA, QB) is left of the layout's axis, side B right; a pair row's A device is
+        left. In a swapped row (row_swapped) the left device takes side A's nets."""
+        out: list[tuple[str, Primitive, dict[str, str]]] = [
+            ("XSIA", self.sinv, {"A": "STROBE", "Y": "STB"}),
+            ("XSIB", self.sinv, {"A": "STROBE", "Y": "STB"}),
+            ("XTAIL", self.tail(), {"DA": "TAIL", "DB": "TAIL", "GA": "STB", "GB": "STB",
+                                    "S": "VDD"}),
+        ]
+        for k in range(self.f_in):
+            a, b = ({"D": "XA", "G": "INP"}, {"D": "XB", "G": "INN"})
+            if row_swapped(k):
+                a, b = b, a
+            out.append((f"XPIN{k + 1}", self.pin_pair(),
+                        {"DA": a["D"], "GA": a["G"], "DB": b["D"], "GB": b["G"], "S": "TAIL"}))
+        for k in range(self.f_x):
+            a, b = ({"D": "XA", "G": "XB"}, {"D": "XB", "G": "XA"})
+            if row_swapped(k):
+                a, b = b, a
+            out.append((f"XNX{k + 1}", self.cross_pair(),
+                        {"DA": a["D"], "GA": a["G"], "DB": b["D"], "GB": b["G"], "S": "VSS"}))
+        out += [
             ("XRST", self.rst_pair(), {"DA": "XA", "DB": "XB", "GA": "STB", "GB": "STB",
                                        "S": "VSS"}),
             ("XB1A", self.buf1, {"A": "XA", "Y": "YA"}),
@@ -175,6 +207,7 @@ class StrobedLatch(Primitive):
             ("XB1B", self.buf1, {"A": "XB", "Y": "YB"}),
             ("XB2B", self.buf2, {"A": "YB", "Y": "Q"}),
         ]
+        return out
 
     def spice_body(self) -> list[str]:
         out = []

@@ -47,8 +47,8 @@ def listed() -> list[Primitive]:
         CurrentMirror(ratio=20, ring=True),
         CurrentMirror(ratio=20, ring=True, rref=default_rref()),
         CurrentMirror(ratio=10, ring=True, rows=2, rref=folded_rref(), reset=True),
-        Detector(m=8),
         StrobedLatch(),
+        Detector(m=8),      # last: its own [[cell]] entry follows the [library] cells
     ]
 
 

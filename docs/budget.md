@@ -100,7 +100,9 @@ the plan's lengths; no sense or latch bench exists yet.
 **Latch bench, measured** (issue 19, branch `latch`; docs/latch.md, Section 5): 7.1 to 8.8 s of
 CPU a run on the extracted latch at tt (40 samples, `signoff sim -j 2`), about 320 s for the 40
 runs of a CI; the second reading `latch_ramp` 16.4 s, one run at tt. The estimate above (400 s)
-holds.
+holds. With the mirror-symmetric layout (docs/latch.md, runs S2 and S3): 7.8 to 9.6 s a run
+(mean 8.8 s), about 352 s for the 40 runs, and 20.8 s for `latch_ramp`: about 373 s, still
+within it.
 
 **What would bring it within the bound.** The time is device evaluation (the PSP model, about
 75 % of ngspice's time) at the search's control edges, 62 search runs per CI, each of 25

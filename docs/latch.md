@@ -1,16 +1,19 @@
-# Strobed latch of the sense amplifier (cell `latch_in4x1f4_x2x1f4_r1p2x0p6_t2x0p5_b0p5x1n1x0p5p_o0p5x0p6n1x0p5p_s0p5x0p6n1x0p5p`)
+# Strobed latch of the sense amplifier (cell `latch_in4x1f2_x2x1f2_r1p2x0p6_t2x0p5_b0p5x1n1x0p5p_o0p5x0p6n1x0p5p_s0p5x0p6n1x0p5p`)
 
 Design notes for issue 19, items 1 and 4: the strobed latch drawn alone and its offset bench.
 Code: `cotmatchgen/cells/latch.py` (schematic), `cotmatchgen/cells/latch_layout.py` (layout),
-`cotmatchgen/benches/latch.py` (bench). Runs named below were made on branch `latch` from the
-commit that carries these notes' first version, with signoff 1.6c and ngspice-45.
+`cotmatchgen/benches/latch.py` (bench), `cotmatchgen/benches/latchcap.py` (side A's node
+capacitances against side B's). Runs L1 to L6 were made on branch `latch` from the commit that
+carries these notes' first version (cell `latch_in4x1f4_..`, wiring by the grid router); runs
+S1 to S6 on the tree of commit 7e396f6 (the mirror-symmetric layout, cell `latch_in4x1f2_..`); signoff 1.6c
+and ngspice-45 for both.
 
 ## 1. Specification
 
 | row | figure | limit | where | status |
 |---|---|---|---|---|
-| sa_offset_3sigma (locked, stretch) | `latch.offset_mv` | mean +- 3 sigma within -50..+50 mV | 40 samples, tt 27 C | **missed**: 26.0 to 66.6 mV (run L2) |
-| latch_second_reading (own) | `latch_ramp.offset_diff_mv` | -0.5..+0.5 mV | tt, nominal | 0.500 mV, at the limit (run L3) |
+| sa_offset_3sigma (locked, stretch) | `latch.offset_mv` | mean +- 3 sigma within -50..+50 mV | 40 samples, tt 27 C | met: -16.54 to 17.98 mV (run S2); before the symmetric layout missed, 26.0 to 66.6 mV (run L2) |
+| latch_second_reading (own) | `latch_ramp.offset_diff_mv` | -0.5..+0.5 mV | tt, nominal | 0.0 mV (run S3); before 0.500 mV, at the limit (run L3) |
 
 The sense amplifier's binding rows (`sa_flags`, `sa_flags_mc`) belong to `cotflag8` and its sense
 bench, not built here. The latch shares their margin: at the decision the two floating gates
@@ -25,13 +28,22 @@ until STROBE falls.
 
 | instance | part | sizes (um) | connection |
 |---|---|---|---|
-| XSI | inverter (Gate) | n 0.5/0.6, p 1/0.5 | STROBE -> STB |
-| XTAIL | PMOS switch (MosSwitch) | 2/0.5 | VDD -> TAIL, gate STB |
-| XPIN | PMOS MatchedPair, AABB | 4/1 each, 4 fingers | gates INP, INN; drains XA, XB; source TAIL |
-| XNX | NMOS MatchedPair, AABB | 2/1 each, 4 fingers | drains XA, XB; gates XB, XA (cross-coupled); source VSS |
-| XRST | NMOS MatchedPair, AABB | 1.2/0.6 each, 4 fingers | drains XA, XB; gates STB (precharge to VSS) |
+| XSIA, XSIB | two inverters (Gate) in parallel | n 0.5/0.6, p 1/0.5 each | STROBE -> STB |
+| XTAIL | PMOS MatchedPair ABAB, one finger each, in parallel | 1/0.5 each (2/0.5 in all) | VDD -> TAIL, gates STB |
+| XPIN1, XPIN2 | PMOS MatchedPair ABAB, one finger each, a row each | 2/1 each device a row (4/1 a side) | gates INP, INN; drains XA, XB; source TAIL |
+| XNX1, XNX2 | NMOS MatchedPair ABAB, one finger each, a row each | 1/1 each device a row (2/1 a side) | drains XA, XB; gates XB, XA (cross-coupled); source VSS |
+| XRST | NMOS MatchedPair ABAB, one finger each | 1.2/0.6 each | drains XA, XB; gates STB (precharge to VSS) |
 | XB1A, XB1B | inverters | n 0.5/1, p 1/0.5 | XA -> YA, XB -> YB |
 | XB2A, XB2B | inverters | n 0.5/0.6, p 1/0.5 | YA -> QB, YB -> Q |
+
+Rows: `f_in` and `f_x` (2 here, even, at most 8) are the fingers of each device and the rows of
+its pair. In row 1 the pair's left device takes side A's nets (INP, XA); row 2 is swapped (its
+left device takes INN, XB); more rows follow in ABBA order (`row_swapped`). Each side then has
+one device left and one right of the axis: the two sides share one centroid (common centroid in
+two rows). Each ABAB row has one dummy on each drain (gate on the body), so XA and XB carry the
+same dummy diffusion. The tail is two fingers so that it is its own mirror image; the strobe
+inverter is two, one on each side of the axis, for the same reason (twice the drive of the one
+inverter before).
 
 While STROBE is low, the tail is off and XRST holds XA and XB at VSS. When STROBE rises, the
 input device with the lower gate charges its drain faster; the cross-coupled NMOS pair pulls the
@@ -42,7 +54,7 @@ load on Q or QB does not reach the regenerating nodes. The losing drain peaks at
 (schematic, tt, 30 mV input, common modes 1.5 to 0.6 V), below the first inverter's trip point:
 the losing output stayed below 2 mV.
 
-**MatchedPair's AABB pattern (new).** In ABBA the two dummies' inner columns are both drains of
+**MatchedPair's AABB pattern (kept in the library, no longer in the latch).** In ABBA the two dummies' inner columns are both drains of
 device A. In a dynamic latch that is an offset: on the schematic at tt the two ABBA pairs'
 dummies moved the decision by 12.7 to 16.5 mV (each pair's dummies alone by about 20 mV, of
 opposite signs). AABB puts each device's fingers in adjacent pairs that share a drain, the
@@ -62,16 +74,53 @@ it a bias port or an rppd, for a current that the switch gives without one.
 
 ## 3. Layout
 
-Each part stands in its own guard rings (the listed primitives and gates), on one vertical
-axis: the five gates in one row at the bottom (substrate rings abutting; XA's buffers left of the
-axis, XB's right), then XRST, XNX, XPIN and XTAIL, each centred. One ThickGateOx box covers the
-cell. The wiring is the project's grid router (Metal2 to Metal4); the ports are Metal3 pins at
-the edges (INP left, INN right, STROBE left, Q and QB and VSS bottom, VDD top). Bounding box
-32.50 x 36.75 um = 1194.4 um2 (signoff lvs figure `area_um2`). The gate row is the widest part;
-the stack leaves room at its sides that a later placement can use.
+The two halves are mirror images about the vertical axis x = 0: side A (XA, INP, YA, QB) left,
+side B (XB, INN, YB, Q) right. Each part stands in its own guard rings. Bottom to top: the
+gate row XB2A, XB1A | XB1B, XB2B (the right two placed as mirror images of the left two, their
+substrate rings abutting on the axis); XNX1, XNX2, XPIN1, XPIN2, XRST and XTAIL, each centred
+(a MatchedPair ABAB of one finger each is its own mirror image with A and B exchanged); XSIA |
+XSIB on top, as the gate row. One ThickGateOx box covers the cell. Bounding box 27.00 x 59.00 um
+= 1593 um2 (run S4, `area_um2`); before 32.50 x 36.75 um = 1194.4 um2.
 
-The parts are mirror images about the axis, the router's wires are not. That is the latch's
-open problem (Section 5).
+Wiring (`latch_layout.py`). The grid router wires the left half only: its last grid column is at
+x = -0.25 um and every terminal is cut off at x = -0.35 um, so no shape it draws comes within
+0.105 um of the axis. Each shape it drew is then drawn again mirrored, for the other side's net.
+Nets of both halves (TAIL, VDD, VSS, STB, STROBE) cross the axis on drawn pieces that are their
+own mirror images: the pairs' S straps and the rings, and a Metal3 bar centred on the axis for
+STB, STROBE and the VDD and VSS pins. A net of one side that must reach the other side (XA to
+the right-hand devices of row 2 and to the cross-coupled gate; XB, INP and INN likewise)
+crosses on a bridge: two heights 0.5 um apart in the gap above XNX2 (XA/XB) and above XPIN1
+(INP/INN); at each, one net runs on Metal2 and the other on Metal4, the other way round at the
+other height, between Metal3 pads at -0.25 and +0.75 um (one net) and -0.75 and +0.25 um (the
+other). The bridges are the only drawn shapes that are not mirror images (two nets that both
+cross the axis cannot be exact mirror images: their mirror images would meet on the axis), and
+each net has one Metal2 and one Metal4 line of equal length. The STROBE pin is at the left edge;
+its mirror image on the right is plain Metal3 without a pin.
+
+Tests (`tests/test_latch_cell.py`): every layer of the flattened cell equals its mirror image
+but for the bridges (Metal2, Metal4, Via2, Via3 within 0.895 um of the axis), the STROBE pin
+shape and 5 nm slivers of contacts (a guard ring spreads its contacts with `cut_row`, which
+rounds to the 5 nm grid); where Metal2 is not its own mirror image, Metal4 is not either, in the
+same place (likewise Via2 and Via3); one Metal3 box added left of the axis is found.
+
+**Extracted capacitances, side A against side B** (`python3 -m cotmatchgen.benches.latchcap`
+on the pex netlist; wiring capacitors of the net's pieces to all other nets, tt; gates at
+gfcap's high bound):
+
+| nets | wiring A, before (L5) | wiring B, before | B - A, before | wiring A, after (S4) | wiring B, after | B - A, after |
+|---|---|---|---|---|---|---|
+| XA / XB | 11.919 fF | 13.410 fF | +1.491 fF | 15.436 fF | 15.438 fF | +0.003 fF |
+| YA / YB | 4.213 fF | 3.109 fF | -1.104 fF | 2.670 fF | 2.670 fF | +0.000 fF |
+| QB / Q | 2.235 fF | 2.467 fF | +0.232 fF | 1.574 fF | 1.574 fF | +0.000 fF |
+| INP / INN | 4.398 fF | 4.161 fF | -0.236 fF | 5.555 fF | 5.513 fF | -0.042 fF |
+
+Before, the largest terms were XB to VDD +2.277 fF and to STB +0.705 fF, XA to VSS +1.071 fF
+more than XB, YA to STROBE 1.101 fF (YB none). After, the largest term of XA/XB is to VDD,
++0.009 fF; of INP/INN to TAIL, -0.040 fF (INP 0.918, INN 0.877 fF: at each bridge height the
+Metal2 line lies nearer the row whose TAIL strap it faces, XPIN2's above; the environment of the
+two heights differs). XA to XB is 6.862 fF (3.324 fF before: the bridges' lines cross). XA's
+wiring grew by 3.5 fF with the second rows and the bridges; its device part (gates 15.471 fF,
+drains 4.922 fF against 2.540 fF before, the dummies now on the drains) is equal on both sides.
 
 ## 4. Bench
 
@@ -105,42 +154,73 @@ Tests: `tests/test_latch_bench.py` (decisions just inside and past 0.8 and 0.2 V
 decisions, a missing or disagreeing end line, a missing common mode, garbled and non-finite
 lines, the worst common mode with unequal values in both orders, the ramp's reading, the ports
 read from the netlist, and the control block's search run in ngspice on an ideal comparator of
-12.3 mV and -42.1 mV offset and on a swapped one), `tests/test_latch_cell.py` (ports, netlist,
-bad parameters, AABB balance and centroid). 19 tests, all pass.
+12.3 mV and -42.1 mV offset and on a swapped one), `tests/test_latch_cell.py` (ports, netlist of
+the rows, bad parameters, the rows' common centroid, AABB balance and centroid, the layout's
+mirror symmetry, Section 3), `tests/test_latchcap.py` (equal sides read equal, a difference of
+0.101 fF against limits of 0.1 and 0.102 fF on either side, the worst term in both orders, a
+missing file, a garbled value, a missing net, two subcircuits, a bad limit).
 
 ## 5. Results
+
+Before (cell `latch_in4x1f4_..`, router's wiring):
 
 | run | what | result |
 |---|---|---|
 | L1 | `signoff sim -j 1 signoff/cotmatch.toml latch --corner tt --samples 0` (extracted, tt, nominal) | offset 35.7 mV (k = 0), 42.3 mV (k = 4), 46.1 mV (k = 7); offset_mv 46.1 mV; 8.7 s CPU |
-| L2 | `signoff sim -j 2 signoff/cotmatch.toml latch --corner tt` (40 samples) | offset_mv 33.5 to 62.7 mV, mean 46.31 mV, sigma 6.76 mV, mean +- 3 sigma 26.0 to 66.6 mV: **sa_offset_3sigma missed**; worst common mode k = 7 in the nominal run; 7.1 to 8.8 s CPU a run |
-| L3 | `signoff sim -j 1 signoff/cotmatch.toml latch_ramp --corner tt` | trim 47.3 mV, ramp 46.8 mV (with the 5 mV planted: 42.3 + 5 = 47.3 expected), difference 0.500 mV against 0.5 mV; 16.4 s CPU |
+| L2 | `signoff sim -j 2 signoff/cotmatch.toml latch --corner tt` (40 samples) | offset_mv 33.5 to 62.7 mV, mean 46.31 mV, sigma 6.76 mV, mean +- 3 sigma 26.0 to 66.6 mV: **sa_offset_3sigma missed**; 7.1 to 8.8 s CPU a run |
+| L3 | `signoff sim -j 1 signoff/cotmatch.toml latch_ramp --corner tt` | trim 47.3 mV, ramp 46.8 mV, difference 0.500 mV against 0.5 mV; 16.4 s CPU |
 | L4 | `signoff run signoff/cotmatch.toml --only drc` | PASS drc 30 of 30 |
-| L5 | `signoff run signoff/cotmatch.toml --only lvs,lef,pex` | PASS lef 90 of 90, PASS lvs 30 of 30; pex 29 of 30: the latch passed, cotmatch8 errored for want of its reduced netlist (`make build` not run in this tree) |
-| L6 | `python -m cotmatchgen check pcells`, `check rings`, `check cuts` | PASS each; the latch's strips (pmosHV 10u/1u ng 10, nmosHV 5u/1u ng 10, the precharge strip) and gates compared |
+| L5 | `signoff run signoff/cotmatch.toml --only lvs,lef,pex` | PASS lef 90 of 90, PASS lvs 30 of 30; pex 29 of 30 (cotmatch8 without `make build`) |
+| L6 | `python -m cotmatchgen check pcells`, `check rings`, `check cuts` | PASS each |
 
-**Why the offset is large.** Nominal, extracted: 36 to 46 mV, all of one sign; on the schematic
-under 0.2 mV. The extracted wiring capacitance of XB is about 1.5 fF above XA's (XB to VDD
-3.21 fF against XA's 0.93 fF, to STB 1.83 against 1.12 fF; run L1's netlist, summed by net).
-1.5 fF added to XB on the schematic gives 35.0, 42.4 and 47.0 mV at the three common modes: the
-whole systematic offset. The latch turns a drain capacitance difference into offset through
-the input pair's overdrive (1.1 to 2 V with the tail fully on): about 25 to 30 mV per fF here.
-A starved tail lowers it (schematic, 1.5 fF planted: 17 to 21 mV with a 0.5/2 um tail, 11 to 13
-mV with 0.3/5 um) but slows the decision from 3.5 to 4 ns to 7 to 23 ns (0.5 mV past the flip).
-The random part, sigma 6.76 mV (run L2), is the devices' mismatch.
+After (cell `latch_in4x1f2_..`, mirror-symmetric layout, commit 7e396f6; `make build` run once
+before S4):
 
-Not run: the latch bench at any corner but tt; the cotflag8 schematic and sense bench (another
-designer's); `make build` and a whole `signoff run`; the 2-core CI measurement.
+| run | what | result |
+|---|---|---|
+| S1 | `signoff sim -j 1 signoff/cotmatch.toml latch --corner tt --samples 0` (extracted, tt, nominal) | offset -0.1 mV at k = 0, 4 and 7 (the 0.2 mV bracket -0.2 to 0 mV at each); offset_mv -0.1 mV; 9.1 s CPU |
+| S2 | `signoff sim -j 2 signoff/cotmatch.toml latch --corner tt` (40 samples) | offset_mv -13.3 to 17.1 mV, mean 0.72 mV, sigma 5.75 mV, mean +- 3 sigma -16.54 to 17.98 mV: **sa_offset_3sigma met**; by common mode: k = 0 mean 0.62, sigma 4.67 mV; k = 4 mean 0.65, sigma 5.27 mV; k = 7 mean 0.67, sigma 5.73 mV; 7.8 to 9.6 s CPU a run (mean 8.8 s) |
+| S3 | `signoff sim -j 1 signoff/cotmatch.toml latch_ramp --corner tt` | trim 4.9 mV, ramp 4.9 mV (5 mV planted on an offset of -0.1 mV), difference 0.0 mV: latch_second_reading met; 20.8 s CPU |
+| S4 | `signoff run signoff/cotmatch.toml --only lvs,lef,pex` | PASS lef 90 of 90, PASS lvs 30 of 30, PASS pex 30 of 30 |
+| S5 | `signoff run signoff/cotmatch.toml --only drc` | PASS drc 30 of 30 |
+| S6 | `python -m cotmatchgen check rings`, `check cuts`, `check pcells` (the make targets' commands, run without `make`, whose targets rebuild and extract again) | PASS rings (30 GDS, 380 MOS gates), PASS cuts (30 GDS), PASS pcells (35 devices, 644 features; the latch's strips pmosHV 8u/1u ng 4, nmosHV 4u/1u ng 4, nmosHV 4.8u/0.6u ng 4, pmosHV 4u/0.5u ng 4 and its gates) |
+
+**Where the offset went.** The systematic part, 36 to 46 mV, was the router's 1.5 fF more on XB
+(Section 3 and the earlier reading: 1.5 fF planted on XB of the schematic gave 35.0 to 47.0 mV).
+With XA and XB within 0.003 fF, the nominal offset is -0.1 mV at every common mode (S1) and the
+mean of 40 samples 0.72 mV (S2), less than its standard error, 5.75 / sqrt(40) = 0.91 mV. The random part fell from 6.76 to 5.75 mV sigma
+(the devices are the same area; the dummies now sit on the drains, the tail is two fingers).
+
+**Input pair.** Each input drives two PMOS gates of 2/1 um (one in each row), 4/1 um in all, as
+before. Gate capacitance per input at tt (gfcap's bounds, the kit's thick oxide, pre_layout = 0):
+20.31 fF with the channel formed (W (L + 2 lov) Cox), 0.43 fF for the overlaps alone (device
+off); its wiring 5.56 fF (INP) and 5.51 fF (INN), 4.40 and 4.16 fF before. The row is met with
+the sizes unchanged, so the input pair was not enlarged: a larger W x L would lower sigma
+(Pelgrom) and add to each floating gate's C_TOT in the proportion of its area (8/1 um: about
+40.6 fF a gate, not drawn, not run).
+
+Not run: the latch bench at any corner but tt; the latch bench on the schematic of the new
+circuit (two rows, dummies on the drains, two strobe inverters); the decision time and supply
+current of the new layout; the cotflag8 schematic and sense bench (another designer's); a whole
+`signoff run` (the rebuilt, spec, goals and faults groups); the 2-core CI measurement; the full
+pytest suite (the latch's, the bench's, the catalog's, the PCell comparison's, the LEF's, the
+primitives', the symbols' and the router's tests were run: Section 4).
 
 ## 6. Open points
 
-- The systematic offset (about 46 mV) must come out before `cotflag8` can meet `sa_flags`: XA
-  and XB wired as mirror images (their wires drawn by hand, mirrored, before the router takes
-  the other nets), or a drawn balancing capacitance, then the tail's size traded against the
-  decision time. Not done in this issue.
-- The random offset, sigma 6.76 mV, is larger than the share of the 57 mV margin that the CNCIs
-  leave; larger input devices or a starved tail (more gain before regeneration) lower it.
-- The second reading's difference sits at its limit (0.500 mV): the ramp strobes from the
-  state the previous strobe left, the trim from a fresh operating point each time.
-- CPU: 7.1 to 8.8 s a run of `latch` (40 runs, about 320 s a CI), 16.4 s for `latch_ramp` (one
-  run): within the 400 s that `docs/budget.md` planned for the latch bench.
+- The random offset, sigma 5.75 mV at tt (S2; 3 sigma 17.3 mV), is still large against the
+  sense amplifier's 57 to 70 mV margin, which the two CNCIs' offset difference shares. Larger
+  input devices lower it (Pelgrom) at about 5.1 fF of gate capacitance per um2 of channel
+  (overlaps included, tt) on each floating gate; the cross-coupled pair's share was not separated.
+- INP and INN differ by 0.040 fF in their coupling to TAIL (the bridges' two heights face
+  different rows). With ideal sources the bench does not see it; on the floating gates of
+  cotflag8 it is a kick of TAIL's swing times 0.04 fF over C_TOT, not run.
+- XA to XB grew to 6.86 fF and XA's total wiring by 3.5 fF: the decision is slower; decision
+  time not measured on the new layout.
+- Area 1593 um2 against 1194 um2 before; the gate row and the strobe row leave room at the sides
+  of the stack.
+- The second reading now reads 0.0 mV; it sat at its limit before (L3), so its margin on another
+  layout is not known.
+- CPU: 7.8 to 9.6 s a run of `latch` (mean 8.8 s, about 352 s for 40 runs), 20.8 s for
+  `latch_ramp`: about 373 s, within the 400 s that `docs/budget.md` planned for the latch
+  bench.

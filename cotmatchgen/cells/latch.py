@@ -9,14 +9,15 @@ V(INP) > V(INN) and QB goes high when V(INN) > V(INP); both hold until STROBE fa
 INN are the gates of a PMOS input pair: the common mode runs from about 1.9 V down to about
 0.5 V, where an NMOS pair carries nanoamperes (finding 20).
 
-Circuit (devices by instance; every device is sg13_hv_nmos or sg13_hv_pmos):
+Circuit (devices by instance; every device is sg13_hv_nmos or sg13_hv_pmos; every pair is a
+MatchedPair ABAB of one finger each, its A device left of the layout's axis):
 
-    XSI     inverter          STROBE -> STB (STB high while STROBE is low)
-    XTAIL   PMOS switch       VDD -> TAIL, gate STB: the tail, on while STROBE is high
-    XPIN    PMOS MatchedPair  A: gate INP, drain XA; B: gate INN, drain XB; source TAIL
-    XNX     NMOS MatchedPair  A: drain XA, gate XB; B: drain XB, gate XA; source VSS
-                              (the cross-coupled pair that regenerates)
-    XRST    NMOS MatchedPair  A: drain XA, B: drain XB, both gates STB, source VSS (AABB)
+    XSIA, XSIB   inverters    STROBE -> STB, in parallel (STB high while STROBE is low)
+    XTAIL   PMOS pair         both drains TAIL, gates STB, source VDD: the tail, two fingers
+    XPIN1.. PMOS pair rows    gate INP, drain XA; gate INN, drain XB; source TAIL (f_in rows)
+    XNX1..  NMOS pair rows    drain XA, gate XB; drain XB, gate XA; source VSS (f_x rows;
+                              the cross-coupled pair that regenerates)
+    XRST    NMOS pair         drains XA, XB, both gates STB, source VSS
                               (the precharge: XA and XB held at VSS while STROBE is low)
     XB1A, XB2A   inverters    XA -> YA -> QB
     XB1B, XB2B   inverters    XB -> YB -> Q
@@ -32,12 +33,11 @@ held at VSS by the cross-coupled NMOS.
 
 Balance of XA and XB. A dynamic latch turns a capacitance difference between its two drains
 into an offset: in a first schematic run (tt) the two dummies of an ABBA pair, both on one
-drain, moved the decision by 13 to 16 mV. Both pairs are therefore drawn in MatchedPair's
-AABB pattern (fingers in adjacent pairs, the pairs in ABBA order, common centroid), where each
-drain has f/2 columns and the dummies sit between two source columns. The precharge pair is
-AABB too, four fingers of the least width (0.3 um) each: its drains are then strapped on
-Metal2, where the wiring reaches them (a one-finger pair's drain is a lone Metal1 column
-between two gates).
+drain, moved the decision by 13 to 16 mV, and the grid router's wiring gave XB 1.5 fF more than
+XA (36 to 46 mV at tt, docs/latch.md). The layout is therefore two mirror images about one axis
+(cells/latch_layout.py): each pair row is its own mirror image with A and B exchanged (one
+dummy on each drain), and the rows alternate in ABBA order (row_swapped), so that each side's
+devices have one centroid.
 
 Output buffers. Each drain drives one first inverter of the same size, so that a load on Q or
 QB does not unbalance the regeneration; the first inverter's trip point is set above the
@@ -47,9 +47,9 @@ The current mirror has no place in this latch: the tail is a switch, so no curre
 STROBE is low and the cell needs no bias pin; a mirrored tail would need a reference current
 (and a bias port or an rppd) for a current that a switch on STB gives without one.
 
-Layout (draw): each part stands in its own guard rings (the listed primitives and gates), in
-two rows; the wiring runs on Metal2 to Metal4 (cotmatchgen/route.py), ports on Metal3 at the
-cell's edges.
+Layout (draw): each part stands in its own guard rings (the listed primitives and gates); the
+left half is wired by the grid router on Metal2 to Metal4 (cotmatchgen/route.py) and mirrored;
+ports on Metal3 at the cell's edges (cells/latch_layout.py).
 """
 
 from __future__ import annotations

@@ -155,3 +155,67 @@ def trip_deck(dec) -> str:
         "",
         ".end",
         ""])
+
+
+# ---------------------------------------------------------------- the sense bench (cotflag8)
+
+# what the sense post-processor reads, in this order after time
+SENSE_SAVED = ("v(xdut.gfd)", "v(xdut.gfr)", "v(flag)", "v(flagb)", "v(strobe)", "v(sw1)",
+               "v(sw3)", "v(ck)", "v(vdd)", "v(xdut.noutd)", "v(xdut.noutr)")
+SENSE_RAW = "sense.raw"
+
+
+def sense_t_stop_ns(searches: list[phases.SenseSearch]) -> float:
+    return phases.LEAD_IN_NS + len(searches) * phases.sense_search_ns()
+
+
+def sense_deck(m: int = 8, searches: list[phases.SenseSearch] | None = None) -> str:
+    """The sense bench's deck (benches/sense.sp): cotflag8 over the sense list, DH = 0..m at
+    each threshold k back to back from the operating point, controls from the sense timing
+    of phases.py (no ramp: each search ends one strobe window after compare); `searches`
+    (default the whole sense list) for a shorter run."""
+    from ..cells.flag import ports_for as flag_ports
+    searches = phases.sense_list(m) if searches is None else searches
+    p = phases.phase_starts(phases.SENSE_PHASES)
+    T = phases.sense_search_ns()
+    lines = [
+        f"sense bench: cotflag{m}, flags over DH 0..{m} at each threshold k, controls from the timing table",
+        f"* {HEAD}",
+        f"* The sense amplifier cotflag{m} (detector and replica front ends, strobed latch), fed",
+        "* from {vdd}; signoff supplies the models, temperature, corner, seed and the cell",
+        "* (extracted where there is a layout); this deck holds no models and no copy of the cell.",
+        "*",
+        f"* {len(searches)} searches back to back, {T:g} ns each, after a "
+        f"{phases.LEAD_IN_NS:g} ns auto-zero lead-in (the first from the operating point):",
+    ]
+    for j, s in enumerate(searches):
+        t0 = phases.LEAD_IN_NS + j * T
+        lines.append(f"*   {j:2d} {s.label:<9} A={s.search.a} B={s.search.b} K={s.kword} "
+                     f"DH={s.dh} k={s.k} flag={s.flag} from {t0:g} ns")
+    lines += ["* Phases of each search (ns from its start): "
+              + ", ".join(f"{n} {p[n]:g}" for n, _, _ in phases.SENSE_PHASES) + f", end {p['end']:g}.",
+              f"* STROBE rises {phases.STROBE_NS:g} ns after compare starts and falls as the restore "
+              f"starts; SW1 closes {phases.RESTORE_SW1_NS:g} ns later.",
+              f"* Every control edge lasts {phases.EDGE_NS:g} ns (ideal PWL sources: bench elements).",
+              f"* The post-processor (python3 -m cotmatchgen.benches.sense) reads {SENSE_RAW} and",
+              "* prints the figures.",
+              "",
+              "VDD    VDD  0    {vdd}",
+              "VSS    VSS  0    0",
+              "* VDDI, the clocked inverters' own supply, tied to VDD through a 0 V ammeter",
+              "VDDI_M VDD  VDDI 0",
+              f"* the next stage's input on FLAG and FLAGB, {LOAD_FF:g} fF each (bench elements)",
+              f"CLOADF  FLAG  VSS  {LOAD_FF:g}f",
+              f"CLOADFB FLAGB VSS  {LOAD_FF:g}f",
+              "* controls and inputs (PWL, levels in multiples of {vdd})"]
+    lines += phases.sense_sources(searches)
+    lines += ["", f"XDUT {' '.join(flag_ports(m))} cotflag{m}", "",
+              ".control",
+              "* one thread per run",
+              "set num_threads=1",
+              f"option {OPTIONS}",
+              f"tran 1n {sense_t_stop_ns(searches):g}n 0 {TMAX_NS:g}n",
+              "set filetype=binary",
+              f"write {SENSE_RAW} {' '.join(SENSE_SAVED)}",
+              ".endc", "", ".end", ""]
+    return "\n".join(lines)

@@ -56,10 +56,11 @@ OUT_COUNT_AFTER_SW1_NS = 10.0  # phase 6: OUT is counted from this long after SW
 CONTROLS = ("SW1", "SW2B", "SW3", "SW4B", "CK", "CKB")
 
 
-def phase_starts() -> dict[str, float]:
-    """Start of each phase in ns from the start of a search."""
+def phase_starts(table: tuple[tuple[str, float, str], ...] = PHASES) -> dict[str, float]:
+    """Start of each phase in ns from the start of a search (of the detector's search, or of
+    the sense search with table=SENSE_PHASES)."""
     t, out = 0.0, {}
-    for name, length, _ in PHASES:
+    for name, length, _ in table:
         out[name] = t
         t += length
     out["end"] = t
@@ -84,7 +85,10 @@ def edges() -> dict[str, list[tuple[float, int]]]:
         "CK": ck,
         "CKB": [(t, 1 - v) for t, v in ck],
     }
-    end = p["end"]
+    return _checked(out, p["end"])
+
+
+def _checked(out: dict[str, list[tuple[float, int]]], end: float) -> dict[str, list[tuple[float, int]]]:
     for name, ev in out.items():
         if any(not (0 <= t and t + EDGE_NS <= end) for t, _ in ev):
             raise ValueError(f"timing table: an edge of {name} lies outside the search")
@@ -180,38 +184,44 @@ def waveforms(searches: list[Search], start_ns: float = LEAD_IN_NS) -> dict[str,
     m = len(searches[0].a)
     if any(len(s.a) != m for s in searches):
         raise ValueError("waveforms: the searches' words differ in length")
-    T = search_ns()
-    ev = edges()
+    bits = {f"{side}{i + 1}": [int((s.a if side == "A" else s.b)[i]) for s in searches]
+            for side in ("A", "B") for i in range(m)}
+    return _waveforms(len(searches), start_ns, edges(), search_ns(), CONTROLS, bits)
+
+
+def _waveforms(n: int, start_ns: float, ev: dict[str, list[tuple[float, int]]], T: float,
+               controls: tuple[str, ...], bits: dict[str, list[int]]) -> dict[str, list[tuple[float, float]]]:
+    """The controls' points for n searches of T ns with the edges ev, then each input bit's,
+    from its level in each search (a change at the start of that search's idle phase)."""
     pts: dict[str, list[tuple[float, float]]] = {}
     if start_ns < 2 * EDGE_NS:
         raise ValueError(f"waveforms: start_ns {start_ns} ns leaves no room for the lead-in")
-    for name in CONTROLS:
-        lv = idle_level(name)
+    for name in controls:
+        lv = ev[name][-1][1]
         if name in ("CK", "CKB"):
             lead = 1 if name == "CK" else 0
             p = [(0.0, lead), (start_ns - 2 * EDGE_NS, lead), (start_ns - EDGE_NS, lv)]
         else:
             p = [(0.0, lv)]
-        for k in range(len(searches)):
+        for k in range(n):
             t0 = start_ns + k * T
             for t, v in ev[name]:
                 p.append((t0 + t, lv))
                 p.append((t0 + t + EDGE_NS, v))
                 lv = v
         pts[name] = p
-    for side in ("A", "B"):
-        for i in range(m):
-            name = f"{side}{i + 1}"
-            lv = int((searches[0].a if side == "A" else searches[0].b)[i])
-            p = [(0.0, lv)]
-            for k, s in enumerate(searches):
-                v = int((s.a if side == "A" else s.b)[i])
-                if v != lv:
-                    t0 = start_ns + k * T
-                    p.append((t0, lv))
-                    p.append((t0 + EDGE_NS, v))
-                    lv = v
-            pts[name] = p
+    for name, levels in bits.items():
+        if len(levels) != n:
+            raise ValueError(f"waveforms: {name} has {len(levels)} levels for {n} searches")
+        lv = levels[0]
+        p = [(0.0, lv)]
+        for k, v in enumerate(levels):
+            if v != lv:
+                t0 = start_ns + k * T
+                p.append((t0, lv))
+                p.append((t0 + EDGE_NS, v))
+                lv = v
+        pts[name] = p
     return pts
 
 
@@ -222,6 +232,117 @@ def sources(searches: list[Search], start_ns: float = LEAD_IN_NS, ground: str = 
         dc = "{vdd}" if p[0][1] == 1 else "0"
         out.append(f"V{name} {name} {ground} dc {dc} pwl({pwl(p)})")
     return out
+
+
+# ---------------------------------------------------------------- the sense search (cotflag8)
+
+# The sense amplifier's search (architecture, Section 2, sense amplifier, timing): the
+# detector's phases 0 to 4 and 6 with their edges as above, and in place of the ramp the strobe
+# phase: STROBE rises at its start, STROBE_NS after compare starts (the clocks of both CNCIs
+# on since COMPARE_CK_NS + EDGE_NS, the detector's settled reading point), and falls at the
+# restore's start; SW1 closes RESTORE_SW1_NS later. The detector's table and its search above do
+# not change.
+STROBE_NS = dict((n, l) for n, l, _ in PHASES)["compare"]
+SENSE_WINDOW_NS = 20.0
+SENSE_PHASES: tuple[tuple[str, float, str], ...] = tuple(
+    ("strobe", SENSE_WINDOW_NS, "STROBE rises; the latch decides. Sized from the slowest "
+                                "decision of the sense bench (k = 7 and 1, ss -40 C) with margin "
+                                "(docs/cotflag8.md)")
+    if n == "ramp" else (n, l, w) for n, l, w in PHASES)
+SENSE_CONTROLS = ("SW1", "SW2B", "SW3", "CK", "CKB", "STROBE")
+
+
+def sense_search_ns() -> float:
+    return phase_starts(SENSE_PHASES)["end"]
+
+
+def sense_edges() -> dict[str, list[tuple[float, int]]]:
+    """Each control's edges in one sense search, as edges() gives the detector's: the same
+    edges relative to each phase's start, no SW4B, and STROBE."""
+    p = phase_starts(SENSE_PHASES)
+    if p["compare"] + STROBE_NS != p["strobe"]:
+        raise ValueError("timing table: STROBE does not rise at the strobe phase's start")
+    ck = [(p["autozero"], 1), (p["hold"] + HOLD_CK_NS, 0), (p["compare"] + COMPARE_CK_NS, 1),
+          (p["restore"] + RESTORE_SW2B_NS + 5.0, 0)]
+    out = {
+        "SW1": [(p["hold"], 0), (p["restore"] + RESTORE_SW1_NS, 1)],
+        "SW2B": [(p["bias"], 0), (p["restore"] + RESTORE_SW2B_NS, 1)],
+        "SW3": [(p["compare"], 1), (p["restore"] + RESTORE_SW3_NS, 0)],
+        "CK": ck,
+        "CKB": [(t, 1 - v) for t, v in ck],
+        "STROBE": [(p["compare"] + STROBE_NS, 1), (p["restore"], 0)],
+    }
+    return _checked(out, p["end"])
+
+
+@dataclass(frozen=True)
+class SenseSearch:
+    """One sense search: the detector's words (search) and the replica's threshold k, its
+    thermometer word K (K_i = 1 for i <= k) against a stored word of zeros. The flag is
+    expected high when DH <= k."""
+    search: Search
+    k: int
+
+    def __post_init__(self) -> None:
+        m = len(self.search.a)
+        if not isinstance(self.k, int) or isinstance(self.k, bool) or not 0 <= self.k <= m:
+            raise ValueError(f"sense search {self.search.label}: k {self.k!r} is not 0 to m = {m}")
+
+    @property
+    def label(self) -> str:
+        return f"k{self.k}_{self.search.label}"
+
+    @property
+    def dh(self) -> int:
+        return self.search.dh
+
+    @property
+    def flag(self) -> int:
+        return int(self.search.dh <= self.k)
+
+    @property
+    def kword(self) -> str:
+        m = len(self.search.a)
+        return "1" * self.k + "0" * (m - self.k)
+
+
+SENSE_KS = (1, 7)
+
+
+def sense_list(m: int = 8, ks: tuple[int, ...] = SENSE_KS) -> list[SenseSearch]:
+    """The sense bench's searches (architecture, Section 2; design review, finding 20): for
+    each k, DH = 0..m back to back, the first k on B = 0101... adding bits 1..m (the search
+    bench's up order), the second on B = 1010... adding bits m..1 (its down order), and so on
+    alternately."""
+    if not isinstance(m, int) or m < 2:
+        raise ValueError(f"m: {m!r} is not a word length of two bits or more")
+    if not ks:
+        raise ValueError("sense list: no threshold k")
+    sl = search_list(m)
+    orders = ([s for s in sl if s.label.startswith("up")],
+              [s for s in sl if s.label.startswith("down")])
+    return [SenseSearch(s, k) for j, k in enumerate(ks) for s in orders[j % 2]]
+
+
+def sense_waveforms(searches: list[SenseSearch], start_ns: float = LEAD_IN_NS) -> dict[str, list[tuple[float, float]]]:
+    """(ns, level) points of every control of the sense search and every input bit (A, B of
+    the detector, K of the replica), as waveforms() gives the detector's."""
+    if not searches:
+        raise ValueError("waveforms: no search")
+    m = len(searches[0].search.a)
+    if any(len(s.search.a) != m for s in searches):
+        raise ValueError("waveforms: the searches' words differ in length")
+    bits = {f"{side}{i + 1}": [int(getattr(s.search, side.lower())[i]) for s in searches]
+            for side in ("A", "B") for i in range(m)}
+    bits.update({f"K{i + 1}": [int(s.kword[i]) for s in searches] for i in range(m)})
+    return _waveforms(len(searches), start_ns, sense_edges(), sense_search_ns(), SENSE_CONTROLS, bits)
+
+
+def sense_sources(searches: list[SenseSearch], start_ns: float = LEAD_IN_NS,
+                  ground: str = "VSS") -> list[str]:
+    """SPICE voltage sources for every control and input of the sense search, named V<NET>."""
+    return [f"V{name} {name} {ground} dc {'{vdd}' if p[0][1] == 1 else '0'} pwl({pwl(p)})"
+            for name, p in sense_waveforms(searches, start_ns).items()]
 
 
 # ---------------------------------------------------------------- the model, equations (4) to (8)

@@ -18,6 +18,16 @@ A, B, A, B, ... from the left, which gives the gate order A B B A A B B A ...
   these constraints). For an odd f the strip ends on a B drain and the centroids of A and B
   differ by one gate pitch / f (f = 1: one pitch, l + 0.38 um).
 
+- "AABB" needs f a multiple of 4: the fingers go in adjacent pairs that share a drain column,
+  the pairs in ABBA order, and a dummy at each end between two S columns (f = 4):
+
+      S | dummy | S | A | DA | A | S | B | DB | B | S | B | DB | B | S | A | DA | A | S | dummy | S
+
+  The channel centroids of A and B coincide (common centroid), and A and B have f/2 drain
+  columns each with no dummy on either drain: both drains carry the same diffusion and the
+  same gate overlap (a strobed latch's regenerating nodes need that; cells/latch.py). In
+  ABBA and ABAB the dummies' inner columns are drains.
+
 Each dummy finger has its outer column on S and its gate on the body rail (VSS for NMOS, VDD
 for PMOS), so it is off. The device geometry (S/D lengths 0.34 um outer and 0.38 um between
 gates, 0.18 um gate end cap, contacts, implant, well and thick oxide) is HvMos's, which follows
@@ -50,7 +60,7 @@ from .base import Primitive, check_int
 from .mos import COL_AREA_LEN, GATE_CONT_Y, GATE_M1, GATE_POLY_TOP, STRAP, HvMos, device_wells
 from .ring import GuardRing
 
-PATTERNS = ("ABBA", "ABAB")
+PATTERNS = ("ABBA", "ABAB", "AABB")
 POLY_BAR = 300        # height of the GatPoly bar that joins adjacent gates (HvMos's)
 COL_TWO_STRAPS = 840  # column length that holds two drain straps: 2 x 290 + 210 + margins
 LEVELS = (310, 820, 1330)  # Metal2 lines above the Activ top: gate lines, body line
@@ -158,6 +168,9 @@ class MatchedPair(Primitive):
         if self.pattern == "ABBA" and self.fingers % 2:
             raise ValueError(f"fingers: {self.fingers} is odd; pattern ABBA needs a multiple "
                              f"of 2")
+        if self.pattern == "AABB" and self.fingers % 4:
+            raise ValueError(f"fingers: {self.fingers} is not a multiple of 4, which pattern "
+                             f"AABB needs")
         self.device()  # w and l against HvMos's bounds
 
     def device(self) -> HvMos:
@@ -182,8 +195,14 @@ class MatchedPair(Primitive):
     # the strip's nets
     def col_nets(self) -> list[str]:
         """Net of each column, left to right: S, then drains (owners A, B, A, ...) and S
-        alternating, then S."""
+        alternating, then S. AABB: S, S, then each finger pair's drain (owners A, B, B, A,
+        ...) and S alternating, then S."""
         f = self.fingers
+        if self.pattern == "AABB":
+            nets = ["S", "S"]
+            for k in range(f):
+                nets += ["DA" if k % 4 in (0, 3) else "DB", "S"]
+            return nets + ["S"]
         nets = ["S"]
         for k in range(f + 1):
             nets.append("DA" if k % 2 == 0 else "DB")

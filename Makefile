@@ -42,6 +42,7 @@ views: build
 	cp build/lef/*.lef views/lef/
 	cp build/benches/search.sp benches/search.sp
 	cp build/benches/cnci_trip.sp benches/cnci_trip.sp
+	cp build/benches/sense.sp benches/sense.sp
 	mkdir -p views/symbol && rm -f views/symbol/*.spice && cp build/symbol/*.spice views/symbol/
 
 pytest: $(DEPS)

@@ -1,6 +1,6 @@
 """python -m cotmatchgen build [OUT]: every listed cell's GDS, SPICE and LEF under OUT (build/),
 the SPICE netlist of each cell without a layout yet, the generated bench decks
-(OUT/benches/search.sp, OUT/benches/cnci_trip.sp) and the symbol netlist of the detector
+(OUT/benches/search.sp, OUT/benches/cnci_trip.sp, OUT/benches/sense.sp) and the symbol netlist of the detector
 (OUT/symbol/cotmatch8.spice).
 python -m cotmatchgen check pcells [--device SPEC] [--gds PATH]: the drawn devices against the
 kit's SG13_dev PCells (cotmatchgen/checks/pcell_compare.py, run in klayout -zz -r).
@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from . import draw
-from .benches.decks import search_deck, trip_deck
+from .benches.decks import search_deck, sense_deck, trip_deck
 from .catalog import listed, schematic_only
 from .views.lef import lef_file
 
@@ -40,6 +40,7 @@ def build(out: Path) -> list[str]:
         names.append(prim.name)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "benches" / "search.sp").write_text(search_deck(8))
+    (out / "benches" / "sense.sp").write_text(sense_deck(8))
     from .cells.detector import Detector
     (out / "benches" / "cnci_trip.sp").write_text(trip_deck(Detector().dec))
     from .views.symbol import symbol_netlist

@@ -61,4 +61,7 @@ def detector_gates() -> list[Gate]:
 
 
 def schematic_only() -> list[Primitive]:
-    return []
+    """The sense amplifier with its replica, until its layout (architecture, Section 8, step
+    7 (b))."""
+    from .cells.flag import Cotflag8
+    return [Cotflag8()]

@@ -40,7 +40,8 @@ def test_built_gds_top_cell_at_origin(out):
 def test_views_say_generated_and_by_what(out):
     files = sorted((out / "spice").glob("*.spice")) + sorted((out / "lef").glob("*.lef"))
     files += sorted((out / "benches").glob("*.sp"))
-    assert len(files) == 2 * len(listed()) + len(schematic_only()) + 2  # search.sp, cnci_trip.sp
+    # the decks search.sp, cnci_trip.sp and sense.sp
+    assert len(files) == 2 * len(listed()) + len(schematic_only()) + 3
     for f in files:
         # a deck's first line is its title; the note follows it
         first = f.read_text().splitlines()[1 if f.suffix == ".sp" else 0]
@@ -50,8 +51,10 @@ def test_views_say_generated_and_by_what(out):
 
 def test_toml_cells_equal_catalog():
     cfg = tomllib.loads((ROOT / "signoff" / "cotmatch.toml").read_text())
+    sch = [p.name for p in schematic_only()]
     own = [c["name"] for c in cfg.get("cell", [])]   # cells with their own [[cell]] entry
-    assert cfg["library"]["cells"] + own == [p.name for p in listed()]
+    assert cfg["library"]["cells"] + [n for n in own if n not in sch] == [p.name for p in listed()]
+    assert [n for n in own if n in sch] == sch
 
 
 def test_schematic_only_cells_have_a_netlist_and_no_layout(out):

@@ -141,3 +141,22 @@ def test_refuses_a_latch_with_other_ports():
 def test_front_end_names():
     with pytest.raises(ValueError):
         CELL.front_end("X")
+
+
+def test_product_cell_takes_the_strobed_latch():
+    from cotmatchgen.catalog import schematic_only
+    from cotmatchgen.cells.latch import StrobedLatch
+    c = Cotflag8()
+    assert isinstance(c.latch, StrobedLatch) and c.latch.ports == LATCH_PORTS
+    assert [p.name for p in schematic_only()] == ["cotflag8"]
+    text = c.spice()
+    assert f".subckt {c.latch.name} VDD VSS INP INN STROBE Q QB\n" in text
+    assert inst(body(c), "XLATCH")[1:] == ["VDD", "VSS", "GFD", "GFR", "STROBE", "FLAG", "FLAGB",
+                                           c.latch.name]
+    # every device is a kit device; nothing ideal in the cell
+    # every element line instances a subcircuit or a kit device: no ideal R, C, L, source
+    for ln in text.split("\n"):
+        assert not ln or ln[0] in "X*.", ln
+    devices = [ln.split() for ln in text.split("\n") if ln.startswith("X") and "=" in ln]
+    models = {d[5] for d in devices if len(d) > 5 and not d[5].startswith(("w=", "l="))}
+    assert models <= {"sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"}, models

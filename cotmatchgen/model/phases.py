@@ -243,11 +243,13 @@ def sources(searches: list[Search], start_ns: float = LEAD_IN_NS, ground: str = 
 # restore's start; SW1 closes RESTORE_SW1_NS later. The detector's table and its search above do
 # not change.
 STROBE_NS = dict((n, l) for n, l, _ in PHASES)["compare"]
-SENSE_WINDOW_NS = 20.0
+SENSE_WINDOW_NS = 10.0
 SENSE_PHASES: tuple[tuple[str, float, str], ...] = tuple(
-    ("strobe", SENSE_WINDOW_NS, "STROBE rises; the latch decides. Sized from the slowest "
-                                "decision of the sense bench (k = 7 and 1, ss -40 C) with margin "
-                                "(docs/cotflag8.md)")
+    ("strobe", SENSE_WINDOW_NS, "STROBE rises; the latch decides before the restore starts. "
+                                "The slowest decision seen: 2.79 ns (the latch alone, 0.2 mV at "
+                                "1.5 V common mode, ss 85 C; 1.99 ns at ss -40 C; 1.70 ns in the "
+                                "sense bench at ss 85 C): 3.6 times to the read point, 4.3 times "
+                                "to SW1's closing")
     if n == "ramp" else (n, l, w) for n, l, w in PHASES)
 SENSE_CONTROLS = ("SW1", "SW2B", "SW3", "CK", "CKB", "STROBE")
 

@@ -66,6 +66,11 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   list, `cotmatchgen/benches/ngrun.py`), and its post-processor `python3 -m cotmatchgen.benches.search` (`raw.py` reads the
   waveforms, `gfcap.py` the capacitances on GF from the netlist); notes in `docs/cotmatch8.md`. The trip bench `benches/cnci_trip.sp` (generated) reads the
   output stage's static trip point on the extracted `cnci`, a second reading of the offset.
+- `cotmatchgen/cells/flag.py`: the sense amplifier `cotflag8` (the detector's front end twice,
+  the second as the replica on the thermometer word K1..K8, and the strobed latch of
+  `cotmatchgen/cells/latch.py`), with its schematic only; the sense bench
+  `python3 -m cotmatchgen.benches.sense_run` (deck `benches/sense.sp`, generated; figures by
+  `python3 -m cotmatchgen.benches.sense`); notes in `docs/cotflag8.md`.
 - The charge bench `python3 -m cotmatchgen.benches.charge` (a command bench: the held-on copy,
   and with `--conventional` the conventional copy, written from the netlist it runs on; notes in
   `docs/charge.md`).

@@ -12,6 +12,25 @@ Issue 16 sets a bound of its own: the whole `.ci/run` at most 100 minutes of CPU
 `/usr/bin/time` on a clean clone of this machine, with every row's figure held, and the 2-core
 wall time projected with step 7's sense and latch benches (design review, finding 24).
 
+## Issue 19: the sense bench (cotflag8, schematic)
+
+The sense bench prints `cpu_s` per run (`cotmatchgen/benches/sense_run.py`). cotflag8 has no
+layout yet, so every figure is on the schematic (*cotflag8*, Sections 5 and 8; runs C7 and MC
+of commit `c6d2bd0`):
+
+| bench | CPU s per run, mean (least to greatest) | runs | CPU s |
+|---|---|---|---|
+| sense, 7 corners (two runs at a time) | 62.1 (55.2 to 66.6) | 7 | 435 |
+| sense, 40 samples at tt (four at a time) | 64.6 (59.2 to 70.0) | 40 | 2,582 |
+
+3,017 s of CPU per CI on the schematic, 18 searches of 165 ns per run. No run stopped. With the
+search bench's extracted-to-schematic ratio (about 1.3) the extracted cell would take about
+3,800 s per CI, against the 7,900 s projected for it in issue 16 below: the projected 2-core
+wall time with step 7 falls from about 164 min to about 2 + (11,161 + 3,800 + 400) / 2 / 60 = 130 min (the latch bench still
+estimated at 400 s). Still over the 60 minutes: `miss:own:ci_budget` stands. The CPU is device
+evaluation at the control edges (84 %); a larger largest step saved 1 %. The bench is as short
+as the plan allows: each search ends one 10 ns strobe window after compare, no ramp.
+
 ## Issue 17: the search bench after MOUT's reset and the DEC change
 
 The clean-clone `.ci/run` of commit `d98b99c` (issue 17's design), `../shared` beside it, an

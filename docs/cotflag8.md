@@ -24,7 +24,7 @@ Every figure is at 3.3 V.
 | row | figure | limit | where | state |
 |---|---|---|---|---|
 | sa_flags | `sense.flag_errors` | 0 | seven corners | met on the schematic (C7): 0 at every corner; pending until the layout (step 7 (b)) |
-| sa_flags_mc | `sense.flag_errors` | 0 | 40 samples at tt | see Section 5 (MC); pending until the layout |
+| sa_flags_mc | `sense.flag_errors` | 0 | 40 samples at tt | met on the schematic (MC): 0 on every sample; pending until the layout |
 | sa_offset_3sigma (stretch) | `latch.offset_mv` | mean +- 3 sigma within +-50 mV | 40 samples | the latch bench; not run here |
 
 signoff judges a row of a cell without layout on its schematic as ROW/schematic; the rows

@@ -287,3 +287,14 @@ The CI stays over its budget (`miss:own:ci_budget`); the bench is as short as th
   the same is expected in `cotmatch8` but was not read there in this work. The architecture asks
   that no node leave the rails (Section 2, device ratings); open, for the detector's owner.
 - The hand calculation of Section 6 is in this document only; no test reruns it.
+- The latch as run here is the one of its schematic commit (precharge pair 0.5/0.6 um, one
+  finger each, ABAB). The latch designer's later layout commit on its branch changes the
+  precharge pair to 1.2/0.6 um in four fingers (AABB); the sense bench was not run on that
+  netlist. Run it again once both are on main.
+- The latch designer's notes (*latch*, results) give an offset of 36 to 46 mV on the extracted
+  latch (all of one sign, INP must be above INN) and decisions 3.5 to 4 ns after STROBE at
+  0.5 mV past the flip. Against the compare-level differences here (least 56.2 mV at the
+  corners, 43.3 mV on the samples, +48.3 mV at DH = k) that offset leaves little or nothing:
+  `sa_flags` on the extracted cell needs the latch's systematic offset removed first. The
+  window of 10 ns is 2.5 to 2.9 times those extracted decision times; it is sized again from
+  the extracted cell in step 7 (b).

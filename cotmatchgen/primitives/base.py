@@ -107,7 +107,13 @@ class Primitive:
 
     def lef(self, layout: kdb.Layout | None = None,
             directions: dict[str, str] | None = None) -> str:
-        """The LEF macro; `directions` gives ports' LEF directions (views/lef.py), the rest
-        INOUT."""
+        """The LEF macro; `directions` (or, when it is None, pin_directions()) gives ports' LEF
+        directions (views/lef.py), the rest INOUT."""
         ly = layout if layout is not None else draw.new_layout()
-        return lef_macro(self.gds(ly), self.ports, directions)
+        return lef_macro(self.gds(ly), self.ports,
+                         self.pin_directions() if directions is None else directions)
+
+    def pin_directions(self) -> dict[str, str]:
+        """The ports' LEF directions that the primitive knows itself (the latch); none by
+        default. The detector's come from its pin table, given by the builder."""
+        return {}

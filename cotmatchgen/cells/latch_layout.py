@@ -34,15 +34,10 @@ not an exact mirror image).
 
 from __future__ import annotations
 
-from typing import TYPE_CHECKING
-
 import klayout.db as kdb
 
 from .. import draw, tech
 from ..route import PAD, PITCH, WIRE, Router
-
-if TYPE_CHECKING:
-    from .latch import StrobedLatch
 
 GAP = 1500            # nm between two parts' boxes (every drawn layer, wells included)
 MARGIN = 1250         # nm from the parts to the cell's edge, room for the pins' wiring
@@ -136,7 +131,7 @@ def edge_pin(bb: kdb.Box, net: str, side: str, pos: int) -> draw.Term:
     raise ValueError(f"side {side!r}: the latch's pins of side A are left, bottom or top")
 
 
-def draw_latch(lat: "StrobedLatch", cell: kdb.Cell) -> list[draw.Term]:
+def draw_latch(lat, cell: kdb.Cell) -> list[draw.Term]:
     ly = cell.layout()
     table = {inst: (part, nets) for inst, part, nets in lat.instances()}
     left_terms: dict[str, list[draw.Term]] = {}

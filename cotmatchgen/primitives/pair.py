@@ -18,6 +18,16 @@ A, B, A, B, ... from the left, which gives the gate order A B B A A B B A ...
   these constraints). For an odd f the strip ends on a B drain and the centroids of A and B
   differ by one gate pitch / f (f = 1: one pitch, l + 0.38 um).
 
+- "AABB" needs f a multiple of 4: the fingers go in adjacent pairs that share a drain column,
+  the pairs in ABBA order, and a dummy at each end between two S columns (f = 4):
+
+      S | dummy | S | A | DA | A | S | B | DB | B | S | B | DB | B | S | A | DA | A | S | dummy | S
+
+  The channel centroids of A and B coincide (common centroid), and A and B have f/2 drain
+  columns each with no dummy on either drain: both drains carry the same diffusion and the
+  same gate overlap (a strobed latch's regenerating nodes need that; cells/latch.py). In
+  ABBA and ABAB the dummies' inner columns are drains.
+
 Each dummy finger has its outer column on S and its gate on the body rail (VSS for NMOS, VDD
 for PMOS), so it is off. The device geometry (S/D lengths 0.34 um outer and 0.38 um between
 gates, 0.18 um gate end cap, contacts, implant, well and thick oxide) is HvMos's, which follows
@@ -31,7 +41,9 @@ Routing:
   column's Metal1.
 - Gates: adjacent fingers of one device are joined by a GatPoly bar and a Metal1 bar above the
   Activ; a device whose fingers are not all adjacent joins its bars on a Metal2 line above the
-  gates, which crosses the other device's Metal1 bars.
+  gates, which crosses the other device's Metal1 bars. In AABB with f = 4, B's one bar lies
+  under A's Metal2 line, so it rises on Metal1 to a Via1 and a Metal2 pad at the next level,
+  its terminal, where a composed cell can reach it.
 - Dummy gates: with `ring`, a Metal1 bar from each dummy gate out to the guard ring (the body);
   without, Metal1 risers to a Metal2 line above the gates, labelled with the body's name.
 
@@ -50,11 +62,12 @@ from .base import Primitive, check_int
 from .mos import COL_AREA_LEN, GATE_CONT_Y, GATE_M1, GATE_POLY_TOP, STRAP, HvMos, device_wells
 from .ring import GuardRing
 
-PATTERNS = ("ABBA", "ABAB")
+PATTERNS = ("ABBA", "ABAB", "AABB")
 POLY_BAR = 300        # height of the GatPoly bar that joins adjacent gates (HvMos's)
 COL_TWO_STRAPS = 840  # column length that holds two drain straps: 2 x 290 + 210 + margins
 LEVELS = (310, 820, 1330)  # Metal2 lines above the Activ top: gate lines, body line
 H = tech.VIA_PAD // 2
+M2_PAD_HALF = 260     # half the length of a lone gate pad on Metal2 (M2.d 0.144 um2 at 0.29 um)
 
 
 @dataclass
@@ -158,6 +171,9 @@ class MatchedPair(Primitive):
         if self.pattern == "ABBA" and self.fingers % 2:
             raise ValueError(f"fingers: {self.fingers} is odd; pattern ABBA needs a multiple "
                              f"of 2")
+        if self.pattern == "AABB" and self.fingers % 4:
+            raise ValueError(f"fingers: {self.fingers} is not a multiple of 4, which pattern "
+                             f"AABB needs")
         self.device()  # w and l against HvMos's bounds
 
     def device(self) -> HvMos:
@@ -182,8 +198,14 @@ class MatchedPair(Primitive):
     # the strip's nets
     def col_nets(self) -> list[str]:
         """Net of each column, left to right: S, then drains (owners A, B, A, ...) and S
-        alternating, then S."""
+        alternating, then S. AABB: S, S, then each finger pair's drain (owners A, B, B, A,
+        ...) and S alternating, then S."""
         f = self.fingers
+        if self.pattern == "AABB":
+            nets = ["S", "S"]
+            for k in range(f):
+                nets += ["DA" if k % 4 in (0, 3) else "DB", "S"]
+            return nets + ["S"]
         nets = ["S"]
         for k in range(f + 1):
             nets.append("DA" if k % 2 == 0 else "DB")
@@ -249,7 +271,7 @@ class MatchedPair(Primitive):
             bars.setdefault(net, []).append((a, gate_bar(cell, s, a, b)))
         levels = iter(LEVELS)
         for n in ("GA", "GB"):
-            if len(bars[n]) == 1:
+            if len(bars[n]) == 1 and not (self.pattern == "AABB" and len(bars["GA"]) > 1):
                 terms.append(draw.Term(n, "Metal1", bars[n][0][1]))
                 continue
             lv = next(levels)
@@ -257,8 +279,11 @@ class MatchedPair(Primitive):
             for x in xs:
                 level_via(cell, s, x, lv)
             y = d.wf + lv
-            terms.append(draw.Term(n, "Metal2", draw.box(cell, "Metal2", xs[0] - H, y - H,
-                                                         xs[-1] + H, y + H)))
+            # a lone pad is widened to the Metal2 least area (M2.d: 0.52 x 0.29 um)
+            half = max(H, (xs[-1] - xs[0]) // 2 + H, M2_PAD_HALF if len(xs) == 1 else 0)
+            xc = (xs[0] + xs[-1]) // 2
+            terms.append(draw.Term(n, "Metal2", draw.box(cell, "Metal2", min(xs[0] - H, xc - half),
+                                                         y - H, max(xs[-1] + H, xc + half), y + H)))
         dummies = bars[self.body]
         if self.ring:
             bb = draw.drawn_bbox(cell, ("Activ", "GatPoly", "Metal1", "Metal2", "pSD"))

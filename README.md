@@ -51,6 +51,11 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   `cotmatchgen/cells/strip.py` holds the strip drawing that `xor.py`, `gates.py` and
   `outstage.py` share; `cotmatchgen/cells/sizes.py` the gate sizes that the detector and the
   output stage share.
+- `cotmatchgen/cells/latch.py`: the sense amplifier's strobed latch `StrobedLatch` (ports `VDD VSS
+  INP INN STROBE Q QB`; PMOS input pair and cross-coupled NMOS pair as MatchedPair in the AABB
+  pattern, tail switch, precharge pair, output buffers), drawn by `cells/latch_layout.py` and listed;
+  its offset bench `python3 -m cotmatchgen.benches.latch` (trim search; `--ramp`, the second
+  reading). Notes and the open offset problem in `docs/latch.md`.
 - `cotmatchgen/cells/detector.py`: the detector `cotmatch8` (XOR array, capacitor array, bias
   step, ramp mirror, CNCI, clock gate, output latch), laid out whole by
   `cotmatchgen/cells/detector_layout.py` (placement from the plan, the grid router
@@ -66,6 +71,11 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   list, `cotmatchgen/benches/ngrun.py`), and its post-processor `python3 -m cotmatchgen.benches.search` (`raw.py` reads the
   waveforms, `gfcap.py` the capacitances on GF from the netlist); notes in `docs/cotmatch8.md`. The trip bench `benches/cnci_trip.sp` (generated) reads the
   output stage's static trip point on the extracted `cnci`, a second reading of the offset.
+- `cotmatchgen/cells/flag.py`: the sense amplifier `cotflag8` (the detector's front end twice,
+  the second as the replica on the thermometer word K1..K8, and the strobed latch of
+  `cotmatchgen/cells/latch.py`), with its schematic only; the sense bench
+  `python3 -m cotmatchgen.benches.sense_run` (deck `benches/sense.sp`, generated; figures by
+  `python3 -m cotmatchgen.benches.sense`); notes in `docs/cotflag8.md`.
 - The charge bench `python3 -m cotmatchgen.benches.charge` (a command bench: the held-on copy,
   and with `--conventional` the conventional copy, written from the netlist it runs on; notes in
   `docs/charge.md`).

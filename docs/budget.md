@@ -12,6 +12,25 @@ Issue 16 sets a bound of its own: the whole `.ci/run` at most 100 minutes of CPU
 `/usr/bin/time` on a clean clone of this machine, with every row's figure held, and the 2-core
 wall time projected with step 7's sense and latch benches (design review, finding 24).
 
+## Issue 19: the sense bench (cotflag8, schematic)
+
+The sense bench prints `cpu_s` per run (`cotmatchgen/benches/sense_run.py`). cotflag8 has no
+layout yet, so every figure is on the schematic (*cotflag8*, Sections 5 and 8; runs C7 and MC
+of commit `c6d2bd0`):
+
+| bench | CPU s per run, mean (least to greatest) | runs | CPU s |
+|---|---|---|---|
+| sense, 7 corners (two runs at a time) | 62.1 (55.2 to 66.6) | 7 | 435 |
+| sense, 40 samples at tt (four at a time) | 64.6 (59.2 to 70.0) | 40 | 2,582 |
+
+3,017 s of CPU per CI on the schematic, 18 searches of 165 ns per run. No run stopped. With the
+search bench's extracted-to-schematic ratio (about 1.3) the extracted cell would take about
+3,800 s per CI, against the 7,900 s projected for it in issue 16 below: the projected 2-core
+wall time with step 7 falls from about 164 min to about 2 + (11,161 + 3,800 + 400) / 2 / 60 = 130 min (the latch bench still
+estimated at 400 s). Still over the 60 minutes: `miss:own:ci_budget` stands. The CPU is device
+evaluation at the control edges (84 %); a larger largest step saved 1 %. The bench is as short
+as the plan allows: each search ends one 10 ns strobe window after compare, no ramp.
+
 ## Issue 18: the pins at the edge
 
 The clean-clone `.ci/run` of commit `b934d62` (the pins at the edge, G0 a quiet net), `../shared`
@@ -118,6 +137,13 @@ the detector's devices): at most about 10 s per run, 400 s. Step 7 thus adds abo
 (138 min) of CPU, and the 2-core wall time would be about 2 + (11,161 + 8,300) / 2 / 60 = 164
 min against 60. Without step 7 the measured 94 min is already over. These are estimates from
 the plan's lengths; no sense or latch bench exists yet.
+
+**Latch bench, measured** (issue 19, branch `latch`; docs/latch.md, Section 5): 7.1 to 8.8 s of
+CPU a run on the extracted latch at tt (40 samples, `signoff sim -j 2`), about 320 s for the 40
+runs of a CI; the second reading `latch_ramp` 16.4 s, one run at tt. The estimate above (400 s)
+holds. With the mirror-symmetric layout (docs/latch.md, runs S2 and S3): 7.8 to 9.6 s a run
+(mean 8.8 s), about 352 s for the 40 runs, and 20.8 s for `latch_ramp`: about 373 s, still
+within it.
 
 **What would bring it within the bound.** The time is device evaluation (the PSP model, about
 75 % of ngspice's time) at the search's control edges, 62 search runs per CI, each of 25

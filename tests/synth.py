@@ -119,11 +119,19 @@ def build(plans: dict[str, Plan], m: int = 8, stop_after: int | None = None) -> 
     names = {"gf": "v(xdut.gf)", "nout": "v(xdut.nout)", "out": "v(out)", "g0": "v(xdut.g0)",
              "dec": "v(xdut.dec)", "sw1": "v(sw1)", "sw3": "v(sw3)", "sw4b": "v(sw4b)", "ck": "v(ck)",
              "vdd": "v(vdd)", "mout": "v(xdut.mout)", "ref": "v(xdut.ref)", "rb": "v(xdut.rb)"}
+    return sampled(sig, names, t_end, keep_order=("sw1", "sw3", "sw4b", "ck"))
+
+
+def sampled(sig: dict[str, list[tuple[float, float]]], names: dict[str, str], t_end: float,
+            keep_order: tuple[str, ...] = ()) -> Trace:
+    """A Trace of the piecewise-linear signals `sig` (key -> (t in ns, v) points, sorted
+    unless the key is in keep_order), each under names[key], on the union of their times from
+    0 to t_end ns, each held at its first and last value outside its points."""
     grid = sorted({round(t, 6) for pts in sig.values() for t, _ in pts} | {0.0, t_end})
     grid = [t for t in grid if 0 <= t <= t_end]
     values = {}
     for key, pts in sig.items():
-        pts = sorted(pts) if key not in ("sw1", "sw3", "sw4b", "ck") else pts
+        pts = sorted(pts) if key not in keep_order else pts
         if pts[0][0] > 0:
             pts = [(0.0, pts[0][1])] + pts
         if pts[-1][0] < t_end:

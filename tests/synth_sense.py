@@ -9,12 +9,11 @@ simulator. A Trace is returned as raw.read() would give it.
 
 from __future__ import annotations
 
-from array import array
-from bisect import bisect_left
 from dataclasses import dataclass
 
 from cotmatchgen.benches.raw import Trace
 from cotmatchgen.model import phases
+from synth import sampled
 
 VDD = 3.3
 E = phases.EDGE_NS
@@ -99,26 +98,4 @@ def build(plans: dict[str, SPlan] | None = None, m: int = 8,
     names = {"gfd": "v(xdut.gfd)", "gfr": "v(xdut.gfr)", "flag": "v(flag)", "flagb": "v(flagb)",
              "strobe": "v(strobe)", "sw1": "v(sw1)", "sw3": "v(sw3)", "ck": "v(ck)",
              "vdd": "v(vdd)", "noutd": "v(xdut.noutd)", "noutr": "v(xdut.noutr)"}
-    grid = sorted({round(t, 6) for pts in sig.values() for t, _ in pts} | {0.0, t_end})
-    grid = [t for t in grid if 0 <= t <= t_end]
-    values = {}
-    for key, pts in sig.items():
-        if pts[0][0] > 0:
-            pts = [(0.0, pts[0][1])] + pts
-        if pts[-1][0] < t_end:
-            pts = pts + [(t_end, pts[-1][1])]
-        ts = [t for t, _ in pts]
-        col = array("d")
-        for t in grid:
-            i = bisect_left(ts, t)
-            if i < len(ts) and ts[i] == t:
-                col.append(pts[i][1])
-            elif i == 0:
-                col.append(pts[0][1])
-            elif i >= len(ts):
-                col.append(pts[-1][1])
-            else:
-                (ta, va), (tb, vb) = pts[i - 1], pts[i]
-                col.append(va + (vb - va) * (t - ta) / (tb - ta) if tb > ta else vb)
-        values[names[key]] = col
-    return Trace("synthetic", array("d", [t * 1e-9 for t in grid]), values)
+    return sampled(sig, names, t_end, keep_order=tuple(sig))

@@ -1,13 +1,16 @@
 """The search bench's command (cotmatchgen/benches/search_run.py): the deck is the generated
 search deck with the header and the netlist included and the largest step set; missing
-inputs fail; a simulation that stops at every largest step fails with no figure."""
+inputs fail (the sense bench's command too: both run through ngrun.command_bench); a
+simulation that stops at every largest step fails with no figure."""
 
 from __future__ import annotations
 
 import os
 import stat
 
-from cotmatchgen.benches import decks, ngrun, search_run
+import pytest
+
+from cotmatchgen.benches import decks, ngrun, search_run, sense_run
 
 
 def test_deck_is_the_search_deck_with_includes_and_step():
@@ -34,10 +37,13 @@ def test_with_tmax_sets_only_the_tran_lines_step_and_needs_one_tran_line():
             raise AssertionError(f"{bad}: no error")
 
 
-def test_missing_inputs_fail(tmp_path, capsys):
-    assert search_run.main(["--dir", str(tmp_path)]) == 1
-    assert search_run.main(["--dir", str(tmp_path), "--netlist", str(tmp_path / "no.spice"),
-                            "--header", str(tmp_path / "no_header.spice")]) == 1
+@pytest.mark.parametrize("runner", [search_run, sense_run], ids=["search_run", "sense_run"])
+def test_missing_inputs_fail(tmp_path, capsys, runner):
+    """Both command benches (one driver, ngrun.command_bench) fail without a netlist and header
+    and on a netlist or header that is not there."""
+    assert runner.main(["--dir", str(tmp_path)]) == 1
+    assert runner.main(["--dir", str(tmp_path), "--netlist", str(tmp_path / "no.spice"),
+                        "--header", str(tmp_path / "no_header.spice")]) == 1
     assert "missing" in capsys.readouterr().err
 
 

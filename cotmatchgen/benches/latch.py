@@ -49,7 +49,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .ngrun import SimulationError, simulate
+from .ngrun import SimulationError, bench_paths, simulate
 from .raw import read
 
 # The common modes (V): V_INV = 1.5092 V at tt 27 C (search bench on the schematic, cotmatch8
@@ -336,12 +336,7 @@ def main(argv: list[str] | None = None) -> int:
             raise BenchError("needs --netlist, --header and --vdd (or SIGNOFF_NETLIST, "
                              "SIGNOFF_HEADER and SIGNOFF_VDD)")
         vdd = _num(a.vdd, "vdd")
-        folder = Path(a.dir).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = Path(a.header).resolve(), Path(a.netlist).resolve()
-        for p in (header, netlist):
-            if not p.is_file():
-                raise FileNotFoundError(f"{p.name}: missing")
+        folder, header, netlist = bench_paths(a.dir, a.header, a.netlist)
         if a.cell:
             cell = a.cell
         else:

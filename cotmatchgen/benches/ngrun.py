@@ -14,13 +14,17 @@ step is chosen by a count of seconds or at random.
 
 from __future__ import annotations
 
+import argparse
+import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from .decks import with_tmax
 from .raw import read
 
 # the deck's own largest step first (decks.TMAX_NS), then four smaller ones
@@ -106,3 +110,60 @@ def simulate_tries(write_deck: Callable[[float], Path], raw_name: str, t_stop_s:
         return Run(r.deck, r.raw, r.log, cpu + r.cpu_s, k, tmax)
     raise SimulationError(f"every largest step of {TMAX_TRIES_NS} ns stopped; last: {last}",
                           stopped=True)
+
+
+def bench_paths(run_dir: str, header: str, netlist: str) -> tuple[Path, Path, Path]:
+    """The run folder (made if missing), the header and the netlist of a command bench, as
+    absolute paths; a header or netlist that is not a file raises FileNotFoundError."""
+    folder = Path(run_dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    h, n = Path(header).resolve(), Path(netlist).resolve()
+    for p in (h, n):
+        if not p.is_file():
+            raise FileNotFoundError(f"{p.name}: missing")
+    return folder, h, n
+
+
+def included(deck_text: str, header: str, netlist: str, tmax_ns: float) -> str:
+    """A generated deck with the header and netlist included after its title line and the
+    largest step tmax_ns on its tran line."""
+    body = with_tmax(deck_text.split("\n"), tmax_ns)
+    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:])
+
+
+def command_bench(argv: list[str] | None, name: str, deck_text: Callable[[int], str],
+                  raw_name: str, t_stop_ns: Callable[[int], float],
+                  post: Callable[[Path, Path, int, list[str]], int]) -> int:
+    """The main of a command bench that signoff runs once per corner and sample (search_run,
+    sense_run): NAME.sp, the generated deck deck_text(m) with $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST included, written into $SIGNOFF_DIR and run with the largest steps of
+    TMAX_TRIES_NS (simulate_tries); then post(folder, netlist, m, the other arguments) prints the
+    post-processor's figures, and sim_attempts, sim_tmax_ns and cpu_s follow. Exit 1 when an
+    input is missing, a run fails or the post-processor fails."""
+    ap = argparse.ArgumentParser(prog=f"python3 -m cotmatchgen.benches.{name}")
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
+    ap.add_argument("--m", type=int, default=8)
+    a, rest = ap.parse_known_args(argv)
+    try:
+        if not a.netlist or not a.header:
+            raise ValueError("needs --netlist and --header (or SIGNOFF_NETLIST and SIGNOFF_HEADER)")
+        folder, header, netlist = bench_paths(a.dir, a.header, a.netlist)
+        deck = folder / f"{name}.sp"
+
+        def write(tmax: float) -> Path:
+            deck.write_text(included(deck_text(a.m), os.path.relpath(header, folder),
+                                     os.path.relpath(netlist, folder), tmax))
+            return deck
+        r = simulate_tries(write, raw_name, t_stop_ns(a.m) * 1e-9)
+    except (ValueError, FileNotFoundError, SimulationError, OSError) as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        return 1
+    rc = post(folder, netlist, a.m, rest)
+    if rc:
+        return rc
+    print(f"sim_attempts = {r.attempts}")
+    print(f"sim_tmax_ns = {r.tmax_ns:g}")
+    print(f"cpu_s = {r.cpu_s:.3f}")
+    return 0

@@ -52,10 +52,10 @@ that all that failed stands in `signoff/pending`, the one list of open items, wh
   `outstage.py` share; `cotmatchgen/cells/sizes.py` the gate sizes that the detector and the
   output stage share.
 - `cotmatchgen/cells/latch.py`: the sense amplifier's strobed latch `StrobedLatch` (ports `VDD VSS
-  INP INN STROBE Q QB`; PMOS input pair and cross-coupled NMOS pair as MatchedPair in the AABB
-  pattern, tail switch, precharge pair, output buffers), drawn by `cells/latch_layout.py` and listed;
-  its offset bench `python3 -m cotmatchgen.benches.latch` (trim search; `--ramp`, the second
-  reading). Notes and the open offset problem in `docs/latch.md`.
+  INP INN STROBE Q QB`; PMOS input pair and cross-coupled NMOS pair as rows of MatchedPairs,
+  tail switch, precharge pair, output buffers), drawn by `cells/latch_layout.py` as two mirrored
+  halves and listed; its offset bench `python3 -m cotmatchgen.benches.latch` (trim search;
+  `--ramp`, the second reading). Notes in `docs/latch.md`.
 - `cotmatchgen/cells/detector.py`: the detector `cotmatch8` (XOR array, capacitor array, bias
   step, ramp mirror, CNCI, clock gate, output latch), laid out whole by
   `cotmatchgen/cells/detector_layout.py` (placement from the plan, the grid router

@@ -31,6 +31,33 @@ estimated at 400 s). Still over the 60 minutes: `miss:own:ci_budget` stands. The
 evaluation at the control edges (84 %); a larger largest step saved 1 %. The bench is as short
 as the plan allows: each search ends one 10 ns strobe window after compare, no ramp.
 
+### The whole CI with step 7 (a)
+
+The clean-clone `.ci/run` of commit `cb2949c` (issue 19 merged: the latch and its bench, cotflag8's
+schematic and the sense bench), `../shared` beside it, an empty HOME, `/usr/bin/time -v bash
+.ci/run` on all 8 cores (one helper's runs on the same host in its first minutes): exit 0;
+signoff's last line `SIGNOFF OPEN cotmatch (not signed off): 7 passed; open: spec; not
+applicable: goals` (spec 29 of 31: the open two are `sa_flags` and `sa_flags_mc`, met on the
+schematic, pending until cotflag8's layout); faults 6 of 6 (723 s). **User 12,059 s, system
+114 s: 202.9 min of CPU; 37.2 min of wall time.**
+
+| bench | CPU s per run, mean (least to greatest) | runs | CPU s | runs stopped once |
+|---|---|---|---|---|
+| search, 7 corners and ss_85 at 3.0 V | 94.1 (87.4 to 100.9) | 8 | 753 | none |
+| search, 40 samples at tt | 104.7 (90.2 to 168.0) | 40 | 4,188 | samples 29 and 37 |
+| charge, tt, tt_m40, tt_85 | 36.0 (29.2 to 49.0) | 3 | 108 | none |
+| charge, 40 samples at tt | 28.3 (22.2 to 31.4) | 40 | 1,131 | none |
+| sense, 7 corners (schematic) | 72.1 (69.2 to 74.4) | 7 | 505 | none |
+| sense, 40 samples at tt (schematic) | 77.4 (69.7 to 84.9) | 40 | 3,095 | none |
+| latch, 40 samples at tt (extracted latch) | 10.8 (10.0 to 11.8) | 40 | 431 | none |
+| latch_ramp, tt | 22.6 | 1 | 23 | none |
+
+Step 7 (a) added about 3,650 s of bench CPU (the sense bench 3,600 s, the latch benches 454 s,
+less the host's spread) and 73 min of CPU in all against the CI of `b934d62` (129.6 min). Over
+the bound of 100 CPU-minutes: `miss:own:ci_budget` stays; the sense bench is as short as the
+plan allows (each search ends one 10 ns strobe window after compare, no ramp) and runs every
+corner and sample.
+
 ## Issue 18: the pins at the edge
 
 The clean-clone `.ci/run` of commit `b934d62` (the pins at the edge, G0 a quiet net), `../shared`

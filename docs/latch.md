@@ -185,6 +185,12 @@ before S4):
 | S5 | `signoff run signoff/cotmatch.toml --only drc` | PASS drc 30 of 30 |
 | S6 | `python -m cotmatchgen check rings`, `check cuts`, `check pcells` (the make targets' commands, run without `make`, whose targets rebuild and extract again) | PASS rings (30 GDS, 380 MOS gates), PASS cuts (30 GDS), PASS pcells (35 devices, 644 features; the latch's strips pmosHV 8u/1u ng 4, nmosHV 4u/1u ng 4, nmosHV 4.8u/0.6u ng 4, pmosHV 4u/0.5u ng 4 and its gates) |
 
+In the clean-clone `.ci/run` of commit `cb2949c` (run ci-cb2949c, issue 19 merged): the latch
+bench on 40 samples gave the same figures as S2 (offset_mv -13.3 to 17.1 mV, mean 0.72 mV,
+sigma 5.75 mV, mean +- 3 sigma -16.54 to +17.98 mV: `sa_offset_3sigma` met; by common mode
+sigma 4.67, 5.27 and 5.73 mV), 10.0 to 11.8 s of CPU a run (431 s for the 40, 8 runs at once);
+`latch_second_reading` 0 mV; the latch's lvs, drc, pex and lef items passed with the rest.
+
 **Where the offset went.** The systematic part, 36 to 46 mV, was the router's 1.5 fF more on XB
 (Section 3 and the earlier reading: 1.5 fF planted on XB of the schematic gave 35.0 to 47.0 mV).
 With XA and XB within 0.003 fF, the nominal offset is -0.1 mV at every common mode (S1) and the
@@ -201,10 +207,8 @@ the sizes unchanged, so the input pair was not enlarged: a larger W x L would lo
 
 Not run: the latch bench at any corner but tt; the latch bench on the schematic of the new
 circuit (two rows, dummies on the drains, two strobe inverters); the decision time and supply
-current of the new layout; the cotflag8 schematic and sense bench (another designer's); a whole
-`signoff run` (the rebuilt, spec, goals and faults groups); the 2-core CI measurement; the full
-pytest suite (the latch's, the bench's, the catalog's, the PCell comparison's, the LEF's, the
-primitives', the symbols' and the router's tests were run: Section 4).
+current of the new layout; the 2-core CI measurement. The whole `signoff run` and the full
+pytest suite ran in run ci-cb2949c (above).
 
 ## 6. Open points
 

@@ -23,7 +23,7 @@ One row per finding of *cotmatchgen — design review of the plan* (findings 1 t
 | 17 | The charge row has no held-on reference on the extracted netlist. | The gate nets CKG and CKBG are named in the schematic; the `command` bench that writes the held-on copy comes with the charge bench. | Built (issue 10): the charge bench writes the held-on copy from `$SIGNOFF_NETLIST` by connectivity; `tests/test_charge.py` shows that it differs from the original only at the two gate terminals, on the schematic and on a flat renumbered netlist with nets in pieces. |
 | 18 | The search bench's CPU cap counted only the search rows. | `docs/budget.md`. | Measured on the schematic: over the plan's figure (`docs/budget.md`); the extracted-to-schematic slowdown measured on the drawn `cnci` with its bench: 1.27 (issue 9; `docs/budget.md`). |
 | 19 | The first ramp after an idle period is early. | The search bench's first ramp after the operating point (the long-idle case) counts in the step rows; MOUT, REF and RB reset before every ramp (MNRST on MOUT, the mirror's RST on REF; issue 17); the bench prints V(MOUT), V(REF) and V(RB) at each ramp's start, their spreads and `first_ramp_err_steps` (tests in `tests/test_search_post.py`). | Built (issue 17): first ramp -0.0064 to -0.0096 of a step from the line at tt, ss_85 and ff_m40 in the clean-clone CI (before: -0.097 to -0.186, runs B07); step_hi at most 1.0076 at the corners and 1.0142 on the 40 samples (aim 1.05), CI of commit `d98b99c`; `docs/cotmatch8.md`, Section 11.1. `miss:own:mout_precharge` dropped. |
-| 20 | An NMOS input pair cannot decide at high k. | A PMOS input pair in the sense amplifier; sense bench `flag_errors` at k = 1 and k = 7; the latch bench at the common modes of k = 0, 4 and 7; the strobe window from the slowest decision (step 7, issue 19). | Built in part (issue 19): the latch's PMOS input pair (latch designer's `StrobedLatch`); the sense bench at k = 1 and k = 7; the strobe window of 10 ns from the slowest decision seen, 2.79 ns (the latch alone at 0.2 mV, 1.5 V common mode, ss 85 C: with a PMOS pair the slow case is the high common mode; 1.99 ns at ss -40 C) (*cotflag8*, Section 3). The latch bench at three common modes is the latch designer's, not run here. CPU in `docs/budget.md`. |
+| 20 | An NMOS input pair cannot decide at high k. | A PMOS input pair in the sense amplifier; sense bench `flag_errors` at k = 1 and k = 7; the latch bench at the common modes of k = 0, 4 and 7; the strobe window from the slowest decision (step 7, issue 19). | Built in part (issue 19): the latch's PMOS input pair (latch designer's `StrobedLatch`); the sense bench at k = 1 and k = 7; the strobe window of 10 ns from the slowest decision seen, 2.79 ns (the latch alone at 0.2 mV, 1.5 V common mode, ss 85 C: with a PMOS pair the slow case is the high common mode; 1.99 ns at ss -40 C) (*cotflag8*, Section 3). The latch bench at the common modes of k = 0, 4 and 7 on the drawn latch (*latch*): mean +- 3 sigma of 40 samples -16.54 to +17.98 mV (row `sa_offset_3sigma`, met), sense rows met on the schematic, both in the clean-clone CI of commit `cb2949c`. CPU in `docs/budget.md`. |
 | 21 | Holding MOUT through a dump branch needs the reference on between searches, and REF drifts too. | No dump branch: MOUT held at VSS by MNRST (gate SW4B), REF at VDD by the mirror's reference dummy (RST = RAMP), RB through the rppd at VDD; no static current between searches; one run outside CI with a 100 us gap. | Built (issue 17): ramp-start spreads of V(MOUT), V(REF), V(RB) printed by every search run; the 100 us gap at tt (run S17-gap) put t(1) 0.0027 step from t(1) after a search (`docs/cotmatch8.md`, Section 11.1). |
 | 22 | Boundary pins or a supply ring break the met area row. | Every pin and strap inside the present bounding box (33.690 x 43.095 um); pins at the edge on Metal3 where they can reach it, open from above where they cannot; the area read from the landing's own LVS run (row `area`; signoff's `lef` check) (step 6, issue 18). | Built (issue 18): every port has a Metal3 pin at an edge of the unchanged bounding box (33.690 x 43.095 um, 1451.9 um2 in the landing's LVS run); none is left open from above only; `tests/test_detector_layout.py` holds each pin at its edge; the fourth routing attempt landed (`docs/views.md`); `unbuilt:view:lef` dropped. |
 | 23 | A long idle-gap search costs a whole search bench. | No long gap in CI: the operating point is the infinite-idle state and the search bench's first ramp after it is the long-idle case; a 100 us gap is run once outside CI (issue 17, item 1). | Built (issue 17): the bench runs no gap; the one outside-CI run (S17-gap, tt, 127 s of CPU for three searches and the gap) is recorded in `docs/cotmatch8.md`, Section 11.1. |

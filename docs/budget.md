@@ -35,7 +35,7 @@ as the plan allows: each search ends one 10 ns strobe window after compare, no r
 
 The clean-clone `.ci/run` of commit `cb2949c` (issue 19 merged: the latch and its bench, cotflag8's
 schematic and the sense bench), `../shared` beside it, an empty HOME, `/usr/bin/time -v bash
-.ci/run` on all 8 cores (one helper's runs on the same host in its first minutes): exit 0;
+.ci/run` on all 8 cores (short pytest runs and edits in the work tree beside it): exit 0;
 signoff's last line `SIGNOFF OPEN cotmatch (not signed off): 7 passed; open: spec; not
 applicable: goals` (spec 29 of 31: the open two are `sa_flags` and `sa_flags_mc`, met on the
 schematic, pending until cotflag8's layout); faults 6 of 6 (723 s). **User 12,059 s, system

@@ -92,16 +92,22 @@ def search_deck(m: int = 8, searches: list[phases.Search] | None = None) -> str:
               f"CLOAD  OUT  VSS  {LOAD_FF:g}f",
               "* controls and inputs (PWL, levels in multiples of {vdd})"]
     lines += phases.sources(searches)
-    lines += ["", f"XDUT {' '.join(ports_for(m))} cotmatch{m}", "",
-              ".control",
-              "* one thread per run",
-              "set num_threads=1",
-              f"option {OPTIONS}",
-              f"tran 1n {t_stop:g}n 0 {TMAX_NS:g}n",
-              "set filetype=binary",
-              f"write {RAW} {' '.join(SAVED)}",
-              ".endc", "", ".end", ""]
+    lines += ["", f"XDUT {' '.join(ports_for(m))} cotmatch{m}", ""]
+    lines += _control(t_stop, RAW, SAVED)
     return "\n".join(lines)
+
+
+def _control(t_stop_ns: float, raw: str, saved: list[str] | tuple[str, ...]) -> list[str]:
+    """The control block of the search and sense decks: one thread, OPTIONS, the transient to
+    t_stop_ns with the largest step TMAX_NS, the saved vectors written to `raw`; then .end."""
+    return [".control",
+            "* one thread per run",
+            "set num_threads=1",
+            f"option {OPTIONS}",
+            f"tran 1n {t_stop_ns:g}n 0 {TMAX_NS:g}n",
+            "set filetype=binary",
+            f"write {raw} {' '.join(saved)}",
+            ".endc", "", ".end", ""]
 
 
 def trip_deck(dec) -> str:
@@ -209,13 +215,6 @@ def sense_deck(m: int = 8, searches: list[phases.SenseSearch] | None = None) -> 
               f"CLOADFB FLAGB VSS  {LOAD_FF:g}f",
               "* controls and inputs (PWL, levels in multiples of {vdd})"]
     lines += phases.sense_sources(searches)
-    lines += ["", f"XDUT {' '.join(flag_ports(m))} cotflag{m}", "",
-              ".control",
-              "* one thread per run",
-              "set num_threads=1",
-              f"option {OPTIONS}",
-              f"tran 1n {sense_t_stop_ns(searches):g}n 0 {TMAX_NS:g}n",
-              "set filetype=binary",
-              f"write {SENSE_RAW} {' '.join(SENSE_SAVED)}",
-              ".endc", "", ".end", ""]
+    lines += ["", f"XDUT {' '.join(flag_ports(m))} cotflag{m}", ""]
+    lines += _control(sense_t_stop_ns(searches), SENSE_RAW, SENSE_SAVED)
     return "\n".join(lines)

@@ -49,7 +49,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .ngrun import SimulationError, bench_paths, simulate
+from .ngrun import SimulationError, bench_paths, run_ngspice, simulate
 from .raw import read
 
 # The common modes (V): V_INV = 1.5092 V at tt 27 C (search bench on the schematic, cotmatch8
@@ -387,21 +387,11 @@ def main(argv: list[str] | None = None) -> int:
 def _run_log(deck: Path) -> tuple[str, float]:
     """Run a deck that writes no waveform; its log's text and the CPU seconds. Any error line
     (ngrun.LOG_ERROR) or exit code fails."""
-    import resource
-    import subprocess
-    from .ngrun import LOG_ERROR
-    log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as fh:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    errors = [m.group(0).strip() for m in LOG_ERROR.finditer(text)]
-    if done.returncode != 0 or errors:
-        why = errors[0] if errors else f"exit code {done.returncode}"
-        raise SimulationError(f"{deck.name}: the simulation failed ({why}); see {log.name}")
+    text, cpu, rc, errors = run_ngspice(deck)
+    if rc != 0 or errors:
+        why = errors[0] if errors else f"exit code {rc}"
+        raise SimulationError(f"{deck.name}: the simulation failed ({why}); see "
+                              f"{deck.with_suffix('.log').name}")
     return text, cpu
 
 

@@ -56,6 +56,20 @@ class Run:
     tmax_ns: float = TMAX_TRIES_NS[0]
 
 
+def run_ngspice(deck_path: Path) -> tuple[str, float, int, list[str]]:
+    """ngspice -b on the deck in its folder, its log beside it (DECK.log): the log's text, the
+    CPU seconds of the run, its exit code and the error lines of the log (LOG_ERROR)."""
+    log = deck_path.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as fh:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=fh,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    return text, cpu, done.returncode, [m.group(0).strip() for m in LOG_ERROR.finditer(text)]
+
+
 def simulate(deck_path: Path, raw_name: str, t_stop_s: float) -> Run:
     """ngspice -b on the deck in its folder; fails on an exit code, an error line in the log,
     no waveform or a waveform that stops short."""
@@ -64,18 +78,11 @@ def simulate(deck_path: Path, raw_name: str, t_stop_s: float) -> Run:
     raw_path = folder / raw_name
     if raw_path.exists():
         raw_path.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as fh:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    errors = [m.group(0).strip() for m in LOG_ERROR.finditer(text)]
-    if done.returncode != 0 or errors:
+    text, cpu, rc, errors = run_ngspice(deck_path)
+    if rc != 0 or errors:
         # a stop also prints "simulation(s) aborted" and the empty-netlist lines after it
         stopped = bool(STOP.search(text))
-        why = errors[0] if errors else f"exit code {done.returncode}"
+        why = errors[0] if errors else f"exit code {rc}"
         if stopped:
             why = STOP.search(text).group(0)
         raise SimulationError(f"{deck_path.name}: the simulation failed ({why}); see {log.name}",

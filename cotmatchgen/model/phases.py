@@ -75,17 +75,23 @@ def edges() -> dict[str, list[tuple[float, int]]]:
     """Each control's edges in one search: (start of the edge in ns, level after it, 0 or 1).
     The level at the start of a search is the level after the last edge (phase 0's)."""
     p = phase_starts()
+    out = _front_end_edges(p)
+    out["SW4B"] = [(p["ramp"], 0), (p["restore"], 1)]
+    return _checked({k: out[k] for k in CONTROLS}, p["end"])
+
+
+def _front_end_edges(p: dict[str, float]) -> dict[str, list[tuple[float, int]]]:
+    """The edges of the controls that the detector's search and the sense search share (SW1,
+    SW2B, SW3, CK, CKB), from the phase starts p."""
     ck = [(p["autozero"], 1), (p["hold"] + HOLD_CK_NS, 0), (p["compare"] + COMPARE_CK_NS, 1),
           (p["restore"] + RESTORE_SW2B_NS + 5.0, 0)]
-    out = {
+    return {
         "SW1": [(p["hold"], 0), (p["restore"] + RESTORE_SW1_NS, 1)],
         "SW2B": [(p["bias"], 0), (p["restore"] + RESTORE_SW2B_NS, 1)],
         "SW3": [(p["compare"], 1), (p["restore"] + RESTORE_SW3_NS, 0)],
-        "SW4B": [(p["ramp"], 0), (p["restore"], 1)],
         "CK": ck,
         "CKB": [(t, 1 - v) for t, v in ck],
     }
-    return _checked(out, p["end"])
 
 
 def _checked(out: dict[str, list[tuple[float, int]]], end: float) -> dict[str, list[tuple[float, int]]]:
@@ -264,16 +270,8 @@ def sense_edges() -> dict[str, list[tuple[float, int]]]:
     p = phase_starts(SENSE_PHASES)
     if p["compare"] + STROBE_NS != p["strobe"]:
         raise ValueError("timing table: STROBE does not rise at the strobe phase's start")
-    ck = [(p["autozero"], 1), (p["hold"] + HOLD_CK_NS, 0), (p["compare"] + COMPARE_CK_NS, 1),
-          (p["restore"] + RESTORE_SW2B_NS + 5.0, 0)]
-    out = {
-        "SW1": [(p["hold"], 0), (p["restore"] + RESTORE_SW1_NS, 1)],
-        "SW2B": [(p["bias"], 0), (p["restore"] + RESTORE_SW2B_NS, 1)],
-        "SW3": [(p["compare"], 1), (p["restore"] + RESTORE_SW3_NS, 0)],
-        "CK": ck,
-        "CKB": [(t, 1 - v) for t, v in ck],
-        "STROBE": [(p["compare"] + STROBE_NS, 1), (p["restore"], 0)],
-    }
+    out = _front_end_edges(p)
+    out["STROBE"] = [(p["compare"] + STROBE_NS, 1), (p["restore"], 0)]
     return _checked(out, p["end"])
 
 

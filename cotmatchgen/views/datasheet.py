@@ -6,8 +6,7 @@
 (`make datasheet RUN=... NAME=...`). It reads the run's spec/table.md (signoff's table: each
 row's worst figure, where and its verdict), spec/values.csv (every corner's and sample's
 figure), the search bench's waveforms and netlists at the seven corners (the figures again,
-cotmatchgen/views/runs.py), the charge bench's tt figures and Magic's extraction log; and the
-project's pin table (views/symbol.py), timing table (model/phases.py) and Verilog fit
+cotmatchgen/views/runs.py) and Magic's extraction log; and the project's pin table (views/symbol.py), timing table (model/phases.py) and Verilog fit
 (views/verilog.py). It writes docs/datasheet.md and docs/img/ds_*.png (matplotlib,
 views/plot.py). The margin of a row is its worst figure's distance to the limit that signoff's
 table prints ("at least L", "at most U" or both); a limit text of another form fails.
@@ -164,17 +163,6 @@ def gf_picture(run: runs.Run, path: Path) -> None:
     plot.save(fig, path)
 
 
-def energy_picture(e: dict[str, list[float]], path: Path) -> None:
-    fig, ax = plot.figure(7, 4)
-    for k, (lab, ys) in enumerate(e.items()):
-        ax.plot(range(len(ys)), ys, "o-", color=plot.colour(k), label=lab)
-    ax.set_xlabel("Hamming distance DH")
-    ax.set_ylabel("energy per search from VDD and VDDI (pJ)")
-    ax.set_title("Energy per search, tt, extracted (charge bench)")
-    ax.legend(fontsize=8)
-    plot.save(fig, path)
-
-
 def histogram_picture(run: runs.Run, path: Path) -> None:
     fig, axs = plot.row_of(3, 11, 3.5)
     for ax, row, lab in zip(axs, ("offset_mc", "step_lo_mc", "step_hi_mc"),
@@ -200,15 +188,10 @@ def document(run: runs.Run, name: str, out: Path) -> str:
     img = out / "img"
     fits = verilog.read_fits(run)
     figs = {c: runs.search_figures(run, c) for c in runs.corners()}
-    charge = runs.log_figures(run.bench_dir("charge", "tt") / "command.log")
-    e = {"clocked": runs.need(charge, [f"e_clk_dh{k}_pj" for k in range(9)], "charge bench at tt"),
-         "clock devices held on": runs.need(charge, [f"e_held_dh{k}_pj" for k in range(9)],
-                                            "charge bench at tt")}
     timing_picture(img / "ds_timing.png")
     delay_picture(fits, img / "ds_delay.png")
     steps_picture(figs, img / "ds_steps.png")
     gf_picture(run, img / "ds_gf.png")
-    energy_picture(e, img / "ds_energy.png")
     histogram_picture(run, img / "ds_samples.png")
     L = [f"<!-- {HEAD} -->", "", "# cotmatch8: datasheet", "",
          "A clocked neuron-CMOS Hamming-distance detector for m = 8 bits on IHP SG13G2, 3.3 V "
@@ -258,10 +241,11 @@ def document(run: runs.Run, name: str, out: Path) -> str:
           f"were written by `python3 -m cotmatchgen.views.verilog` from run {name}.", "",
           "## Steps of both orders", "", "![steps](img/ds_steps.png)", "",
           "## The floating gate over one search", "", "![V(GF)](img/ds_gf.png)", "",
-          "## Energy per search", "", "![energy](img/ds_energy.png)", "",
-          "| DH | " + " | ".join(str(k) for k in range(9)) + " |", "|---" * 10 + "|"]
-    L += [f"| {lab} (pJ) | " + " | ".join(f"{v:.1f}" for v in ys) + " |" for lab, ys in e.items()]
-    L += ["", "## Mismatch: 40 samples at tt", "", "![samples](img/ds_samples.png)", "",
+          "## Energy per search", "",
+          "Energy per search is not given here: the charge bench's 2 ns step does not resolve "
+          "NOUT's fall at the decision, so its VDD energy can include a DEC inverter current that "
+          "the cell does not draw. The charge row's VDDI charge is not affected.", "",
+          "## Mismatch: 40 samples at tt", "", "![samples](img/ds_samples.png)", "",
           "## Layout", "", "![layout](img/cotmatch8.png)", "",
           "`docs/img/cotmatch8.png` is drawn by `make pictures` from the GDS of the same design.", "",
           "## Not run", "",

@@ -312,6 +312,8 @@ from run E's tt waveforms by the module itself (lines and a 5 x 7 pixel font int
 
 ![waveforms](img/charge_waves.png)
 
+NOUT's level after a decision, and the VDD energy, are not resolved at the bench's 2 ns step.
+
 ## 8. Not run, and open
 
 - No layout of `cotmatch8`: the bench has not run on an extracted netlist. The flat,

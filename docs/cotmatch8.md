@@ -432,6 +432,8 @@ cotmatchgen.views.charge_plot build/signoff/cotmatch/spec/charge/tt --out docs/i
 
 ![V(GF), V(NOUT) and V(OUT) against time in the search, DH = 0..8, tt](img/charge_waves.png)
 
+NOUT's level after a decision, and the VDD energy, are not resolved at the bench's 2 ns step.
+
 **Floorplan.** `docs/floorplan.md` (issue 10): the measured parts with the 10:1 mirror and its
 folded rppd under `caparray9` predict 33.69 x 43.10 um = 1451.9 um2, 48.1 um2 inside the
 1500 um2 row with 0.86 um between blocks; with 2.0 um routing channels the same plan gives

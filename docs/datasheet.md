@@ -126,12 +126,7 @@ The Verilog model `views/verilog/cotmatch8.v` carries this table (parameter CORN
 
 ## Energy per search
 
-![energy](img/ds_energy.png)
-
-| DH | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|---|
-| clocked (pJ) | 30.4 | 69.9 | 80.8 | 53.3 | 56.3 | 58.6 | 76.2 | 71.1 | 64.4 |
-| clock devices held on (pJ) | 110.3 | 128.3 | 130.9 | 123.1 | 122.6 | 122.3 | 112.9 | 111.1 | 104.0 |
+Energy per search is not given here: the charge bench's 2 ns step does not resolve NOUT's fall at the decision, so its VDD energy can include a DEC inverter current that the cell does not draw. The charge row's VDDI charge is not affected.
 
 ## Mismatch: 40 samples at tt
 

@@ -6,10 +6,11 @@
 (`make datasheet RUN=... NAME=...`). It reads the run's spec/table.md (signoff's table: each
 row's worst figure, where and its verdict), spec/values.csv (every corner's and sample's
 figure), the search bench's waveforms and netlists at the seven corners (the figures again,
-cotmatchgen/views/runs.py) and Magic's extraction log; and the project's pin table (views/symbol.py), timing table (model/phases.py) and Verilog fit
-(views/verilog.py). It writes docs/datasheet.md and docs/img/ds_*.png (matplotlib,
-views/plot.py). The margin of a row is its worst figure's distance to the limit that signoff's
-table prints ("at least L", "at most U" or both); a limit text of another form fails.
+cotmatchgen/views/runs.py) and Magic's extraction log; and the project's pin table
+(views/symbol.py), timing table (model/phases.py) and Verilog fit (views/verilog.py). It writes
+docs/datasheet.md and docs/img/ds_*.png (matplotlib, views/plot.py). The margin of a row is its
+worst figure's distance to the limit that signoff's table prints ("at least L", "at most U" or
+both); a limit text of another form fails.
 """
 
 from __future__ import annotations
